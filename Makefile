@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
 SEQ := build/seq/ovastep_seq.spice
 
-.PHONY: all views datasheet test measure-test signoff clean
+.PHONY: all views datasheet test measure-test signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: views datasheet
@@ -47,6 +47,20 @@ datasheet: views
 	  signoff sim signoff/ovastep.toml $$bench --corner tt --samples 0 > build/datasheet.$$bench.log 2>&1 & \
 	done; wait
 	tclsh scripts/results.tcl $(BENCHES:%=build/signoff/ovastep.sim.%/spec/values.csv)
+
+# each block's shortest bench at the crossings of the ranges, outside CI, four runs at a time
+CROSS_CORNERS := ff_low_hot ff_high_cold ss_lowpass ff_highpass tt_vddd_low tt_vddd_high
+CROSS_BENCHES := sparam headroom start current
+
+crossings: views
+	@rm -rf build/crossings
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
+	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 > build/crossings.$$0.$$1.log 2>&1; true'
+	@{ echo "# Crossings"; echo; \
+	  echo "Written by \`make crossings\` (scripts/results.tcl over signoff's values.csv), schematic netlists."; \
+	  echo "Corners are in crossings/crossings.toml. A bench that gave no figure is named under the table."; echo; \
+	  tclsh scripts/results.tcl $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c)/spec/values.csv)) 2>&1; } > doc/crossings.md
 
 measure-test:
 	tclsh tests/run_measure.tcl

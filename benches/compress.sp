@@ -14,12 +14,17 @@ Rb1 low b1 1k
 Rb2 low b2 1k
 Rb3 low b3 1k
 
-* stepped-power tone, available power -20 to +8 dBm in 2 dB steps of 10 ns
-Vamp amp 0 pwl(0 0 0.2n 0.063246 10n 0.063246 10.2n 0.079621 20n 0.079621 20.2n 0.10024 30n 0.10024
-+ 30.2n 0.12619 40n 0.12619 40.2n 0.15887 50n 0.15887 50.2n 0.2 60n 0.2 60.2n 0.25179 70n 0.25179
-+ 70.2n 0.31698 80n 0.31698 80.2n 0.39905 90n 0.39905 90.2n 0.50238 100n 0.50238 100.2n 0.63246
-+ 110n 0.63246 110.2n 0.79621 120n 0.79621 120.2n 1.0024 130n 1.0024 130.2n 1.2619 140n 1.2619
-+ 140.2n 1.5887 150n 1.5887)
+* stepped-power tone: available power -20, -16, then -12 to +8 dBm in 2 dB steps
+* The driver's self-bias nodes drift under a large tone for some tens of ns, so a step
+* must be long enough that doubling it moves OP1dB by under 0.05 dB (40 ns, see
+* doc/notes/compress-step-length.md). The post script is told the same length.
+.param step=40n
+Vamp amp 0 pwl(0 0 0.2n 0.063246 {1*step} 0.063246 {1*step+0.2n} 0.10024 {2*step} 0.10024
++ {2*step+0.2n} 0.15887 {3*step} 0.15887 {3*step+0.2n} 0.2 {4*step} 0.2 {4*step+0.2n} 0.25179
++ {5*step} 0.25179 {5*step+0.2n} 0.31698 {6*step} 0.31698 {6*step+0.2n} 0.39905 {7*step} 0.39905
++ {7*step+0.2n} 0.50238 {8*step} 0.50238 {8*step+0.2n} 0.63246 {9*step} 0.63246
++ {9*step+0.2n} 0.79621 {10*step} 0.79621 {10*step+0.2n} 1.0024 {11*step} 1.0024
++ {11*step+0.2n} 1.2619 {12*step} 1.2619 {12*step+0.2n} 1.5887 {13*step} 1.5887)
 Bsrc src 0 v = v(amp)*sin(2*pi*fc*time)
 Rsrc src rfin 50
 Rload rfout 0 50
@@ -27,7 +32,7 @@ Rload rfout 0 50
 Xdut rfin rfout en b0 b1 b2 b3 vdda 0 ovastep_core
 
 .save v(src) v(rfout)
-.tran 5p 150n 0 10p
+.tran 5p 520n 0 10p
 .control
 set num_threads=1
 run

@@ -5,37 +5,38 @@ ovastep func: wake-up, codes 0 15 7 8 7 5 10 with one change during an update, E
 
 * supplies, bench drivers apart
 Vdda vdda 0 {vdd}
-Vddd vddd 0 {vdd}
-Vdrv vdrv 0 {vdd}
+Vddd vddd 0 {vddd}
+Vdrv vdrv 0 {vddd}
 
 * 32 MHz clock, rising edges at 10 + k 31.25 ns
-Vclk clk_in 0 pulse(0 {vdd} 10n 0.1n 0.1n 15.525n 31.25n)
+Vclk clk_in 0 pulse(0 {vddd} 10n 0.1n 0.1n 15.525n 31.25n)
 Xclk clk_in 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
 
 * reset held for the first two cycles
-Vrst rst_in 0 pwl(0 0 63.5n 0 63.6n {vdd})
+Vrst rst_in 0 pwl(0 0 63.5n 0 63.6n {vddd})
 Xrst rst_in 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_4
 
 * EN 1 ns after edge 3, falls 1 ns after edge 33
-Ven en_in 0 pwl(0 0 104.75n 0 104.85n {vdd} 1042.25n {vdd} 1042.35n 0)
+Ven en_in 0 pwl(0 0 104.75n 0 104.85n {vddd} 1042.25n {vddd} 1042.35n 0)
 Xen en_in 0 0 vdrv vdrv en sky130_fd_sc_hd__buf_4
 
 * codes 1 ns after edges: 0, 15 at 12, 7 at 16, 8 at 20, 7 at 24, 5 at 25 (during the update), 10 at 29
-Vd0 d0_in 0 pwl(0 0 386n 0 386.1n {vdd} 636n {vdd} 636.1n 0 761n 0 761.1n {vdd}
-+ 917.25n {vdd} 917.35n 0)
-Vd1 d1_in 0 pwl(0 0 386n 0 386.1n {vdd} 636n {vdd} 636.1n 0 761n 0 761.1n {vdd}
-+ 792.25n {vdd} 792.35n 0 917.25n 0 917.35n {vdd})
-Vd2 d2_in 0 pwl(0 0 386n 0 386.1n {vdd} 636n {vdd} 636.1n 0 761n 0 761.1n {vdd}
-+ 917.25n {vdd} 917.35n 0)
-Vd3 d3_in 0 pwl(0 0 386n 0 386.1n {vdd} 511n {vdd} 511.1n 0 636n 0 636.1n {vdd}
-+ 761n {vdd} 761.1n 0 917.25n 0 917.35n {vdd})
+Vd0 d0_in 0 pwl(0 0 386n 0 386.1n {vddd} 636n {vddd} 636.1n 0 761n 0 761.1n {vddd}
++ 917.25n {vddd} 917.35n 0)
+Vd1 d1_in 0 pwl(0 0 386n 0 386.1n {vddd} 636n {vddd} 636.1n 0 761n 0 761.1n {vddd}
++ 792.25n {vddd} 792.35n 0 917.25n 0 917.35n {vddd})
+Vd2 d2_in 0 pwl(0 0 386n 0 386.1n {vddd} 636n {vddd} 636.1n 0 761n 0 761.1n {vddd}
++ 917.25n {vddd} 917.35n 0)
+Vd3 d3_in 0 pwl(0 0 386n 0 386.1n {vddd} 511n {vddd} 511.1n 0 636n 0 636.1n {vddd}
++ 761n {vddd} 761.1n 0 917.25n 0 917.35n {vddd})
 Xd0 d0_in 0 0 vdrv vdrv d0 sky130_fd_sc_hd__buf_4
 Xd1 d1_in 0 0 vdrv vdrv d1 sky130_fd_sc_hd__buf_4
 Xd2 d2_in 0 0 vdrv vdrv d2 sky130_fd_sc_hd__buf_4
 Xd3 d3_in 0 0 vdrv vdrv d3 sky130_fd_sc_hd__buf_4
 
 * reference: the RF core started awake in state 0
-Rref_en vdrv ref_en 1k
+Vhigh high 0 {vdd}
+Rref_en high ref_en 1k
 Vlow low 0 0
 Rref_b0 low ref_b0 1k
 Rref_b1 low ref_b1 1k

@@ -15,8 +15,10 @@ proc compress::dbm {amplitude resistance} {
 }
 
 # Steps are {start stop pin} triples, in any order. Returns a dict with gain_db,
-# ip1db_dbm, op1db_dbm and the measured steps sorted by input power.
-proc compress::measure {times values frequency steps {resistance 50.0} {settle 0.5} {lowest 2}} {
+# ip1db_dbm, op1db_dbm, compressed (1) and the measured steps sorted by input power.
+# With bound set, a stage that stays within 1 dB up to its top step returns that step's
+# input and output power as lower bounds, with compressed 0 and its compression there.
+proc compress::measure {times values frequency steps {resistance 50.0} {settle 0.5} {lowest 2} {bound 0}} {
     variable linear_spread_db
     if {!($resistance > 0)} {
         error "compress: the resistance must be positive, got $resistance"
@@ -66,8 +68,13 @@ proc compress::measure {times values frequency steps {resistance 50.0} {settle 0
             set fraction [expr {($previous_gain - $target) / ($previous_gain - $step_gain)}]
             set ip1db [expr {$previous_pin + $fraction * ($pin - $previous_pin)}]
             return [dict create gain_db $gain ip1db_dbm $ip1db \
-                        op1db_dbm [expr {$ip1db + $target}] steps $measured]
+                        op1db_dbm [expr {$ip1db + $target}] compressed 1 steps $measured]
         }
+    }
+    if {$bound} {
+        lassign [lindex $measured end] pin pout step_gain
+        return [dict create gain_db $gain ip1db_dbm $pin op1db_dbm $pout compressed 0 \
+                    compression_db [expr {$gain - $step_gain}] steps $measured]
     }
     set least [lindex [lsort -real -index 2 $measured] 0]
     error [format "compress: no 1 dB compression within the steps (gain %.2f dB, least %.2f dB at %g dBm)" \

@@ -70,9 +70,13 @@ proc envelope::window {times values frequency start stop} {
     variable pi
     set first [lindex $times 0]
     set last [lindex $times end]
-    if {$start < $first || $stop > $last || $stop <= $start} {
+    # a window may overrun the record's ends by rounding, a part in 1e9 of its length
+    set slack [expr {1e-9 * ($stop - $start)}]
+    if {$start < $first - $slack || $stop > $last + $slack || $stop <= $start} {
         error "envelope: window $start to $stop s is outside the record ($first to $last s)"
     }
+    set start [expr {max($start, $first)}]
+    set stop [expr {min($stop, $last)}]
     set omega [expr {2.0 * $pi * $frequency}]
     set index [envelope::locate $times $start]
     set count [llength $times]
@@ -183,6 +187,43 @@ proc envelope::settle_db {times values frequency t reference {floor ""}} {
         error "envelope: no carrier at $t s (amplitude $amplitude V, floor $floor V)"
     }
     return [expr {20.0 * log10($amplitude / $reference)}]
+}
+
+# Worst settling error in dB over the whole carrier periods from t to stop
+# The first period is centred at t. A state that is in band at t and leaves it later
+# reads as its largest excursion, with its sign.
+proc envelope::worst_db {times values frequency t stop reference {floor ""}} {
+    variable default_floor
+    if {$floor eq ""} {
+        set floor $default_floor
+    }
+    if {![string is double -strict $reference] || !($reference > 0)} {
+        error "envelope: the reference amplitude must be a positive number, got '$reference'"
+    }
+    envelope::check_record $times $values
+    set period [expr {1.0 / $frequency}]
+    set start [expr {$t - 0.5 * $period}]
+    set periods [expr {int(($stop - $start) / $period * (1 + 1e-9))}]
+    if {$periods < 1} {
+        error "envelope: $t to $stop s holds no whole carrier period"
+    }
+    set swing [expr {0.5 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])}]
+    if {$swing < $floor} {
+        error "envelope: flat envelope, the signal never swings more than $floor V, so it holds no carrier at $frequency Hz"
+    }
+    set worst 0.0
+    for {set k 0} {$k < $periods} {incr k} {
+        set a [expr {$start + $k * $period}]
+        set amplitude [envelope::window $times $values $frequency $a [expr {$a + $period}]]
+        if {$amplitude < $floor} {
+            error "envelope: no carrier at [expr {$a + 0.5 * $period}] s (amplitude $amplitude V, floor $floor V)"
+        }
+        set error [expr {20.0 * log10($amplitude / $reference)}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+    }
+    return $worst
 }
 
 # Command line

@@ -1,4 +1,4 @@
-# wake post: gain 250 ns after each EN edge against the core started awake
+# wake post: worst gain error from 250 ns after EN to the end of the record, against the core started awake
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root measure envelope.tcl]
@@ -9,19 +9,14 @@ set delay 250e-9
 
 set plot [raw::plot [raw::read [file join $env(SIGNOFF_DIR) wake.raw]] tran*]
 set times [raw::scale $plot]
-set reference [raw::vector $plot v(rfout_ref)]
-
-set worst 0.0
-foreach case {a b} {
-    set enable [raw::vector $plot v(en_$case)]
-    set edge [edges::crossings $times $enable [edges::half_swing $enable] rise]
-    if {[llength $edge] != 1} {
-        error "wake: expected one rising edge of EN in case $case, found [llength $edge]"
-    }
-    set t [expr {$edge + $delay}]
-    set amplitude [envelope::at $times $reference $carrier $t]
-    set error [envelope::settle_db $times [raw::vector $plot v(rfout_$case)] $carrier $t $amplitude]
-    puts [format "err_%s_db = %.4f" $case $error]
-    set worst [expr {max($worst, abs($error))}]
+set enable [raw::vector $plot v(en)]
+set edge [edges::crossings $times $enable [edges::half_swing $enable] rise]
+if {[llength $edge] != 1} {
+    error "wake: expected one rising edge of EN, found [llength $edge]"
 }
-puts [format "err_db = %.4f" $worst]
+set t [expr {$edge + $delay}]
+set stop [lindex $times end]
+set reference [envelope::mean $times [raw::vector $plot v(rfout_ref)] $carrier $t $stop]
+set error [envelope::worst_db $times [raw::vector $plot v(rfout)] $carrier $t $stop $reference]
+puts [format "err_db = %.4f" [expr {abs($error)}]]
+puts [format "err_signed_db = %.4f" $error]

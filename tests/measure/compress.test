@@ -74,6 +74,32 @@ test compress-2.4 {no carrier in the steps} -body {
     compress::measure [raw::scale $plot] [raw::vector $plot v(zero)] 1e9 {{0 5e-9 -20} {5e-9 10e-9 -10} {10e-9 15e-9 0}}
 } -returnCodes error -match glob -result {compress: no output at 1e9 Hz in the step at -20 dBm}
 
+# Lower bound where the steps stop short of 1 dB
+test compress-4.1 {linear stage: the top step is the bound} -body {
+    set result [compress_case compress_up v(lin) $rising_pins 50 0.5 2 1]
+    list [dict get $result compressed] [near [dict get $result ip1db_dbm] 2.5 1e-9] \
+        [near [dict get $result op1db_dbm] [expr {2.5 + 6.0206}] 0.01] [near [dict get $result compression_db] 0.0 0.01]
+} -result {0 1 1 1}
+
+test compress-4.2 {linear stage, falling steps: still the highest step} -body {
+    set result [compress_case compress_down v(lin) [lreverse $rising_pins] 50 0.5 2 1]
+    list [dict get $result compressed] [near [dict get $result ip1db_dbm] 2.5 1e-9]
+} -result {0 1}
+
+test compress-4.3 {a stage that compresses gives its 1 dB point, not a bound} -body {
+    set result [compress_case compress_up v(out) $rising_pins 50 0.5 2 1]
+    list [dict get $result compressed] [near [dict get $result ip1db_dbm] 0.0 0.05]
+} -result {1 1}
+
+test compress-4.4 {the bound reads the compression at the top step} -body {
+    set plot [raw::plot [raw::read [case_raw compress_up]] tran*]
+    set result [compress::measure [raw::scale $plot] [raw::vector $plot v(out)] 1e9 \
+                    [lrange [steps_of $rising_pins] 0 9] 50 0.5 2 1]
+    set cubic [expr {4.0 / 3 * (1 - pow(10, -0.05)) / 0.1}]
+    set expected [expr {-20 * log10(1 - 0.75 * $cubic * 0.1 * pow(10, -0.15))}]
+    list [dict get $result compressed] [near [dict get $result ip1db_dbm] -1.5 1e-9] [near [dict get $result compression_db] $expected 0.02]
+} -result {0 1 1}
+
 # Command line
 test compress-3.1 {command line, falling steps} -body {
     lassign [run_script compress.tcl [case_raw compress_down] -vector v(out) -freq 1e9 \

@@ -76,6 +76,11 @@ test envelope-3.3 {window past the end of the record} -body {
     envelope::at $step_times [raw::vector $step v(up)] 1e9 39.8e-9
 } -returnCodes error -match glob -result {envelope: window * is outside the record*}
 
+test envelope-3.6 {a window that overruns the record's end by rounding only} -body {
+    set last [lindex $tone_times end]
+    near [envelope::mean $tone_times [raw::vector $tone v(a)] 1e9 [expr {$last - 4e-9}] [expr {$last * (1 + 1e-15)}]] 0.5 0.0005
+} -result 1
+
 test envelope-3.4 {mismatched record} -body {
     envelope::at [lrange $step_times 0 end-1] [raw::vector $step v(up)] 1e9 20e-9
 } -returnCodes error -match glob -result {envelope: * time points but * values}
@@ -83,6 +88,51 @@ test envelope-3.4 {mismatched record} -body {
 test envelope-3.5 {level steps with no carrier where it is read} -body {
     envelope::settle_db $tone_times [raw::vector $tone v(mark)] 1e9 5.2e-9 0.5
 } -returnCodes error -match glob -result {envelope: no carrier at 5.2e-9 s*}
+
+# Worst error over a window, from the instant to the next event
+set drift [raw::plot [raw::read [case_raw envelope_drift]] tran*]
+set drift_times [raw::scale $drift]
+
+test envelope-5.1 {in band at 20 ns, leaves the band at 25 ns: the window reads the drop} -body {
+    set error_db [envelope::worst_db $drift_times [raw::vector $drift v(drift)] 1e9 20e-9 40e-9 0.2]
+    near $error_db [expr {20 * log10(0.15 / 0.2)}] 0.01
+} -result 1
+
+test envelope-5.2 {the same state read at 20 ns alone passes} -body {
+    near [envelope::settle_db $drift_times [raw::vector $drift v(drift)] 1e9 20e-9 0.2] 0.0 0.01
+} -result 1
+
+test envelope-5.3 {window that ends before the drop reads nothing} -body {
+    near [envelope::worst_db $drift_times [raw::vector $drift v(drift)] 1e9 10e-9 24.5e-9 0.2] 0.0 0.01
+} -result 1
+
+test envelope-5.4 {+1 dB then -2 dB: the worst is -2 dB} -body {
+    near [envelope::worst_db $drift_times [raw::vector $drift v(bump_dip)] 1e9 20e-9 40e-9 0.2] -2.0 0.01
+} -result 1
+
+test envelope-5.5 {-2 dB then +1 dB: the worst is still -2 dB} -body {
+    near [envelope::worst_db $drift_times [raw::vector $drift v(dip_bump)] 1e9 20e-9 40e-9 0.2] -2.0 0.01
+} -result 1
+
+test envelope-5.6 {the +1 dB excursion alone keeps its sign} -body {
+    near [envelope::worst_db $drift_times [raw::vector $drift v(bump_dip)] 1e9 20e-9 28e-9 0.2] 1.0 0.01
+} -result 1
+
+test envelope-5.7 {a window shorter than one period} -body {
+    envelope::worst_db $drift_times [raw::vector $drift v(drift)] 1e9 20e-9 20.2e-9 0.2
+} -returnCodes error -match glob -result {envelope: * holds no whole carrier period}
+
+test envelope-5.8 {a window past the end of the record} -body {
+    envelope::worst_db $drift_times [raw::vector $drift v(drift)] 1e9 30e-9 45e-9 0.2
+} -returnCodes error -match glob -result {envelope: window * is outside the record*}
+
+test envelope-5.9 {flat-zero envelope} -body {
+    envelope::worst_db $step_times [raw::vector $step v(zero)] 1e9 20e-9 30e-9 0.1
+} -returnCodes error -match glob -result {envelope: flat envelope*}
+
+test envelope-5.10 {zero reference} -body {
+    envelope::worst_db $drift_times [raw::vector $drift v(drift)] 1e9 20e-9 30e-9 0
+} -returnCodes error -match glob -result {envelope: the reference amplitude must be a positive number*}
 
 # Command line
 test envelope-4.1 {command line against a given reference} -body {

@@ -1,0 +1,65 @@
+ovastep headroom: Vds above Vdsat of the driver's devices with 0.36 V peak at the drain
+.include spice/ovastep.spice
+.param fc=2.45e9
+
+* supply
+Vdda vdda 0 {vdd}
+
+* state 0, enabled, static controls through a source resistance
+Ven en_src 0 {vdd}
+Ren en_src en 1k
+Vlow low 0 0
+Rb0 low b0 1k
+Rb1 low b1 1k
+Rb2 low b2 1k
+Rb3 low b3 1k
+
+* tone through 50 ohm, rescaled in the control block for 0.36 V peak at the drain
+Vsrc src 0 sin(0 0.3 {fc})
+Rsrc src rfin 50
+Rload rfout 0 50
+
+Xdut rfin rfout en b0 b1 b2 b3 vdda 0 ovastep_core
+
+.save v(xdut.xdriver.drain)
++ @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vdsat]
+.tran 5p 30n 0 10p
+.control
+set num_threads=1
+let target = 0.36
+let drive = 0.3
+
+* up to four passes, each drive the last one scaled by the drain swing it gave
+let pass = 0
+let settled = 0
+dowhile pass < 4
+  alter @vsrc[sin] = [ 0 $&drive 2.45e9 ]
+  run
+  meas tran high max v(xdut.xdriver.drain) from=20n to=30n
+  meas tran low min v(xdut.xdriver.drain) from=20n to=30n
+  let swing = (high - low)/2
+  let pass = pass + 1
+  if abs(swing - target) < 0.005
+    let settled = 1
+    break
+  end
+  let drive = drive*target/swing
+  destroy
+end
+if settled = 0
+  echo "headroom: the drain swing did not reach 0.36 V peak in four passes"
+  quit 1
+end
+
+let mn = @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+let mp = abs(@m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran mn_min min mn from=20n to=30n
+meas tran mp_min min mp from=20n to=30n
+let margin = min(mn_min, mp_min)
+echo "drain_peak_v = $&swing"
+echo "margin_mn_v = $&mn_min"
+echo "margin_mp_v = $&mp_min"
+echo "margin_v = $&margin"
+.endc
+.end
