@@ -14,7 +14,9 @@ T {Each deep n-well returns to VDDA through its own R_dn, so its junction to the
 T {sits in series with the p-well junction. Tied straight to VDDA, the wells added 0.18 dB} -400 -595 0 0 0.3 0.3 {}
 T {of reference loss at 2.5 GHz and tripled the worst state error.} -400 -570 0 0 0.3 0.3 {}
 T {series arm} -100 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS W=4 L=2.0651 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS[7:0] W=4.10 L=14.91 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/12+rcp1/12\}"
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
+T {8 stripes 4.10 x 14.91 um, 12 contacts a head: body 22.21 + heads 3.03 ohm} 60 -402 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 0 -370 0 0 {name=l8 lab=OUT}
 T {Rs 25.24 ohm, 4 dB plus the bypass loss, +0.02 dB to centre the corners} 60 -420 0 0 0.25 0.25 {}
@@ -48,7 +50,9 @@ C {capa.sym} 900 -250 0 0 {name=CWS m=1 value=2f}
 C {lab_pin.sym} 900 -280 0 0 {name=l26 lab=gS}
 C {lab_pin.sym} 900 -220 0 0 {name=l27 lab=VSS}
 T {shunt arm at IN} -100 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RPI W=2 L=7.666 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RPI[3:0] W=0.99 L=11.92 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/2+rcp1/2\}"
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
+T {4 stripes 0.99 x 11.92 um, 2 contacts a head: body 153.79 + heads 36.32 ohm} 60 -2 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l28 lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l29 lab=AI}
 T {Rp 189.9 ohm, stack Ron 25.5 ohm taken out} 60 -20 0 0 0.25 0.25 {}
@@ -115,7 +119,9 @@ C {capa.sym} 900 300 0 0 {name=CWI2 m=1 value=2f}
 C {lab_pin.sym} 900 270 0 0 {name=l68 lab=gI2}
 C {lab_pin.sym} 900 330 0 0 {name=l69 lab=VSS}
 T {shunt arm at OUT} -100 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=RPO W=2 L=7.666 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=RPO[3:0] W=0.99 L=11.92 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/2+rcp1/2\}"
+format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
+T {4 stripes 0.99 x 11.92 um, 2 contacts a head: body 153.79 + heads 36.32 ohm} 60 498 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 470 0 0 {name=l70 lab=OUT}
 C {lab_pin.sym} 0 530 0 0 {name=l71 lab=AO}
 T {Rp 189.9 ohm, stack Ron 25.5 ohm taken out} 60 480 0 0 0.25 0.25 {}
@@ -200,3 +206,22 @@ C {lab_pin.sym} 400 1110 0 0 {name=l121 lab=VSS}
 C {capa.sym} 500 1080 0 0 {name=CWGB m=1 value=5f}
 C {lab_pin.sym} 500 1050 0 0 {name=l122 lab=GB}
 C {lab_pin.sym} 500 1110 0 0 {name=l123 lab=VSS}
+T {pads to substrate, 0.106 fF/um2 of poly, half at each end} -100 1200 0 0 0.3 0.3 {}
+C {capa.sym} 0 1280 0 0 {name=CRSIN m=1 value=33.4f}
+C {lab_pin.sym} 0 1250 0 0 {name=lp1 lab=IN}
+C {lab_pin.sym} 0 1310 0 0 {name=lp2 lab=VSS}
+C {capa.sym} 100 1280 0 0 {name=CRSOUT m=1 value=33.4f}
+C {lab_pin.sym} 100 1250 0 0 {name=lp3 lab=OUT}
+C {lab_pin.sym} 100 1310 0 0 {name=lp4 lab=VSS}
+C {capa.sym} 200 1280 0 0 {name=CRPIIN m=1 value=3.4f}
+C {lab_pin.sym} 200 1250 0 0 {name=lp5 lab=IN}
+C {lab_pin.sym} 200 1310 0 0 {name=lp6 lab=VSS}
+C {capa.sym} 300 1280 0 0 {name=CRPIAI m=1 value=3.4f}
+C {lab_pin.sym} 300 1250 0 0 {name=lp7 lab=AI}
+C {lab_pin.sym} 300 1310 0 0 {name=lp8 lab=VSS}
+C {capa.sym} 400 1280 0 0 {name=CRPOOUT m=1 value=3.4f}
+C {lab_pin.sym} 400 1250 0 0 {name=lp9 lab=OUT}
+C {lab_pin.sym} 400 1310 0 0 {name=lp10 lab=VSS}
+C {capa.sym} 500 1280 0 0 {name=CRPOAO m=1 value=3.4f}
+C {lab_pin.sym} 500 1250 0 0 {name=lp11 lab=AO}
+C {lab_pin.sym} 500 1310 0 0 {name=lp12 lab=VSS}
