@@ -42,7 +42,7 @@ with the 8 dB R_g lengths made ten times longer, the error 60 ns after the edge 
 | 4 dB | 25.24 | 189.9 | 76 |
 | 8 dB | 52.69 | 92.0 | 126 |
 
-Rp is the pad alone. The stack Ron comes on top of it. Cp is a MIM cap across each Rp. It
+Rp is the pad alone. The stack Ron comes on top of it. Every pad value includes its contact heads, and atten-pad-heads.md gives the stripes that make it up. Cp is a MIM cap across each Rp. It
 lowers the arm impedance at the top of the band and offsets the bypass Coff that shunts Rs.
 The values came from a network fit on switch S-parameters simulated at tt. Each section was
 first fitted alone in 50 ohm, for its step relative to its own bypass state. Then all twelve
