@@ -65,10 +65,16 @@ crossings: views
 measure-test:
 	tclsh tests/run_measure.tcl
 
-# every configuration whole; the open list is printed whatever the verdict
+# every configuration whole, side by side; each log is printed when all are done, then the
+# open list whatever the verdict
 signoff: views
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "==== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before any design work by reviewers who saw only the
 requirements and the architecture, and who worked concrete cases through it by hand. Each
 fault they could show is listed below with its fix and the run that covers it. Cases S1 to S4
-came from a second reading of the same architecture and are handled the same way.
+came from a second reading of the same architecture and are handled the same way. Cases V1
+to V11 came from the review of the first circuit (its netlists, benches, measurement code
+and a clean-clone CI run) and are the items of the second round of work.
 
 Results are from ``signoff run signoff/ovastep.toml`` in CI (``make test``) on schematic
 netlists at tt, ss_cold, ss_hot and ff_hot, unless a row says otherwise. No block is drawn yet.
@@ -121,3 +123,70 @@ netlists at tt, ss_cold, ss_hot and ff_hot, unless a row says otherwise. No bloc
      - Simulate the flow's routed netlist in the current bench and keep clock-tree buffers off the path ahead of the gates
      - the OpenROAD flow
      - Not built yet, listed under flow in signoff/pending with this rule
+   * - V1
+     - VDDA at 1.98 V and VDDD at 1.62 V, ff, 85 C: B = 1111 in sleep holds the gate-driver inputs at the VDDD level, so their PMOS leak, 12.7 uA asleep
+     - breaks powerdown_current in use
+     - B[3:0] and BIAS_EN pass the kit's low-to-high level shifters into VDDA. The current bench feeds VDDD and its input drivers from vddd, and the locked row holds at vddd 1.62 and 1.98 V at every corner
+     - current.ipd_ua with vddd apart
+     - RESULT_V1
+   * - V2
+     - Compression steps of 10 ns read OP1dB 0.34 dB high at ss_cold, because the driver's self-bias nodes lag each step
+     - row reads high
+     - 40 ns steps. Doubling them to 80 ns moves OP1dB by 0.034 dB at ss_cold (doc/notes/compress-step-length.md)
+     - compress.op1db_dbm
+     - RESULT_V2
+   * - V3
+     - settle and wake read one carrier period at 60 and 250 ns, so a state that drifts out of band later passes
+     - row can pass a failing circuit
+     - envelope::worst_db takes the worst period from the instant to the next edge or the record's end. Its tests include an envelope that leaves the band after the instant and one excursion of each sign in both orders
+     - settle, wake, wake_late; tests/measure
+     - RESULT_V3
+   * - V4
+     - The RTL had a parameter that turned off the rising-attenuation-first rule, a fault switch in the product
+     - product holds a fault switch
+     - The parameter is gone. The one-step update is to be a patch on a copy, with the logic bench
+     - logic_bench (not built yet)
+     - Parameter removed; the fault waits for the logic bench (listed)
+   * - V5
+     - Accuracy under mismatch at ss_cold: worst of 10 samples 0.535 dB against 0.6
+     - margin of 0.065 dB before drawing
+     - The pads set the spread (the kit's pad mismatch falls with the root of their area), so they were made larger, with narrow shunt stripes
+     - accuracy_mismatch at tt and ss_cold
+     - RESULT_V5
+   * - V6
+     - The stretch row printed nothing, since the attenuator stays within 1 dB up to +22 dBm
+     - stretch row unmeasured
+     - attp1db starts at +10 dBm and prints the top step as a lower bound (compressed = 0) where it does not compress
+     - attp1db in signoff/atten.toml
+     - RESULT_V6
+   * - V7
+     - RST_N held low in sleep with CLK running kept the clock gate open, about 10 uA at ff, 85 C
+     - breaks powerdown_current in use
+     - The gate enable is EN or (RST_N and not idle)
+     - current.ipd_reset_ua (own row powerdown_reset_held)
+     - RESULT_V7
+   * - V8
+     - The kit's res_generic_po card is the body alone. Each poly contact adds rcp1, which took the 1 dB pad from 5.8 to about 18 ohm
+     - breaks accuracy on silicon while CI passes
+     - Every pad is an array of stripes, each carrying r = rcp1/N at each head, with N from the kit generator's rule N(w) = floor((w + 0.01)/0.34), and sized with its heads (doc/notes/atten-pad-heads.md). The layout script counts the contacts it draws
+     - accuracy at every corner
+     - RESULT_V8
+   * - V9
+     - A scalar step per bit cannot follow the attenuator's input reflection against the driver's output impedance
+     - breaks model (0.2 dB)
+     - Each section as a two-port in both states, the driver as a source with a complex output impedance
+     - model.err_db (not built yet)
+     - Open: the model is not built yet (listed)
+   * - V10
+     - CI took 24.6 minutes with wake at 17 and func at 14.5 minutes a corner, and more runs are coming
+     - misses the 30-minute aim
+     - The configurations run side by side, wake is split into one deck a phase (wake and wake_late), and attp1db starts at +10 dBm
+     - the CI run's time
+     - RESULT_V10
+   * - V11
+     - The settling fault planted in the schematic no longer reaches the benches once they simulate the extracted layout
+     - planted fault not caught
+     - The slip is planted in layout/atten.tcl (8 dB gate resistors ten times too long), redrawn and re-extracted. The second circuit fault is the driver's RF ten times too narrow, caught by input_match
+     - [[fault]] on settling; [[fault]] on input_match
+     - RESULT_V11
+
