@@ -2,11 +2,11 @@
 // EN starts the bias at once and holds full attenuation (B = 1111) for N_HOLD gated
 // clock edges, after which B follows D. A new code sets any added attenuation bits first
 // and clears the others at the next edge, so the gain never overshoots. When EN falls,
-// B returns to 1111, BIAS_EN drops one edge later and the clock is gated off in idle.
+// B returns to 1111, BIAS_EN drops one edge later and the clock is gated off in idle
+// or while RST_N is held low.
 
 module ovastep_seq #(
-  parameter int N_HOLD = 4,
-  parameter bit ATTENUATE_FIRST = 1'b1
+  parameter int N_HOLD = 4
 ) (
   input  logic       CLK,
   input  logic       RST_N,
@@ -30,13 +30,16 @@ module ovastep_seq #(
   // Clock gate
   // The enable includes EN itself, not a registered copy, so that the first edge after
   // EN already counts. EN is launched on a rising edge and is stable while CLK is low.
+  // RST_N low closes the gate, because every flop is then held by its asynchronous reset
+  // and a macro kept in reset must sleep as deeply as an idle one.
   assign idle = rst_n_sync && !awake && !bias_hold && count == '0 && B == 4'b1111;
 
-  ovastep_clkgate clock_gate (.CLK(CLK), .GATE(EN || !idle), .GCLK(gated_clk));
+  ovastep_clkgate clock_gate (.CLK(CLK), .GATE(EN || (RST_N && !idle)), .GCLK(gated_clk));
 
   // Reset release
-  // The synchroniser sits behind the gate too. While it has not released, idle is false,
-  // so it sees edges until its output rises and then stops with the rest.
+  // The synchroniser sits behind the gate too. Once RST_N is high and it has not yet
+  // released, idle is false, so it sees edges until its output rises and then stops with
+  // the rest.
   always_ff @(posedge gated_clk or negedge RST_N)
     if (!RST_N) release_sync <= 2'b00;
     else        release_sync <= {release_sync[0], 1'b1};
@@ -69,7 +72,7 @@ module ovastep_seq #(
       B <= 4'b1111;
     else if (!EN || count != HOLD_DONE)
       B <= 4'b1111;
-    else if (ATTENUATE_FIRST && (D & ~B) != 4'b0000)
+    else if ((D & ~B) != 4'b0000)
       B <= B | D;
     else
       B <= D;

@@ -21,8 +21,25 @@ Cw_b3 B3 VSS 15f
 
 * macro: RF core under the sequencer
 .subckt ovastep RFIN RFOUT EN CLK RST_N D0 D1 D2 D3 VDDA VDDD VSS
-Xseq CLK RST_N EN D0 D1 D2 D3 bias_en b0 b1 b2 b3 VDDD VSS ovastep_seq
+Xseq CLK RST_N EN D0 D1 D2 D3 bias_en_d b0_d b1_d b2_d b3_d VDDD VSS ovastep_seq
 Xcore RFIN RFOUT bias_en b0 b1 b2 b3 VDDA VSS ovastep_core
+
+* level shifters, VDDD to VDDA
+* A VDDD high under a higher VDDA leaves the PMOS it drives partly on, so every sequencer
+* output reaches VDDA through a shifter. B drives a gate-driver input of a few fF (drive 1);
+* BIAS_EN drives the bias and driver enable gates, some 60 fF with its wire (drive 2).
+Xls_en bias_en_d VDDD VSS VDDA VDDA bias_en sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2
+Xls_b0 b0_d VDDD VSS VDDA VDDA b0 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
+Xls_b1 b1_d VDDD VSS VDDA VDDA b1 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
+Xls_b2 b2_d VDDD VSS VDDA VDDA b2 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
+Xls_b3 b3_d VDDD VSS VDDA VDDA b3 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
+
+* wire estimates, sequencer to the shifters
+Cw_en_d bias_en_d VSS 10f
+Cw_b0_d b0_d VSS 10f
+Cw_b1_d b1_d VSS 10f
+Cw_b2_d b2_d VSS 10f
+Cw_b3_d b3_d VSS 10f
 
 * wire estimates, pins to the sequencer
 Cw_clk CLK VSS 10f

@@ -19,12 +19,15 @@ only cell that sees CLK, so the logic costs almost nothing in power-down.
 | Parameter | Default | Meaning |
 |---|---|---|
 | N_HOLD | 4 | edges with B held at 1111 before the code is loaded |
-| ATTENUATE_FIRST | 1 | 0 applies a new code in one step, which can overshoot |
+
+The outputs are at the VDDD level. In the macro each passes a level shifter into VDDA before
+it reaches the bias or a gate driver (see level-shifters.md).
 
 ## Operation
 
 Idle is the reset state: B = 1111, BIAS_EN low, hold counter clear, and the reset
-synchroniser released. The clock gate is enabled by EN or by any state other than idle.
+synchroniser released. The clock gate is enabled by EN, or by RST_N high together with any
+state other than idle.
 Because EN itself (not a registered copy) opens the gate and EN is stable while CLK is low,
 the first rising edge after EN already reaches the flops.
 
@@ -39,7 +42,12 @@ sets and clears bits at the same time, so the gain never overshoots.
 
 When EN falls, the next edge sets B to 1111 and the one after drops BIAS_EN. The logic is
 then idle and the gate closes. The reset synchroniser sits behind the same gate, which is
-open while it has not released, so it gets exactly the edges it needs.
+open from the release of RST_N until the synchroniser has released, so it gets exactly the
+two edges it needs. While RST_N is low every flop is held by its asynchronous reset and the
+gate stays closed, so a macro kept in reset with CLK running sleeps like an idle one.
+
+The update rule is fixed in the RTL. The one-step update that the logic bench must catch is
+a patch applied to a copy, never a parameter of the product.
 
 ## Implementation
 
@@ -59,10 +67,11 @@ ties VPWR and VPB to VDDD and VGND and VNB to VSS, and adds one wire capacitor t
 every net: 1 fF plus 0.5 fF for each cell input on the net. The deck must include the kit
 cells itself.
 
-The first cut maps to 43 cells: 7 dfrtp_1, 4 dfstp_1, 1 dlclkp_1, 5 buf_4, 1 conb_1 (the
-synchroniser's constant) and 25 gates (a211o_1, a21oi_1, clkinv_1, nand2_1, nand2b_1,
-nand3_1, nand3b_1, nand4b_1, nor2_1, nor2b_1, nor3b_1, o2111ai_1, o21ai_0, or2_0, or3_1,
-or4_1).
+The design maps to 45 cells: 7 dfrtp_1, 4 dfstp_1, 1 dlclkp_1, 5 buf_4, 1 conb_1 (the
+synchroniser's constant) and 27 gates (a211o_1, a21oi_1, clkinv_1, nand2_1, nand2b_1,
+nand3_1, nand3b_1, nand4b_1, nor2_1, nor2b_1, nor3b_1, nor4_1, o2111ai_1, o21ai_0, or2_0,
+or4_1). Every one of them is a [[cell]] with parasitics = "c" in signoff/ovastep.toml, so a
+change in the mapping must be carried there.
 
 ## First-cut results
 
@@ -70,7 +79,16 @@ These come from testbenches that are not kept in the repository. Icarus ran the 
 the gate netlist (kit Verilog models, unit delays) through reset, wake at both EN phases,
 codes 0 15 7 8 7 5 10, D changing during an update, 200 random codes and EN falling back to
 idle. Both passed, with no gated clock edge and no flop change while idle and no unknown
-output after reset. With ATTENUATE_FIRST = 0 the same bench reports 108 failures.
+output after reset. With the update rule switched off (then a parameter) the same bench
+reported 108 failures.
+
+After the reset fix below, a second bench that is not kept either ran the RTL and the gate
+netlist (kit Verilog models, unit delays) with RST_N held low for 20 clock edges at the
+start and again for 20 edges in sleep, and with EN raised while RST_N was low. The gated
+clock gave no edge while RST_N was low and exactly two after each release, B stayed at 1111
+while reset was held, and the bench's own wake-up, code 7 to 8 and EN-fall checks passed.
+The RTL before the fix let every one of the 20 clock edges through while reset was held,
+at the start and in sleep alike.
 
 ngspice ran the SPICE view with the kit cells, 1 ns source edges through sky130_fd_sc_hd__buf_2
 drivers on their own supply and a sky130_fd_sc_hd__inv_4 load on every output.
@@ -93,3 +111,18 @@ cannot connect by vector. We dropped it and the SPICE writer expands vector port
 The gate netlist bench first failed on every code because it read the outputs 0.5 ns after
 the edge, well within the unit delays of the clock gate, flop and buffer. Reading them 6 ns
 after the edge and launching D and EN 3 ns after it fixed the bench, not the design.
+
+## Reset held in sleep
+
+The first clock gate was enabled by EN or not idle, and idle needs the synchronised reset.
+With RST_N held low in sleep and CLK running, idle was never reached, so the gate stayed
+open and all 11 flops were clocked at 32 MHz, some 10 uA at ff, 85 C by Liberty's clock-pin
+energy. No bench held reset in sleep, so nothing showed it.
+
+The enable is now EN or (RST_N and not idle). A flop held by its asynchronous reset needs no
+clock, and once RST_N rises the gate opens for the synchroniser's two edges and closes again
+in idle. The change in the gate logic moved the mapping from or3_1 to nor4_1. The current
+bench now keeps a third macro asleep with RST_N low and CLK running from the start
+(current.ipd_reset_ua, row powerdown_reset_held). Its gated clock stays below 1 mV, and at
+85 C it draws 0.63 to 0.72 uA at tt and 2.51 to 2.63 uA at ff_hot with VDDD at 1.62 or
+1.98 V.
