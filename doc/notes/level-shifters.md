@@ -23,8 +23,14 @@ input stage then swings to VDDD, which only turns the NMOS of the VDDA latch on 
 PMOS gate in the VDDA domain is driven from VDDD.
 
 With the shifters in place, B sits at VDDA in sleep while the sequencer's own output stays at
-VDDD, and BIAS_EN is at 0 V. At ff_hot the shifter adds about 0.1 ns to the B edge (50%
-points). The current bench at 85 C gave:
+VDDD, in both orders of the supplies, and BIAS_EN is at 0 V. The shifter adds about 0.1 ns
+to the B edge at ff_hot and 0.5 ns at ss_hot (50% points), and BIAS_EN follows the EN pin
+within 1.1 ns at ss_hot. Awake, the VDDA current at ff_hot is 19.33 mA with VDDD at either
+1.62 or 1.98 V, so BIAS_EN no longer moves the bias. The wake bench at tt reads 0.001 dB.
+The start bench drives the bias's EN from a kit buffer, not through the shifter, so its
+40.8 ns at tt does not include the shifter's delay.
+
+The current bench at 85 C gave:
 
 | Corner | VDDA | VDDD | Asleep | Of which VDDA | Clock stopped | Reset held |
 |---|---|---|---|---|---|---|
