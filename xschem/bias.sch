@@ -113,14 +113,14 @@ C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
 T {8 x M1, 370 uA into the replica} 540 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M6
 L=0.15
-W=10
-nf=2
+W=20
+nf=4
 mult=1
-ad=1.45
-pd=10.58
-as=2.9
-ps=21.16
-nrd=0.029 nrs=0.029
+ad=2.9
+pd=21.16
+as=4.35
+ps=31.74
+nrd=0.0145 nrs=0.0145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 620 -170 0 1 {name=l29 lab=VBP}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 620 -230 0 1 {name=l31 lab=vdd_rep}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=VDDA}
-T {MP/28, two of its 5 um fingers} 540 -150 0 0 0.22 0.22 {layer=4}
+T {MP/28, four of its 5 um fingers} 540 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MHR
 L=0.15
 W=48

@@ -32,14 +32,14 @@ C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
 T {200 um in 5 um fingers, about 70 mS at 11 mA} 140 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
 L=0.15
-W=280
-nf=56
+W=560
+nf=112
 mult=1
-ad=40.6
-pd=296.24
-as=42.05
-ps=306.82
-nrd=0.001 nrs=0.001
+ad=81.2
+pd=592.48
+as=82.65
+ps=603.06
+nrd=0.0005 nrs=0.0005
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -47,17 +47,17 @@ C {lab_pin.sym} 220 -170 0 1 {name=l12 lab=drain}
 C {lab_pin.sym} 180 -200 0 0 {name=l13 lab=pgate}
 C {lab_pin.sym} 220 -230 0 1 {name=l14 lab=vdd_sw}
 C {lab_pin.sym} 220 -200 0 1 {name=l15 lab=VDDA}
-T {mirror of M6 (x28), sets the stage current, adds 40 mS} 140 -150 0 0 0.22 0.22 {layer=4}
+T {mirror of M6 (x28), sets the stage current, wide for a low Vdsat at ss_hot} 140 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=MLS
 L=0.15
-W=48
-nf=8
+W=72
+nf=12
 mult=1
-ad=6.96
-pd=50.32
-as=8.7
-ps=62.9
-nrd=0.006 nrs=0.006
+ad=10.44
+pd=75.48
+as=12.18
+ps=88.06
+nrd=0.004 nrs=0.004
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
 C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=VBP}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
-T {1.5 mA through RF holds the drain 0.19 V below the NMOS gate, for PMOS headroom at 1.62 V} 140 -400 0 0 0.22 0.22 {layer=4}
+T {1.1 mA through RF holds the drain 0.14 V below the NMOS gate, for PMOS headroom at 1.62 V. More shift costs NMOS headroom at ff_hot} 140 -400 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RF
 W=5.73
 L=1
@@ -107,7 +107,7 @@ T {turns MP off within a few ns of EN falling, before the header drains the bypa
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CP1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l30 lab=pgate}
 C {lab_pin.sym} 800 -270 0 0 {name=l31 lab=gate}
-T {one piece, 1.8 pF against 0.3 pF of PMOS Cgs} 740 -250 0 0 0.22 0.22 {layer=4}
+T {one piece, 1.8 pF against 0.6 pF of PMOS Cgs. Two pieces slowed bias start-up to 114 ns at ss_cold} 740 -250 0 0 0.22 0.22 {layer=4}
 T {PMOS gate coupling} 800 -390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CVB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 0 {name=l32 lab=VDDA}

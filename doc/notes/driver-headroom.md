@@ -8,5 +8,65 @@ Vds - Vdsat - 0.36 V of only 0.09 V while MN had more than 0.4 V to spare. Widen
 MLS (gate on VBP) sources current into `gate`, which flows through RF to the drain, so the
 drain sits below the NMOS gate. At 24 um (0.7 mA) it fixed ss_cold but left MP with 0.03 V
 at ss_hot, where the stage runs at 9.8 mA from 1.62 V. At 48 um (1.5 mA, 0.19 V of shift at
-tt) the margins are at least 0.10 V for both devices at tt, ss_cold, ss_hot and ff_hot.
-The shift grows with the stage current, so MN keeps the least at ff_hot (0.14 V).
+tt) the operating-point margins were at least 0.10 V for both devices at tt, ss_cold, ss_hot
+and ff_hot.
+
+## Margin at each instant
+
+Those figures subtracted the 0.36 V peak from the operating point's Vds - Vdsat. The
+headroom bench (driver with bias, attenuator in state 0, 50 ohm load, 0.36 V peak at the
+drain) takes Vdsat at each instant instead. Vdsat rises when the gate swings up, so the
+margin is lower, and the 48 um design failed at two corners:
+
+| Corner | MN (V) | MP (V) | Level shift (V) | Supply current (mA) |
+|---|---|---|---|---|
+| tt | 0.141 | 0.250 | 0.183 | 10.8 |
+| ss_cold | 0.175 | 0.168 | 0.106 | 5.5 |
+| ss_hot | 0.110 | 0.033 | 0.184 | 9.4 |
+| ff_hot | 0.054 | 0.261 | 0.276 | 19.3 |
+
+The level shift only moves margin between the two devices. Their sum is the switched supply
+less twice the swing and the two peak Vdsat values, and at ss_hot that sum was 0.14 V, so no
+shift could give both 0.1 V. MP was the larger part: it ran at Vsg = 1.10 V at ss_hot and
+its peak Vdsat was near 0.47 V. At ff_hot the shift had grown with the stage current and RF
+to 0.28 V and taken MN's margin.
+
+So we widened MP (and M6 with it, to keep the 28:1 mirror and the stage current) and cut
+the level shift. Three attempts were run with `signoff sim` on the schematic. In the
+tables, "base" is the 48 um design above.
+
+| Attempt | Change |
+|---|---|
+| 1 | MP 280 to 560 um, M6 10 to 20 um, MLS 48 to 72 um (0.75 of the old shift), CP two pieces (3.6 pF) |
+| 2 | as 1 with CP back to one piece (1.8 pF) |
+
+Headroom margin, MN / MP (V):
+
+| Corner | base | 1 | 2 |
+|---|---|---|---|
+| tt | 0.141 / 0.250 | 0.195 / 0.307 | 0.185 / 0.314 |
+| ss_cold | 0.175 / 0.168 | 0.242 / 0.198 | 0.226 / 0.221 |
+| ss_hot | 0.110 / 0.033 | 0.171 / 0.096 | 0.158 / 0.103 |
+| ff_hot | 0.054 / 0.261 | 0.115 / 0.326 | 0.112 / 0.333 |
+
+The other rows at tt / ss_cold / ss_hot / ff_hot:
+
+| Figure | base | 1 | 2 |
+|---|---|---|---|
+| sparam.gain0_db | 4.79 / 4.78 / 4.97 / 2.84 | 5.19 / 5.08 / 5.38 / 3.39 | 4.93 / 4.82 / 5.14 / 3.08 |
+| sparam.s11_db | -12.4 / -14.8 / -14.7 / -11.6 | -11.1 / -11.9 / -12.2 / -10.4 | -11.7 / -12.4 / -12.7 / -11.0 |
+| sparam.att_err_db | 0.142 / 0.326 / 0.219 / 0.323 | 0.160 / 0.345 / 0.252 / 0.373 | 0.148 / 0.331 / 0.239 / 0.363 |
+| compress.op1db_dbm | +2.15 / -2.14 / +0.41 / +4.02 | not run / -0.22 / +1.76 / +5.13 | +3.03 / -1.28 / +1.34 / +4.94 |
+| stab.pm_deg | 137 / 131 / 133 / 137 | 141 / 134 / 137 / 139 | 139 / 132 / 135 / 139 |
+| start.settle_ns | 40.8 / 66.8 / 54.7 / 25.9 | 70.2 / 114 / 91.7 / 45.8 | 41.4 / 68.2 / 55.2 / 26.3 |
+
+Attempt 1 nearly closed ss_hot, but the second CP piece slowed start-up to 114 ns at
+ss_cold. EN low parks `pgate` at VDDA, and on wake the charge on CP and the PMOS gate has to
+come out through RPB and VBP, which M5 sinks at only 0.26 mA at ss_cold. With one piece the
+start-up is back at its old figures and every corner meets 0.1 V. The smaller CP also lets
+`pgate` swing a little less, which is worth a few millivolts of MP margin at ss_hot. Note that
+the least margins (MP at ss_hot, MN at ff_hot) are thin, at 3 and 12 mV.
+
+Note also that the base design already missed op1db at ss_cold (-2.14 dBm) once compress
+moved to 40 ns steps. The compression was partly a headroom limit, so attempt 2 brings it
+back to -1.28 dBm.
