@@ -14,14 +14,14 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
 T {Complementary shunt-feedback stage} 0 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN
 L=0.15
-W=200
-nf=40
+W=220
+nf=44
 mult=1
-ad=29
-pd=211.6
-as=30.45
-ps=222.18
-nrd=0.0014 nrs=0.0014
+ad=31.9
+pd=232.76
+as=33.35
+ps=243.34
+nrd=0.0013 nrs=0.0013
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
@@ -29,7 +29,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=drain}
 C {lab_pin.sym} 180 0 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 220 30 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
-T {200 um in 5 um fingers, about 70 mS at 11 mA} 140 50 0 0 0.22 0.22 {layer=4}
+T {220 um in 5 um fingers. Its lower Vgs drops the drain, which gives MP margin at ss_hot} 140 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
 L=0.15
 W=560
@@ -50,14 +50,14 @@ C {lab_pin.sym} 220 -200 0 1 {name=l15 lab=VDDA}
 T {mirror of M6 (x28), sets the stage current, wide for a low Vdsat at ss_hot} 140 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=MLS
 L=0.15
-W=72
+W=66
 nf=12
 mult=1
-ad=10.44
-pd=75.48
-as=12.18
-ps=88.06
-nrd=0.004 nrs=0.004
+ad=9.57
+pd=69.48
+as=11.165
+ps=81.06
+nrd=0.0044 nrs=0.0044
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
 C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=VBP}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
-T {1.1 mA through RF holds the drain 0.14 V below the NMOS gate, for PMOS headroom at 1.62 V. More shift costs NMOS headroom at ff_hot} 140 -400 0 0 0.22 0.22 {layer=4}
+T {1.0 mA through RF holds the drain 0.13 V below the NMOS gate, for PMOS headroom at 1.62 V. More shift costs NMOS headroom at ff_hot} 140 -400 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RF
 W=5.73
 L=1

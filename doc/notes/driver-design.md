@@ -2,16 +2,15 @@
 
 The driver is one complementary current-reuse common-source stage (MN and MP) with a
 res_high_po feedback resistor RF from `drain` to `gate`. The input resistance is
-(Rf + RL)/(1 + gm RL), so with about 110 mS of total gm and RF at 130 ohm the input sits near
-50 ohm with no coil. The NMOS gate takes its DC through RF. The PMOS gate (`pgate`) is AC
+(Rf + RL)/(1 + gm RL), so with RF at 130 ohm the input sits near 50 ohm with no coil. The NMOS gate takes its DC through RF. The PMOS gate (`pgate`) is AC
 coupled from `gate` by CP and biased from VBP through RPB, so MP is a 28:1 mirror of the
 replica M6 in the bias block and sets the stage current. MH1 and MH2 form the supply header.
 They are switches only and the NMOS source sits directly on VSS, because a footer with the
 same drop would degenerate the NMOS, and the header alone already cuts the only DC path.
 The 11 pF bypass CD returns the PMOS signal current locally.
 
-MLS sources 1.5 mA from the switched supply into `gate`. That current flows through RF into
-the drain, so the drain sits 0.19 V below the NMOS gate. Without it the drain follows the
+MLS sources 1.0 mA from the switched supply into `gate`. That current flows through RF into
+the drain, so the drain sits 0.13 V below the NMOS gate. Without it the drain follows the
 NMOS Vgs, which rises at ss_cold while the supply falls, and MP runs out of headroom.
 
 Both coupling caps are 14 pieces of cap_mim_m3_1 at 30 x 30 um, the largest size the kit's
@@ -38,17 +37,17 @@ the loop at the `gate` end of XRF.
 
 EN low turns the header off through the local inverter (MIP, MIN), and MPG pulls `pgate` to
 VDDA at the same moment. The bias parks VBP at VDDA as well, so MP stays off in series with
-the header and the stack leaks 0.53 uA at ff_hot.
+the header. With the 280 um MP the stack leaked 0.53 uA at ff_hot.
 
 ## Key sizes
 
 | Device | Size | Reason |
 |---|---|---|
-| MN | 200/0.15 um, 40 fingers | about 70 mS at 11 mA, 0.16 pF of Cgg |
-| MP | 280/0.15 um, 56 fingers | about 40 mS, 28 times M6 in the bias |
+| MN | 220/0.15 um, 44 fingers | gm for the match, and a drain low enough for MP at ss_hot |
+| MP | 560/0.15 um, 112 fingers | 28 times M6 in the bias, wide for a low Vdsat at ss_hot |
 | RF | res_high_po 5.73 x 1.0 um, 130 ohm | input match, tracks RB over the res corners |
-| MLS | 48/0.15 um | 1.5 mA level shift through RF |
-| CP, RPB | 1.8 pF, 1.8 kohm | 50 MHz corner, short wake-up |
+| MLS | 66/0.15 um | 1.0 mA level shift through RF |
+| CP, RPB | 1.8 pF, 1.8 kohm | one MIM piece, so wake-up stays short |
 | MH1, MH2 | 2 x 672/0.15 um | 31 mV drop at tt, 48 mV at ff_hot |
 | CIN, COUT | 14 x 30 x 30 um each | 0.15 dB or less each at 0.4 GHz at cap low |
 | CD | 6 x 30 x 30 um | header bypass |
@@ -57,33 +56,38 @@ The header is split in two because the pfet model bins stop at a total width of 
 
 ## Results
 
-Schematic figures from development ngspice decks, not kept in the repository, with the bias block loaded, a 50 ohm source, a
-50 ohm load and a 20 kohm bleed on OUT. S-parameters come from `.sp` with 50 ohm ports. The
-headroom margin is Vds - Vdsat - 0.36 V at the operating point, so it must be at least
-0.1 V. OP1dB comes from a power sweep of 60 ns transients at 2.45 GHz.
+Figures from `signoff sim signoff/ovastep.toml BENCH --corner CORNER --samples 0` on the
+schematic. The headroom, sparam, compress and stab benches see the driver with its bias
+and the attenuator in state 0 (sparam over all states), so gain and S11 are those of the
+whole core. The headroom margin is the least Vds - Vdsat over a cycle with 0.36 V peak at
+the drain (the headroom note has the attempts that led here). The whole circuit with the
+sequencer gives func.err_db of 0.135 dB at tt.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| S21, 0.4 to 2.5 GHz (dB) | 5.81 to 6.04 | 6.17 to 6.33 | 6.27 to 6.44 | 4.38 to 4.75 |
-| S11, worst in band (dB) | -12.1 | -13.0 | -12.9 | -11.4 |
-| OP1dB at 2.45 GHz (dBm) | +4.3 | +0.4 | +3.0 | +5.1 |
-| Driver current (mA) | 11.23 | 5.83 | 9.77 | 19.98 |
-| MN margin (V) | 0.23 | 0.33 | 0.20 | 0.14 |
-| MP margin (V) | 0.30 | 0.20 | 0.10 | 0.35 |
-| Header drop (mV) | 31 | 20 | 33 | 48 |
-| Loop phase margin (deg) | 139 at 173 MHz | 130 at 132 MHz | 129 at 124 MHz | 142 at 176 MHz |
-| Loop gain, highest in band | 0.79 | 0.69 | 0.67 | 0.78 |
-| Sleep current, driver (uA) | | | | 0.53 |
+| MN headroom margin (V) | 0.187 | 0.223 | 0.159 | 0.114 |
+| MP headroom margin (V) | 0.321 | 0.230 | 0.112 | 0.344 |
+| Level shift, gate to drain (V) | 0.132 | 0.073 | 0.131 | 0.210 |
+| VDDA current, RF core (mA) | 10.89 | 5.31 | 9.29 | 20.33 |
+| sparam.gain0_db | 5.12 | 4.96 | 5.33 | 3.33 |
+| sparam.s11_db | -11.4 | -12.2 | -12.5 | -10.7 |
+| compress.op1db_dbm | +2.88 | -1.52 | +1.21 | +4.94 |
+| stab.pm_deg | 141 | 133 | 137 | 140 |
+| start.settle_ns | 41.3 | 68.1 | 54.9 | 26.0 |
 
 The loop gain comes from a Tian probe (a 0 V source in series and a 0 A current source, two
 AC runs) at the `gate` end of XRF, swept from 1 MHz to 20 GHz with the real coupling caps.
-Each corner has exactly one crossover and the phase never reaches 180 degrees.
 
 ## Open points
 
-- OP1dB at ss_cold is +0.4 dBm, below the +1 dBm aim. The constant-gm bias gives the stage
-  only 5.8 mA there, and the compression is current-limited.
-- The crossings outside the locked corners give an MP margin of 0.05 V at ff, 1.62 V,
-  85 C, and S11 of -9.5 dB at ff, 1.98 V, -40 C.
+- OP1dB at ss_cold is -1.52 dBm, 0.48 dB above the row. The constant-gm bias gives the stage
+  only 5.3 mA there, and the compression is current-limited.
+- The least headroom margins are MP at ss_hot and MN at ff_hot, 12 and 14 mV above the row.
+- The crossings outside the locked corners gave an MP margin of 0.05 V at ff, 1.62 V, 85 C
+  and S11 of -9.5 dB at ff, 1.98 V, -40 C with the 280 um MP and the operating-point margin.
+  They have not been rerun with the headroom bench or the present sizes.
 - Driver current at ff_hot is 20 mA, the constant-gm spread (0.52 to 1.78 of tt).
-- S22 is -8.3 dB at tt and -6.1 dB at ff_hot. The attenuator sees this source.
+- S22 was -8.3 dB at tt and -6.1 dB at ff_hot with the 280 um MP, and has not been rerun.
+  The attenuator sees this source.
+- The sleep current of the driver (0.53 uA at ff_hot with the 280 um MP) has not been
+  measured with the present sizes.
