@@ -84,6 +84,10 @@ The base design already missed op1db at ss_cold (-2.14 dBm) once compress moved 
 steps. The compression there was partly a headroom limit, and every attempt brings it back
 above -2 dBm.
 
+For attempt 4, wake and wake_late were also run at ss_cold (0.024 and 0.039 dB) and at
+ff_hot (0.018 and 0.018 dB), against 0.5 dB. The driver's RF fault still fails input_match at
+all four corners (S11 of -0.9 to -2.3 dB).
+
 The supply current bench was not run. `signoff sim` refuses it (SIGNOFF ERROR: the deck of
 bench current never uses {vddd}), because benches/current.sp feeds VDDD from {vdd} while the
 powerdown_current row sets vddd. The VDDA current of the RF core (bias, driver and attenuator) at
