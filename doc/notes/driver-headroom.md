@@ -18,7 +18,7 @@ headroom bench (driver with bias, attenuator in state 0, 50 ohm load, 0.36 V pea
 drain) takes Vdsat at each instant instead. Vdsat rises when the gate swings up, so the
 margin is lower, and the 48 um design failed at two corners:
 
-| Corner | MN (V) | MP (V) | Level shift (V) | Supply current (mA) |
+| Corner | MN (V) | MP (V) | Level shift (V) | VDDA current, RF core (mA) |
 |---|---|---|---|---|
 | tt | 0.141 | 0.250 | 0.183 | 10.8 |
 | ss_cold | 0.175 | 0.168 | 0.106 | 5.5 |
