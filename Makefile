@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
 SEQ := build/seq/ovastep_seq.spice
 
-.PHONY: all views datasheet test measure-test signoff clean
+.PHONY: all views layout datasheet test measure-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views datasheet
@@ -33,6 +33,20 @@ build/netlist/atten.spice: $(SECTIONS:%=build/xschem/%.spice) build/xschem/gated
 	@mkdir -p build/netlist
 	tclsh scripts/leaf.tcl $@ $(filter %.spice,$^)
 
+# attenuator layout, and its schematic as LVS sees it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/atten.gds build/netlist/atten_lvs.spice
+
+build/layout/atten.gds: layout/atten.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/atten.tcl > build/layout/atten.log 2>&1 < /dev/null
+	@test -s $@ || { tail -5 build/layout/atten.log; echo "magic wrote no $@"; exit 1; }
+
+build/netlist/atten_lvs.spice: build/netlist/atten.spice scripts/lvs_netlist.tcl
+	tclsh scripts/lvs_netlist.tcl $@ $<
+
 # sequencer: Yosys to sky130_fd_sc_hd, then a SPICE view with wire estimates
 build/seq/ovastep_seq.v: rtl/ovastep_seq.sv rtl/ovastep_clkgate.sv scripts/synth.tcl
 	@mkdir -p build/seq
@@ -52,7 +66,7 @@ measure-test:
 	tclsh tests/run_measure.tcl
 
 # every configuration whole; the open list is printed whatever the verdict
-signoff: views
+signoff: views layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
