@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
 SEQ := build/seq/ovastep_seq.spice
 
-.PHONY: all views layout datasheet test measure-test signoff clean
+.PHONY: all views layout extracted datasheet test measure-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views datasheet
@@ -36,7 +36,7 @@ build/netlist/atten.spice: $(SECTIONS:%=build/xschem/%.spice) build/xschem/gated
 # attenuator layout, and its schematic as LVS sees it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/atten.gds build/netlist/atten_lvs.spice
+layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice
 
 build/layout/atten.gds: layout/atten.tcl
 	@mkdir -p build/layout
@@ -47,6 +47,13 @@ build/layout/atten.gds: layout/atten.tcl
 build/netlist/atten_lvs.spice: build/netlist/atten.spice scripts/lvs_netlist.tcl
 	tclsh scripts/lvs_netlist.tcl $@ $<
 
+# the simulated netlist: signoff's RC extraction with the well diodes and pad heads added
+extracted: build/layout/atten_sim.spice
+
+build/layout/atten_sim.spice: build/layout/atten.gds build/netlist/atten_lvs.spice scripts/extracted.tcl signoff/atten.toml
+	signoff extract signoff/atten.toml atten -D netlist= > build/layout/extract.log 2>&1 || { tail -3 build/layout/extract.log; exit 1; }
+	tclsh scripts/extracted.tcl $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
+
 # sequencer: Yosys to sky130_fd_sc_hd, then a SPICE view with wire estimates
 build/seq/ovastep_seq.v: rtl/ovastep_seq.sv rtl/ovastep_clkgate.sv scripts/synth.tcl
 	@mkdir -p build/seq
@@ -56,7 +63,7 @@ $(SEQ): build/seq/ovastep_seq.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $@
 
 # datasheet benches at typical, one thread each
-datasheet: views
+datasheet: views layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/ovastep.toml $$bench --corner tt --samples 0 > build/datasheet.$$bench.log 2>&1 & \
 	done; wait

@@ -356,7 +356,7 @@ proc section_cell {name spec gd} {
 
     # series switch and its pad
     place ${name}_ms 0 0
-    lappend wells [list MS [dict get $ms pw2dn] [dict get $ms ps2dn]]
+    lappend wells [list MS [dict get $ms pw2dn] [dict get $ms ps2dn] 0 [dict get $ms dx] $dys]
     lappend pins [list [dict get $ms pin] 1.5 $msg GB] [list [dict get $ms pin] 0 $msb VSS] \
         [list [dict get $ms pin] -1.5 $msd VDDA]
     set xrs [expr {[dict get $ms dx] + 1.9 + $rsw / 2.0}]
@@ -404,7 +404,7 @@ proc section_cell {name spec gd} {
         set y2 [expr {$y1 + 2.0 * $dyp + $well_space}]
         foreach yc [list $y1 $y2] n {1 2} {
             place ${name}_mp 0 [expr {$s * $yc}] $flip
-            lappend wells [list M$arm$n [dict get $mp pw2dn] [dict get $mp ps2dn]]
+            lappend wells [list M$arm$n [dict get $mp pw2dn] [dict get $mp ps2dn] [expr {$s * $yc}] [dict get $mp dx] $dyp]
             set pin [dict get $mp pin]
             lappend pins [list $pin [expr {$s * $yc - $s * 1.5}] $mpg G] \
                 [list $pin [expr {$s * $yc}] $mpb VSS] [list $pin [expr {$s * $yc + $s * 1.5}] $mpd VDDA]
@@ -586,13 +586,21 @@ save atten
 
 gds write [file tail $out]
 set handle [open [file rootname [file tail $out]].drawn w]
-puts $handle "# section instance, device, figures drawn by layout/atten.tcl"
+puts $handle "# well: section, switch, pw2dn area perim, ps2dn area perim, deep n-well llx lly urx ury"
+puts $handle "# heads: section, pad, contacts of each head"
 foreach p $placed {
-    lassign $p inst cell
+    lassign $p inst cell bit xo flip
     set g [dict get $geo $inst]
+    set s [expr {$flip ? -1 : 1}]
     foreach well [dict get $g wells] {
-        lassign $well dev pw ps
-        puts $handle "well $inst $dev [format %.3f [lindex $pw 0]] [format %.3f [lindex $pw 1]] [format %.3f [lindex $ps 0]] [format %.3f [lindex $ps 1]]"
+        lassign $well dev pw ps yc dx dy
+        # on the grid, as placed and drawn
+        set xc [q $xo]
+        set yc [q [expr {$s * $yc}]]
+        set box [list [expr {$xc - [q $dx]}] [expr {$yc - [q $dy]}] [expr {$xc + [q $dx]}] [expr {$yc + [q $dy]}]]
+        set figures {}
+        foreach v [concat $pw $ps $box] { lappend figures [format %.3f $v] }
+        puts $handle "well $inst $dev [join $figures]"
     }
     foreach head [dict get $g heads] {
         puts $handle "heads $inst [join $head]"

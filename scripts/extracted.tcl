@@ -1,0 +1,169 @@
+# The attenuator's simulated netlist from its extraction:
+#   tclsh scripts/extracted.tcl OUT EXTRACTED DRAWN SCHEMATIC
+# EXTRACTED is signoff's Magic extraction (flat, schematic net names, wiring capacitance), DRAWN is
+# build/layout/atten.drawn, SCHEMATIC the collected netlist that names each section's nets.
+# Two things Magic leaves out are added from the drawn figures:
+# - each switch's well junctions as the kit's pw2dn and ps2dn diodes with the drawn areas and
+#   perimeters. They replace Magic's plate capacitance between the body, the deep n-well and
+#   the substrate, which would count the same junctions twice.
+# - each res_generic_po pad's contact heads, rcp1 over each head's contact count, in series
+#   through the kit's mrcp1 card (the pad's own card is the body alone).
+# Any switch or pad not found exactly once stops the script.
+
+proc fail {message} {
+    puts stderr "extracted.tcl: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {[catch {open $path} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# base name of an RC piece: n1__a_7629_n1000t29 is a piece of n1
+proc base {net} {
+    set i [string first __ $net]
+    if {$i < 0} { return [string tolower $net] }
+    return [string tolower [string range $net 0 [expr {$i - 1}]]]
+}
+
+# Magic names a well net after its lower left corner: well_35_22_n8_285_dw is (35.22, -8.285)
+proc coordinate {value} {
+    return [string map {. _ - n} [format %g $value]]
+}
+
+lassign $argv target extracted drawn schematic
+if {$schematic eq ""} { fail "usage: extracted.tcl OUT EXTRACTED DRAWN SCHEMATIC" }
+
+# section nets from the schematic's top level
+set section_nets {}
+set inside 0
+foreach line [split [string map {"\n+" " "} [slurp $schematic]] \n] {
+    if {[regexp -nocase {^\.subckt\s+atten\s} $line]} { set inside 1; continue }
+    if {$inside && [regexp -nocase {^\.ends} $line]} { break }
+    if {$inside && [regexp -nocase {^(xs\S+)\s+(\S+)\s+(\S+)\s.*\satten_\d+db\s*$} $line -> inst in out]} {
+        dict set section_nets [string tolower $inst] [list [string tolower $in] [string tolower $out]]
+    }
+}
+if {[dict size $section_nets] != 4} { fail "found [dict size $section_nets] sections in $schematic, expected 4" }
+
+# drawn figures
+set wells {}
+set heads {}
+foreach line [split [slurp $drawn] \n] {
+    switch -- [lindex $line 0] {
+        well  { lappend wells [lrange $line 1 end] }
+        heads { lappend heads [lrange $line 1 end] }
+    }
+}
+if {[llength $wells] != 20 || [llength $heads] != 12} {
+    fail "$drawn lists [llength $wells] switches and [llength $heads] pads, expected 20 and 12"
+}
+
+# extracted netlist, continuation lines joined
+set lines [split [string map {"\n+" " "} [slurp $extracted]] \n]
+set nets {}
+set total_c 0.0
+foreach line $lines {
+    set words [split [string trim $line]]
+    set kind [string tolower [string index [lindex $words 0] 0]]
+    if {$kind eq "x"} {
+        foreach word [lrange $words 1 end] {
+            if {[string match *=* $word]} break
+            dict lappend nets [base $word] $word
+        }
+    } elseif {$kind eq "c"} {
+        set total_c [expr {$total_c + [lindex $words 3]}]
+        foreach word [lrange $words 1 2] { dict lappend nets [base $word] $word }
+    } elseif {$kind eq "r"} {
+        foreach word [lrange $words 1 2] { dict lappend nets [base $word] $word }
+    }
+}
+
+# each switch: its body net by name, its deep n-well net by its corner
+set added {}
+set well_nets {}
+foreach well $wells {
+    lassign $well inst dev pwa pwp psa psp x0 y0 x1 y1
+    set body [string tolower "${inst}_b[string range $dev 1 end]"]
+    if {![dict exists $nets $body]} { fail "switch $inst $dev: no body net $body in $extracted" }
+    set dn [string tolower "well_[coordinate $x0]_[coordinate $y0]_dw"]
+    if {![dict exists $nets $dn]} {
+        fail "switch $inst $dev: no deep n-well net $dn, the well drawn at ($x0, $y0) is missing or moved"
+    }
+    set dn_pin [lindex [dict get $nets $dn] 0]
+    set body_pin [lindex [dict get $nets $body] 0]
+    set name [string toupper "${inst}_${dev}"]
+    lappend added "XDPW_$name $body_pin $dn_pin sky130_fd_pr__model__parasitic__diode_pw2dn area=$pwa perim=$pwp"
+    lappend added "XDDN_$name VSS $dn_pin sky130_fd_pr__model__parasitic__diode_ps2dn area=$psa perim=$psp"
+    dict set well_nets $dn $body
+}
+
+# pads: RS joins the section's two RF nets, RPI and RPO reach its AI and AO nets
+set pads {}
+foreach head $heads {
+    lassign $head inst pad n1 n2
+    set inst [string tolower $inst]
+    lassign [dict get $section_nets $inst] in out
+    switch -- $pad {
+        RS  { set want [lsort [list $in $out]] }
+        RPI { set want [lsort [list $in ${inst}_ai]] }
+        RPO { set want [lsort [list $out ${inst}_ao]] }
+        default { fail "unknown pad $pad of $inst" }
+    }
+    dict set pads $want [list [string toupper "${inst}_$pad"] $n1 $n2 0]
+}
+
+set out {}
+set dropped_c 0.0
+foreach line $lines {
+    set words [split [string trim $line]]
+    set first [lindex $words 0]
+    set kind [string tolower [string index $first 0]]
+
+    # plate capacitance of the junctions that the diodes now carry
+    if {$kind eq "c"} {
+        lassign [list [base [lindex $words 1]] [base [lindex $words 2]]] a b
+        foreach {p q} [list $a $b $b $a] {
+            if {[dict exists $well_nets $p] && ($q eq "vss" || $q eq [dict get $well_nets $p])} {
+                set dropped_c [expr {$dropped_c + [lindex $words 3]}]
+                set line ""
+                break
+            }
+        }
+        if {$line eq ""} continue
+    }
+
+    if {$kind eq "x" && [lsearch -exact $words sky130_fd_pr__res_generic_po] == 3} {
+        set key [lsort [list [base [lindex $words 1]] [base [lindex $words 2]]]]
+        if {![dict exists $pads $key]} { fail "a res_generic_po between $key that no drawn pad names" }
+        lassign [dict get $pads $key] name n1 n2 seen
+        if {$seen} { fail "pad $name found twice" }
+        dict set pads $key [list $name $n1 $n2 1]
+        set inner "${name}_head"
+        lappend out [join [lreplace $words 2 2 $inner]]
+        lappend out "RHEAD_$name $inner [lindex $words 2] mrcp1 r={rcp1/$n1+rcp1/$n2}"
+        continue
+    }
+
+    if {[regexp -nocase {^\.ends} $first]} {
+        lappend out "* well junctions from the drawn figures" {*}$added
+    }
+    lappend out $line
+}
+dict for {key pad} $pads {
+    if {![lindex $pad 3]} { fail "pad [lindex $pad 0] is not in $extracted" }
+}
+
+# the diodes replace only the junctions' plate capacitance, never most of it
+if {$dropped_c > 0.5 * $total_c} {
+    fail "the well plates are [format %.0f [expr {$dropped_c * 1e15}]] fF of Magic's [format %.0f [expr {$total_c * 1e15}]] fF"
+}
+
+set handle [open $target w]
+puts $handle "* atten, extracted, with the well diodes and pad heads added by scripts/extracted.tcl"
+puts $handle "* [llength $wells] switches, 12 pads, [format %.1f [expr {$dropped_c * 1e15}]] fF of well plates replaced by diodes"
+puts $handle [join $out \n]
+close $handle
