@@ -83,6 +83,7 @@ means that everything that failed stands in `signoff/pending`.
 
 ```
 make          # netlists, synthesis and the datasheet benches at typical, with a results table
+make layout   # the attenuator drawn in Magic, its LVS netlist and its extracted netlist
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
 
@@ -93,11 +94,12 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: atten_1db to atten_8db, gatedrv, driver, bias |
+| layout/ | atten.tcl, the Magic script that draws the attenuator with its gate drivers |
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
-| scripts/ | synthesis, the sequencer's SPICE writer, netlist collection, results table |
+| scripts/ | synthesis, the sequencer's SPICE writer, netlist collection, results table, the attenuator's LVS and extracted netlists |
 | benches/ | ngspice decks, the stability bench and the post scripts |
 | measure/ | raw-file reader, envelope, compression, loop gain and edge measurements |
-| tests/ | tcltest tests of measure/, with their ngspice decks in tests/cases/ |
+| tests/ | tcltest tests of measure/, with their ngspice decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | ovastep.toml, the locked limits and the pending list |
 | doc/ | design review table and design notes |
