@@ -1,0 +1,96 @@
+# scripts/extracted.tcl: well diodes and pad heads added to the attenuator's extraction
+
+package require tcltest 2.5
+namespace import ::tcltest::test
+
+set extracted_script [file join $project_dir scripts extracted.tcl]
+set case_netlist [file join $cases_dir extracted_atten.spice]
+set case_drawn [file join $cases_dir extracted_atten.drawn]
+set case_top [file join $cases_dir extracted_top.spice]
+
+# {exit_code netlist stderr} of one run on the given inputs
+proc run_extracted {netlist drawn top} {
+    global extracted_script
+    set out [scratch_path extracted.spice]
+    file delete $out
+    set err [scratch_path extracted.err]
+    set code [catch {exec tclsh $extracted_script $out $netlist $drawn $top 2>$err}]
+    set text ""
+    if {[file exists $out]} {
+        set channel [open $out]
+        set text [read $channel]
+        close $channel
+    }
+    set channel [open $err]
+    set stderr [read $channel]
+    close $channel
+    return [list $code $text $stderr]
+}
+
+# Copy of a case file with one string replaced
+proc edited {path name from to} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} { error "$from is not in $path" }
+    set copy [scratch_path $name]
+    set channel [open $copy w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $copy
+}
+
+proc lines_matching {text pattern} {
+    return [llength [lsearch -all -regexp [split $text \n] $pattern]]
+}
+
+test extracted-1.1 {every switch gets both diodes with its drawn figures} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top] code text
+    list $code [lines_matching $text {^XDPW_}] [lines_matching $text {^XDDN_}] \
+        [lines_matching $text {^XDPW_XS2_MI2 xs2_bi2__w_1t\d+ well_50_5_51_715_dw sky130_fd_pr__model__parasitic__diode_pw2dn area=102.5 perim=40.2$}] \
+        [lines_matching $text {^XDDN_XS2_MI2 VSS well_50_5_51_715_dw sky130_fd_pr__model__parasitic__diode_ps2dn area=152.25 perim=50.1$}]
+} -result {0 20 20 1 1}
+
+test extracted-1.2 {heads in both orders of unequal counts, through the kit's mrcp1} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top] code text
+    list $code [lines_matching $text {^RHEAD_XS1_RS XS1_RS_head N2__a_2t\d+ mrcp1 r=\{rcp1/13\+rcp1/15\}$}] \
+        [lines_matching $text {^RHEAD_XS4_RPO XS4_RPO_head xs4_ao__a_3t\d+ mrcp1 r=\{rcp1/9\+rcp1/5\}$}] \
+        [lines_matching $text {^X\d+ OUT__a_1t\d+ XS4_RS_head sky130_fd_pr__res_generic_po}] \
+        [lines_matching $text {^RHEAD_}]
+} -result {0 1 1 1 12}
+
+test extracted-1.3 {well plates go, other capacitance stays} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top] code text
+    list $code [lines_matching $text {^Cw}] [lines_matching $text {^Cw\d+ IN VSS 1e-11$}]
+} -result {0 1 1}
+
+test extracted-2.1 {a deep n-well that is not where it was drawn stops the run} -body {
+    set netlist [edited $case_netlist moved.spice well_50_5_51_715_dw well_50_5_51_72_dw]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
+    list $code [string match "*switch XS2 MI2: no deep n-well net*" $stderr]
+} -result {1 1}
+
+test extracted-2.2 {a switch without its body net stops the run} -body {
+    set netlist [edited $case_netlist nobody.spice xs8_bi1 xs8_bx1]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
+    list $code [string match "*switch XS8 MI1: no body net xs8_bi1*" $stderr]
+} -result {1 1}
+
+test extracted-2.3 {a pad missing from the extraction stops the run} -body {
+    set netlist [edited $case_netlist nopad.spice {xs2_ai N1 sky130_fd_pr__res_generic_po} {xs2_ai N1 sky130_fd_pr__res_generic_nd}]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
+    list $code [string match "*pad XS2_RPI is not in*" $stderr]
+} -result {1 1}
+
+test extracted-2.4 {a drawn list without one switch stops the run} -body {
+    set drawn [edited $case_drawn short.drawn "well XS4 MO2" "# well XS4 MO2"]
+    lassign [run_extracted $case_netlist $drawn $case_top] code text stderr
+    list $code [string match "*lists 19 switches*" $stderr]
+} -result {1 1}
+
+test extracted-2.5 {a missing input stops the run} -body {
+    lassign [run_extracted [scratch_path none.spice] $case_drawn $case_top] code text stderr
+    list $code [string match "*cannot read*" $stderr] $text
+} -result {1 1 {}}
+
+tcltest::cleanupTests
