@@ -26,7 +26,7 @@ instead of clamping it.
 The figures below come from `make test` (the `.ci/run` run, `signoff run signoff/ovastep.toml`)
 on the schematic netlists: the leaves are xschem netlists with estimated wire loads and kit
 junction diodes, and the sequencer is the Yosys netlist of sky130_fd_sc_hd cells extracted
-from their layouts with capacitance. Nothing is drawn yet. Corners are tt (1.8 V, 27 C),
+from their layouts with capacitance. The table is from before the attenuator was drawn. Corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) with high passives, and ff_hot (1.98 V, 85 C)
 with low passives. The verdict of that run is SIGNOFF OPEN, with every open item in
 `signoff/pending`.
@@ -52,6 +52,31 @@ The stretch row is not measured because the attenuator does not compress by 1 dB
 bench's steps. At tt it compresses 0.74 dB at +22 dBm available, and above that the kit's
 well-diode cards stop the run (doc/notes/attp1db-well-junctions.md). The model, the logic bench
 and reset test, and the OpenROAD flow are not built yet, so their rows are open.
+
+### Drawn attenuator
+
+layout/atten.tcl draws the attenuator with its gate drivers from the kit's device
+generators. It is clean in the KLayout deck and Magic's full rules and matches its schematic
+in LVS, with the well diodes and wire estimates left out of the LVS netlist. The whole-macro
+benches now simulate Magic's extraction with capacitance only. The well junctions, the pad
+heads and the wiring resistance are not in that netlist yet, because signoff refuses the
+netlist that carries them (doc/notes/atten-layout-extraction.md, signoff/pending). Single
+runs of `signoff sim` at each corner gave:
+
+| Figure | Corner | Schematic | Extracted (capacitance) |
+|---|---|---|---|
+| accuracy | tt | 0.136 dB | 0.308 dB |
+| accuracy | ss_cold | 0.417 dB | 0.555 dB |
+| accuracy | ss_hot | 0.204 dB | 0.314 dB |
+| accuracy | ff_hot | 0.312 dB | 0.162 dB |
+| gain | tt | 4.98 dB | 5.01 dB |
+| input_match | tt | -12.2 dB | -12.5 dB |
+| settling | tt | 0.001 dB | 0.0007 dB |
+
+Most of the change comes from the series switches. Their drawn finger strips and drain and
+source plates add about 100 fF between the RF nodes on either side of each switch, on top of
+the device's own off capacitance, and each RF node between sections carries about 30 fF to
+VSS where the schematic estimated 15 fF.
 
 ## Ports
 
