@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
 SEQ := build/seq/ovastep_seq.spice
 
-.PHONY: all views datasheet test measure-test signoff crossings clean
+.PHONY: all views layout extracted datasheet test measure-test signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: views datasheet
@@ -33,6 +33,27 @@ build/netlist/atten.spice: $(SECTIONS:%=build/xschem/%.spice) build/xschem/gated
 	@mkdir -p build/netlist
 	tclsh scripts/leaf.tcl $@ $(filter %.spice,$^)
 
+# attenuator layout, and its schematic as LVS sees it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice
+
+build/layout/atten.gds: layout/atten.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/atten.tcl > build/layout/atten.log 2>&1 < /dev/null
+	@test -s $@ || { tail -5 build/layout/atten.log; echo "magic wrote no $@"; exit 1; }
+
+build/netlist/atten_lvs.spice: build/netlist/atten.spice scripts/lvs_netlist.tcl
+	tclsh scripts/lvs_netlist.tcl $@ $<
+
+# the simulated netlist: signoff's RC extraction with the well diodes and pad heads added
+extracted: build/layout/atten_sim.spice
+
+build/layout/atten_sim.spice: build/layout/atten.gds build/netlist/atten_lvs.spice scripts/extracted.tcl signoff/atten.toml
+	signoff extract signoff/atten.toml atten -D netlist= > build/layout/extract.log 2>&1 || { tail -3 build/layout/extract.log; exit 1; }
+	tclsh scripts/extracted.tcl $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
+
 # sequencer: Yosys to sky130_fd_sc_hd, then a SPICE view with wire estimates
 build/seq/ovastep_seq.v: rtl/ovastep_seq.sv rtl/ovastep_clkgate.sv scripts/synth.tcl
 	@mkdir -p build/seq
@@ -42,7 +63,7 @@ $(SEQ): build/seq/ovastep_seq.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $@
 
 # datasheet benches at typical, one thread each
-datasheet: views
+datasheet: views layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/ovastep.toml $$bench --corner tt --samples 0 > build/datasheet.$$bench.log 2>&1 & \
 	done; wait
@@ -52,7 +73,7 @@ datasheet: views
 CROSS_CORNERS := ff_low_hot ff_high_cold ss_lowpass ff_highpass tt_vddd_low tt_vddd_high
 CROSS_BENCHES := sparam headroom start current
 
-crossings: views
+crossings: views layout
 	@rm -rf build/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
@@ -67,7 +88,7 @@ measure-test:
 
 # every configuration whole, side by side; each log is printed when all are done, then the
 # open list whatever the verdict
-signoff: views
+signoff: views layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
