@@ -36,7 +36,7 @@ build/netlist/atten.spice: $(SECTIONS:%=build/xschem/%.spice) build/xschem/gated
 # attenuator layout, and its schematic as LVS sees it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice
+layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice build/layout/atten_heads.spice
 
 build/layout/atten.gds: layout/atten.tcl
 	@mkdir -p build/layout
@@ -47,12 +47,19 @@ build/layout/atten.gds: layout/atten.tcl
 build/netlist/atten_lvs.spice: build/netlist/atten.spice scripts/lvs_netlist.tcl
 	tclsh scripts/lvs_netlist.tcl $@ $<
 
-# the simulated netlist: signoff's RC extraction with the well diodes and pad heads added
-extracted: build/layout/atten_sim.spice
+# simulated netlists from signoff's capacitance extraction: with the pad heads (signoff/atten.toml),
+# and with the heads and the well diodes (the whole macro in signoff/ovastep.toml)
+extracted: build/layout/atten_sim.spice build/layout/atten_heads.spice
 
-build/layout/atten_sim.spice: build/layout/atten.gds build/netlist/atten_lvs.spice scripts/extracted.tcl signoff/atten.toml
+build/extracted/atten.spice: build/layout/atten.gds build/netlist/atten_lvs.spice signoff/atten.toml
 	signoff extract signoff/atten.toml atten -D netlist= > build/layout/extract.log 2>&1 || { tail -3 build/layout/extract.log; exit 1; }
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/layout/atten_sim.spice: build/extracted/atten.spice scripts/extracted.tcl
 	tclsh scripts/extracted.tcl $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
+
+build/layout/atten_heads.spice: build/extracted/atten.spice scripts/extracted.tcl
+	tclsh scripts/extracted.tcl -nowells $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
 
 # sequencer: Yosys to sky130_fd_sc_hd, then a SPICE view with wire estimates
 build/seq/ovastep_seq.v: rtl/ovastep_seq.sv rtl/ovastep_clkgate.sv scripts/synth.tcl

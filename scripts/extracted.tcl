@@ -1,14 +1,14 @@
 # The attenuator's simulated netlist from its extraction:
-#   tclsh scripts/extracted.tcl OUT EXTRACTED DRAWN SCHEMATIC
+#   tclsh scripts/extracted.tcl ?-nowells? OUT EXTRACTED DRAWN SCHEMATIC
 # EXTRACTED is signoff's Magic extraction (flat, schematic net names, wiring capacitance), DRAWN is
 # build/layout/atten.drawn, SCHEMATIC the collected netlist that names each section's nets.
 # Two things Magic leaves out are added from the drawn figures:
-# - each switch's well junctions as the kit's pw2dn and ps2dn diodes with the drawn areas and
-#   perimeters. They replace Magic's plate capacitance between the body, the deep n-well and
-#   the substrate, which would count the same junctions twice.
-# - each res_generic_po pad's contact heads, rcp1 over each head's contact count, in series
-#   through the kit's mrcp1 card (the pad's own card is the body alone).
-# Any switch or pad not found exactly once stops the script.
+# - each res_generic_po stripe's contact heads, rcp1 over each head's contact count, as the
+#   card's own r parameter (the card is the body alone).
+# - unless -nowells, each switch's well junctions as the kit's pw2dn and ps2dn diodes with the
+#   drawn areas and perimeters. They replace Magic's plate capacitance between the body, the
+#   deep n-well and the substrate, which would count the same junctions twice.
+# Any switch or stripe not found exactly as drawn stops the script.
 
 proc fail {message} {
     puts stderr "extracted.tcl: $message"
@@ -34,8 +34,13 @@ proc coordinate {value} {
     return [string map {. _ - n} [format %g $value]]
 }
 
+set wells_too 1
+if {[lindex $argv 0] eq "-nowells"} {
+    set wells_too 0
+    set argv [lrange $argv 1 end]
+}
+if {[llength $argv] != 4} { fail "usage: extracted.tcl ?-nowells? OUT EXTRACTED DRAWN SCHEMATIC" }
 lassign $argv target extracted drawn schematic
-if {$schematic eq ""} { fail "usage: extracted.tcl OUT EXTRACTED DRAWN SCHEMATIC" }
 
 # section nets from the schematic's top level
 set section_nets {}
@@ -58,8 +63,9 @@ foreach line [split [slurp $drawn] \n] {
         heads { lappend heads [lrange $line 1 end] }
     }
 }
-if {[llength $wells] != 20 || [llength $heads] != 12} {
-    fail "$drawn lists [llength $wells] switches and [llength $heads] pads, expected 20 and 12"
+set pad_names [lsort -unique [lmap head $heads {lrange $head 0 1}]]
+if {[llength $wells] != 20 || [llength $pad_names] != 12} {
+    fail "$drawn lists [llength $wells] switches and [llength $pad_names] pads, expected 20 and 12"
 }
 
 # extracted netlist, continuation lines joined
@@ -101,7 +107,8 @@ foreach well $wells {
     dict set well_nets $dn $body
 }
 
-# pads: RS joins the section's two RF nets, RPI and RPO reach its AI and AO nets
+# pads: RS joins the section's two RF nets, RPI and RPO reach its AI and AO nets; a pad is
+# one or more stripes, each with its own heads
 set pads {}
 foreach head $heads {
     lassign $head inst pad n1 n2
@@ -113,7 +120,10 @@ foreach head $heads {
         RPO { set want [lsort [list $out ${inst}_ao]] }
         default { fail "unknown pad $pad of $inst" }
     }
-    dict set pads $want [list [string toupper "${inst}_$pad"] $n1 $n2 0]
+    if {![dict exists $pads $want]} {
+        dict set pads $want [dict create name [string toupper "${inst}_$pad"] heads {} found 0]
+    }
+    dict set pads $want heads [linsert [dict get $pads $want heads] end [list $n1 $n2]]
 }
 
 set out {}
@@ -124,7 +134,7 @@ foreach line $lines {
     set kind [string tolower [string index $first 0]]
 
     # plate capacitance of the junctions that the diodes now carry
-    if {$kind eq "c"} {
+    if {$wells_too && $kind eq "c"} {
         lassign [list [base [lindex $words 1]] [base [lindex $words 2]]] a b
         foreach {p q} [list $a $b $b $a] {
             if {[dict exists $well_nets $p] && ($q eq "vss" || $q eq [dict get $well_nets $p])} {
@@ -139,22 +149,27 @@ foreach line $lines {
     if {$kind eq "x" && [lsearch -exact $words sky130_fd_pr__res_generic_po] == 3} {
         set key [lsort [list [base [lindex $words 1]] [base [lindex $words 2]]]]
         if {![dict exists $pads $key]} { fail "a res_generic_po between $key that no drawn pad names" }
-        lassign [dict get $pads $key] name n1 n2 seen
-        if {$seen} { fail "pad $name found twice" }
-        dict set pads $key [list $name $n1 $n2 1]
-        set inner "${name}_head"
-        lappend out [join [lreplace $words 2 2 $inner]]
-        lappend out "RHEAD_$name $inner [lindex $words 2] mrcp1 r={rcp1/$n1+rcp1/$n2}"
+        set pad [dict get $pads $key]
+        set index [dict get $pad found]
+        if {$index >= [llength [dict get $pad heads]]} {
+            fail "pad [dict get $pad name] has more stripes in $extracted than the [llength [dict get $pad heads]] drawn"
+        }
+        if {[lsearch -glob [string tolower $words] r=*] >= 0} { fail "stripe [lindex $words 0] already carries r" }
+        lassign [lindex [dict get $pad heads] $index] n1 n2
+        dict set pads $key found [expr {$index + 1}]
+        lappend out "$line r=\{rcp1/$n1+rcp1/$n2\}"
         continue
     }
 
-    if {[regexp -nocase {^\.ends} $first]} {
+    if {$wells_too && [regexp -nocase {^\.ends} $first]} {
         lappend out "* well junctions from the drawn figures" {*}$added
     }
     lappend out $line
 }
 dict for {key pad} $pads {
-    if {![lindex $pad 3]} { fail "pad [lindex $pad 0] is not in $extracted" }
+    if {[dict get $pad found] != [llength [dict get $pad heads]]} {
+        fail "pad [dict get $pad name] has [dict get $pad found] of its [llength [dict get $pad heads]] drawn stripes in $extracted"
+    }
 }
 
 # the diodes replace only the junctions' plate capacitance, never most of it
@@ -163,7 +178,11 @@ if {$dropped_c > 0.5 * $total_c} {
 }
 
 set handle [open $target w]
-puts $handle "* atten, extracted, with the well diodes and pad heads added by scripts/extracted.tcl"
-puts $handle "* [llength $wells] switches, 12 pads, [format %.1f [expr {$dropped_c * 1e15}]] fF of well plates replaced by diodes"
+if {$wells_too} {
+    puts $handle "* atten, extracted, with the well diodes and pad heads added by scripts/extracted.tcl"
+    puts $handle "* [llength $wells] switches, 12 pads, [format %.1f [expr {$dropped_c * 1e15}]] fF of well plates replaced by diodes"
+} else {
+    puts $handle "* atten, extracted, with the pad heads added by scripts/extracted.tcl; the wells are Magic's plates"
+}
 puts $handle [join $out \n]
 close $handle

@@ -9,12 +9,12 @@ set case_drawn [file join $cases_dir extracted_atten.drawn]
 set case_top [file join $cases_dir extracted_top.spice]
 
 # {exit_code netlist stderr} of one run on the given inputs
-proc run_extracted {netlist drawn top} {
+proc run_extracted {netlist drawn top args} {
     global extracted_script
     set out [scratch_path extracted.spice]
     file delete $out
     set err [scratch_path extracted.err]
-    set code [catch {exec tclsh $extracted_script $out $netlist $drawn $top 2>$err}]
+    set code [catch {exec tclsh $extracted_script {*}$args $out $netlist $drawn $top 2>$err}]
     set text ""
     if {[file exists $out]} {
         set channel [open $out]
@@ -51,13 +51,26 @@ test extracted-1.1 {every switch gets both diodes with its drawn figures} -body 
         [lines_matching $text {^XDDN_XS2_MI2 VSS well_50_5_51_715_dw sky130_fd_pr__model__parasitic__diode_ps2dn area=152.25 perim=50.1$}]
 } -result {0 20 20 1 1}
 
-test extracted-1.2 {heads in both orders of unequal counts, through the kit's mrcp1} -body {
+test extracted-1.2 {heads in both orders of unequal counts, on the card's own r} -body {
     lassign [run_extracted $case_netlist $case_drawn $case_top] code text
-    list $code [lines_matching $text {^RHEAD_XS1_RS XS1_RS_head N2__a_2t\d+ mrcp1 r=\{rcp1/13\+rcp1/15\}$}] \
-        [lines_matching $text {^RHEAD_XS4_RPO XS4_RPO_head xs4_ao__a_3t\d+ mrcp1 r=\{rcp1/9\+rcp1/5\}$}] \
-        [lines_matching $text {^X\d+ OUT__a_1t\d+ XS4_RS_head sky130_fd_pr__res_generic_po}] \
-        [lines_matching $text {^RHEAD_}]
-} -result {0 1 1 1 12}
+    list $code [lines_matching $text {^X\d+ N3__a_1t\d+ N2__a_2t\d+ sky130_fd_pr__res_generic_po w=4 l=4.31 r=\{rcp1/13\+rcp1/15\}$}] \
+        [lines_matching $text {^X\d+ OUT xs4_ao__a_3t\d+ sky130_fd_pr__res_generic_po w=2 l=7.67 r=\{rcp1/9\+rcp1/5\}$}] \
+        [lines_matching $text {sky130_fd_pr__res_generic_po .* r=}] [lines_matching $text {^RHEAD}]
+} -result {0 1 1 12 0}
+
+test extracted-1.4 {a pad of two stripes: each stripe gets its own heads} -body {
+    set netlist [edited $case_netlist two.spice "X21 xs8_ai IN sky130_fd_pr__res_generic_po w=2 l=7.67" \
+                     "X21 xs8_ai IN sky130_fd_pr__res_generic_po w=2 l=7.67\nX21b IN xs8_ai sky130_fd_pr__res_generic_po w=2 l=7.67"]
+    set drawn [edited $case_drawn two.drawn "heads XS8 RPI 5 7" "heads XS8 RPI 5 7\nheads XS8 RPI 6 6"]
+    lassign [run_extracted $netlist $drawn $case_top] code text
+    list $code [lines_matching $text {^X21 .* r=\{rcp1/5\+rcp1/7\}$}] [lines_matching $text {^X21b .* r=\{rcp1/6\+rcp1/6\}$}]
+} -result {0 1 1}
+
+test extracted-1.5 {without the wells: no diodes, the plates stay, the heads are there} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top -nowells] code text
+    list $code [lines_matching $text {^XD(PW|DN)_}] [lines_matching $text {sky130_fd_pr__res_generic_po .* r=}] \
+        [expr {[lines_matching $text {^C}] > [lines_matching [lindex [run_extracted $case_netlist $case_drawn $case_top] 1] {^C}]}]
+} -result {0 0 12 1}
 
 test extracted-1.3 {well plates go, other capacitance stays} -body {
     lassign [run_extracted $case_netlist $case_drawn $case_top] code text
@@ -79,13 +92,26 @@ test extracted-2.2 {a switch without its body net stops the run} -body {
 test extracted-2.3 {a pad missing from the extraction stops the run} -body {
     set netlist [edited $case_netlist nopad.spice {xs2_ai N1 sky130_fd_pr__res_generic_po} {xs2_ai N1 sky130_fd_pr__res_generic_nd}]
     lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
-    list $code [string match "*pad XS2_RPI is not in*" $stderr]
+    list $code [string match "*pad XS2_RPI has 0 of its 1 drawn stripes*" $stderr]
 } -result {1 1}
 
 test extracted-2.4 {a drawn list without one switch stops the run} -body {
     set drawn [edited $case_drawn short.drawn "well XS4 MO2" "# well XS4 MO2"]
     lassign [run_extracted $case_netlist $drawn $case_top] code text stderr
     list $code [string match "*lists 19 switches*" $stderr]
+} -result {1 1}
+
+test extracted-2.6 {a stripe more than drawn stops the run} -body {
+    set netlist [edited $case_netlist extra.spice "X21 xs8_ai IN sky130_fd_pr__res_generic_po w=2 l=7.67" \
+                     "X21 xs8_ai IN sky130_fd_pr__res_generic_po w=2 l=7.67\nX21b IN xs8_ai sky130_fd_pr__res_generic_po w=2 l=7.67"]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
+    list $code [string match "*pad XS8_RPI has more stripes*" $stderr]
+} -result {1 1}
+
+test extracted-2.7 {a drawn stripe missing from the extraction stops the run} -body {
+    set drawn [edited $case_drawn more.drawn "heads XS8 RPI 5 7" "heads XS8 RPI 5 7\nheads XS8 RPI 6 6"]
+    lassign [run_extracted $case_netlist $drawn $case_top] code text stderr
+    list $code [string match "*pad XS8_RPI has 1 of its 2 drawn stripes*" $stderr]
 } -result {1 1}
 
 test extracted-2.5 {a missing input stops the run} -body {
