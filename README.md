@@ -61,7 +61,8 @@ in LVS, with the well diodes and wire estimates left out of the LVS netlist. The
 benches now simulate Magic's extraction with capacitance only. The well junctions, the pad
 heads and the wiring resistance are not in that netlist yet, because signoff refuses the
 netlist that carries them (doc/notes/atten-layout-extraction.md, signoff/pending). Single
-runs of `signoff sim` at each corner gave:
+runs of `signoff sim` at each corner, and the clean run that signoff's fault check makes, gave
+(the schematic's settling, op1db and function figures are from the table above):
 
 | Figure | Corner | Schematic | Extracted (capacitance) |
 |---|---|---|---|
@@ -72,6 +73,11 @@ runs of `signoff sim` at each corner gave:
 | gain | tt | 4.98 dB | 5.01 dB |
 | input_match | tt | -12.2 dB | -12.5 dB |
 | settling | tt | 0.001 dB | 0.0007 dB |
+| settling, worst | | 0.003 dB (ss_hot) | 0.0014 dB (ss_cold) |
+| op1db | tt | +2.49 dBm | +2.57 dBm |
+| op1db | ss_cold | -1.42 dBm | -1.27 dBm |
+| function | tt | 0.131 dB | 0.308 dB |
+| function | ss_cold | 0.404 dB | 0.553 dB |
 
 Most of the change comes from the series switches. Their drawn finger strips and drain and
 source plates add about 100 fF between the RF nodes on either side of each switch, on top of
