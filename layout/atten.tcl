@@ -1,17 +1,18 @@
 # ovastep attenuator with its gate drivers, drawn with the kit's device generators
 
 # sizes in um, as in xschem/atten_*.sch and xschem/gatedrv.sch
-# Each section: series pad (w l), series switch (nf w), its R_g R_b R_dn lengths, shunt pad (w l),
-# shunt MIM side, shunt switch (nf w), its R_g R_b R_dn lengths.
+# Each section: series pad (stripe w, l, stripes), series switch (nf w), its R_g R_b R_dn
+# lengths, shunt pad (stripe w, l, stripes), shunt MIM side, shunt switch (nf w), its R_g R_b
+# R_dn lengths. Every pad stripe has its own two heads, as the schematic's r assumes.
 set sections {
-    atten_8db {rs {4 4.3113} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {4 7.527} cp 7.77 mp {12 10} mp_res {29.18 24.16 59.34}}
-    atten_2db {rs {6 1.5086} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {2 13.749} cp 5.58 mp {4 10} mp_res {74.41 44.26 74.41}}
-    atten_1db {rs {8 0.9086} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {2 22.977} cp 5.33 mp {4 6} mp_res {109.59 89.49 99.54}}
-    atten_4db {rs {4 2.0651} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {2 7.666} cp 6.0 mp {7 10} mp_res {44.26 39.24 69.39}}
+    atten_8db {rs {4.10 20.07 5} ms {52 10} ms_res {7.07 5.06 24.16}
+               rp {1.67 12.97 5} cp 7.77 mp {12 10} mp_res {29.18 24.16 59.34}}
+    atten_2db {rs {4.10 8.23 10} ms {52 10} ms_res {7.07 5.06 24.16}
+               rp {0.65 9.02 3} cp 5.58 mp {4 10} mp_res {74.41 44.26 74.41}}
+    atten_1db {rs {4.10 4.44 14} ms {52 10} ms_res {7.07 5.06 24.16}
+               rp {0.65 10.46 2} cp 5.33 mp {4 6} mp_res {109.59 89.49 99.54}}
+    atten_4db {rs {4.10 14.91 8} ms {52 10} ms_res {7.07 5.06 24.16}
+               rp {0.99 11.92 4} cp 6.0 mp {7 10} mp_res {44.26 39.24 69.39}}
 }
 # gate driver stages in chain order: name, pfet w, nfet w
 set stages {IN {0.84 0.42} BUF {2 1} GB {6 3} MID {2 1} G {6 3}}
@@ -188,21 +189,34 @@ proc rhp_cell {length} {
     return $name
 }
 
-# res_generic_po pad: body half length bh, head centre at +-(bh + 1.23), heads +-(bh + 2.15)
-proc rgp_cell {name width length} {
-    device $name sky130_fd_pr__res_generic_po [list w $width l $length guard 0]
-    # count the contacts of each head from the cut layer that Magic writes
+# res_generic_po pad of nx stripes side by side, each with its own heads: body half length bh,
+# head centres at +-(bh + 1.23), heads +-(bh + 2.15). Returns the stripe centres relative to the
+# cell's and the contacts of each stripe's two heads, counted in what Magic writes.
+proc rgp_cell {name width length stripes} {
+    device $name sky130_fd_pr__res_generic_po [list w $width l $length nx $stripes guard 0]
+    select top cell
+    lassign [box values] llx lly urx ury
+    set span [expr {($urx - $llx) * 0.005}]
+    set pitch [expr {$stripes > 1 ? ($span - $width) / ($stripes - 1) : 0.0}]
     set bh [expr {$length / 2.0}]
+    set centres {}
     set counts {}
-    foreach side {1 -1} {
-        set y0 [expr {$side * ($bh + 0.5)}]
-        set y1 [expr {$side * ($bh + 2.3)}]
-        box values [q [expr {-$width}]]um [q [expr {min($y0,$y1)}]]um [q $width]um [q [expr {max($y0,$y1)}]]um
-        cif see CONT
-        lappend counts [feedback count]
-        feedback clear
+    for {set k 0} {$k < $stripes} {incr k} {
+        set xc [expr {-$span / 2.0 + $width / 2.0 + $k * $pitch}]
+        lappend centres $xc
+        set stripe {}
+        foreach side {1 -1} {
+            set y0 [expr {$side * ($bh + 0.5)}]
+            set y1 [expr {$side * ($bh + 2.3)}]
+            box values [q [expr {$xc - $width / 2.0 - 0.1}]]um [q [expr {min($y0,$y1)}]]um \
+                [q [expr {$xc + $width / 2.0 + 0.1}]]um [q [expr {max($y0,$y1)}]]um
+            cif see CONT
+            lappend stripe [feedback count]
+            feedback clear
+        }
+        lappend counts $stripe
     }
-    return $counts
+    return [dict create span $span centres $centres heads $counts]
 }
 
 # ---- gate driver: five inverters, pfets above, nfets flipped below ----
@@ -331,10 +345,10 @@ proc section_cell {name spec gd} {
     set ms [switch_cell ${name}_ms $nf $w]
     lassign [dict get $spec mp] nfp wp
     set mp [switch_cell ${name}_mp $nfp $wp]
-    lassign [dict get $spec rs] rsw rsl
-    set rs_heads [rgp_cell ${name}_rs $rsw $rsl]
-    lassign [dict get $spec rp] rpw rpl
-    set rp_heads [rgp_cell ${name}_rp $rpw $rpl]
+    lassign [dict get $spec rs] rsw rsl rsn
+    set rs [rgp_cell ${name}_rs $rsw $rsl $rsn]
+    lassign [dict get $spec rp] rpw rpl rpn
+    set rp [rgp_cell ${name}_rp $rpw $rpl $rpn]
     set cpa [dict get $spec cp]
     device ${name}_cp sky130_fd_pr__cap_mim_m3_1 [list w $cpa l $cpa]
     lassign [dict get $spec ms_res] msg msb msd
@@ -359,16 +373,24 @@ proc section_cell {name spec gd} {
     lappend wells [list MS [dict get $ms pw2dn] [dict get $ms ps2dn] 0 [dict get $ms dx] $dys]
     lappend pins [list [dict get $ms pin] 1.5 $msg GB] [list [dict get $ms pin] 0 $msb VSS] \
         [list [dict get $ms pin] -1.5 $msd VDDA]
-    set xrs [expr {[dict get $ms dx] + 1.9 + $rsw / 2.0}]
+    set rs_span [dict get $rs span]
+    set xrs [expr {[dict get $ms dx] + 1.9 + $rs_span / 2.0}]
+    set rs_left [expr {$xrs - $rs_span / 2.0}]
+    set rs_right [expr {$xrs + $rs_span / 2.0}]
     set bh [expr {$rsl / 2.0}]
     place ${name}_rs $xrs 0
-    lappend heads [list RS {*}$rs_heads]
-    set right [expr {$xrs + $rsw / 2.0 + 1.5}]
+    foreach stripe [dict get $rs heads] { lappend heads [list RS {*}$stripe] }
+    set right [expr {$rs_right + 1.5}]
+
+    # every stripe's heads onto one metal2 plate a side, which lands on the RF rail
     foreach s {1 -1} {
         set yh [expr {$s * ($bh + 1.23)}]
-        via1 [expr {$xrs - $rsw / 2.0 + 0.15}] [expr {$yh - 0.45}] [expr {$xrs + $rsw / 2.0 - 0.15}] [expr {$yh + 0.45}]
-        rect metal2 [expr {$xrs - $rsw / 2.0 + 0.12}] [expr {$yh - 0.48}] [expr {$xrs + $rsw / 2.0 - 0.12}] [expr {$s * $rail_hi}]
-        via2 [expr {$xrs - $rsw / 2.0 + 0.15}] [expr {$s * ($rail_lo + 0.2)}] [expr {$xrs + $rsw / 2.0 - 0.15}] [expr {$s * ($rail_hi - 0.2)}]
+        foreach xc [dict get $rs centres] {
+            set xk [expr {$xrs + $xc}]
+            via1 [expr {$xk - $rsw / 2.0 + 0.15}] [expr {$yh - 0.45}] [expr {$xk + $rsw / 2.0 - 0.15}] [expr {$yh + 0.45}]
+        }
+        rect metal2 [expr {$rs_left + 0.12}] [expr {$yh - $s * 0.48}] [expr {$rs_right - 0.12}] [expr {$s * $rail_hi}]
+        via2 [expr {$rs_left + 0.15}] [expr {$s * ($rail_lo + 0.2)}] [expr {$rs_right - 0.15}] [expr {$s * ($rail_hi - 0.2)}]
         via2 [expr {-$hxs - 0.1}] [expr {$s * ($rail_lo + 0.2)}] [expr {$hxs + 0.1}] [expr {$s * ($plates - 0.2)}]
     }
 
@@ -378,8 +400,11 @@ proc section_cell {name spec gd} {
         set bh [expr {$rpl / 2.0}]
         set mx [expr {$cpa / 2.0 + 0.93}]
         set my [expr {$cpa / 2.0 + 0.2}]
-        set xrp [expr {-$rpw / 2.0 - 1.0}]
-        set xcp [expr {$xrp + $rpw / 2.0 + 1.2 + $mx}]
+        set rp_span [dict get $rp span]
+        set xrp [expr {-$rp_span / 2.0 - 1.0}]
+        set rp_left [expr {$xrp - $rp_span / 2.0}]
+        set rp_right [expr {$xrp + $rp_span / 2.0}]
+        set xcp [expr {$rp_right + 1.2 + $mx}]
         set yht [expr {$rail_mid + 2.0 * ($bh + 1.23)}]
         # capm.11: the MIM stays 1.34 um from the unrelated input rail
         set ai_lo [expr {max($yht + 0.5, $rail_hi + 1.6 + 2.0 * $my - 0.2)}]
@@ -387,18 +412,24 @@ proc section_cell {name spec gd} {
         set ycp [expr {$ai_lo + 0.2 - $my}]
 
         place ${name}_rp $xrp [expr {$s * ($rail_mid + $bh + 1.23)}]
-        lappend heads [list RP$arm {*}$rp_heads]
-        stack13 $xrp [expr {$s * $rail_mid}] [expr {min($rpw - 0.3, 1.0)}]
-        via1 [expr {$xrp - $rpw / 2.0 + 0.15}] [expr {$s * ($yht - 0.45)}] [expr {$xrp + $rpw / 2.0 - 0.15}] [expr {$s * ($yht + 0.45)}]
-        rect metal2 [expr {$xrp - $rpw / 2.0 + 0.12}] [expr {$s * ($yht - 0.48)}] [expr {$xrp + $rpw / 2.0 - 0.12}] [expr {$s * $ai_hi}]
+        foreach stripe [dict get $rp heads] { lappend heads [list RP$arm {*}$stripe] }
+        foreach xc [dict get $rp centres] {
+            set xk [expr {$xrp + $xc}]
+            stack13 $xk [expr {$s * $rail_mid}] [expr {min($rpw - 0.3, 1.0)}]
+            via1 [expr {$xk - $rpw / 2.0 + 0.15}] [expr {$s * ($yht - 0.45)}] [expr {$xk + $rpw / 2.0 - 0.15}] [expr {$s * ($yht + 0.45)}]
+        }
+        rect metal2 [expr {$rp_left + 0.12}] [expr {$s * ($yht - 0.48)}] [expr {$rp_right - 0.12}] [expr {$s * $ai_hi}]
+        # narrow stripes leave their lower stacks under 0.28 um from the series switch's wide
+        # plate (met2.3b), so join them to it; both are the arm's RF net
+        rect metal2 $rp_left [expr {$s * ($plates - 0.3)}] $rp_right [expr {$s * $rail_mid}]
 
         place ${name}_cp $xcp [expr {$s * $ycp}] [expr {!$flip}]
         rect metal4 [expr {$xcp - $cpa / 2.0}] [expr {$s * $rail_mid}] [expr {$xcp + $cpa / 2.0 - 1.5}] [expr {$s * $ycp}]
         via3 [expr {$xcp - $cpa / 2.0 + 0.1}] [expr {$s * ($rail_lo + 0.3)}] [expr {$xcp + $cpa / 2.0 - 1.6}] [expr {$s * ($rail_hi - 0.3)}]
 
-        set left [expr {min($xrp - $rpw / 2.0, -$hxp - 0.2)}]
+        set left [expr {min($rp_left, -$hxp - 0.2)}]
         rect metal3 $left [expr {$s * $ai_lo}] [expr {max($xcp + $mx, $hxp + 0.2)}] [expr {$s * $ai_hi}]
-        via2 [expr {$xrp - $rpw / 2.0 + 0.15}] [expr {$s * ($ai_lo + 0.2)}] [expr {$xrp + $rpw / 2.0 - 0.15}] [expr {$s * ($ai_hi - 0.2)}]
+        via2 [expr {$rp_left + 0.15}] [expr {$s * ($ai_lo + 0.2)}] [expr {$rp_right - 0.15}] [expr {$s * ($ai_hi - 0.2)}]
 
         set y1 [expr {$ai_lo + 0.3 + $platep}]
         set y2 [expr {$y1 + 2.0 * $dyp + $well_space}]
@@ -475,7 +506,7 @@ proc section_cell {name spec gd} {
 
     # RF rails: the input rail out to the left edge, the output rail out to the right one;
     # shunt VSS rails out to the left edge
-    rect metal3 $left $rail_lo [expr {$xrs + $rsw / 2.0}] $rail_hi
+    rect metal3 $left $rail_lo $rs_right $rail_hi
     rect metal3 [expr {-$hxs - 0.5}] -$rail_lo $right -$rail_hi
     set out {}
     foreach r $rails {
@@ -587,7 +618,7 @@ save atten
 gds write [file tail $out]
 set handle [open [file rootname [file tail $out]].drawn w]
 puts $handle "# well: section, switch, pw2dn area perim, ps2dn area perim, deep n-well llx lly urx ury"
-puts $handle "# heads: section, pad, contacts of each head"
+puts $handle "# heads: section, pad, contacts of each head, a line for each stripe"
 foreach p $placed {
     lassign $p inst cell bit xo flip
     set g [dict get $geo $inst]
