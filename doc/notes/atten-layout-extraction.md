@@ -1,7 +1,17 @@
 # Extracting the drawn attenuator
 
 layout/atten.tcl draws the attenuator flat against the schematic and passes the KLayout deck
-and Magic's full rules. Three things went wrong on the way, and two of them are still open.
+and Magic's full rules. A few things went wrong on the way, and some of them are still open.
+
+Every pad is drawn as its schematic's stripes (atten-pad-heads.md), one generator call with nx
+stripes 0.21 um apart, each stripe with its own two heads. The series stripes' heads land on
+one metal2 plate at each end, which a via2 array ties to the 5 um metal3 RF rail. Each shunt
+stripe has its own via stack to the RF rail at one end, and its other head is on a metal2
+plate shared with the other stripes under the AI or AO strap. The script counts the contacts
+of every stripe's heads in the cut layer that Magic writes, and atten.drawn has one heads line
+for each stripe. The block is now 453.5 by 380.1 um (0.172 mm2), against 316.9 by 397.4 um
+before. The series pads make it wider (the 1 dB one is 14 stripes, 60 um across), and the
+shorter 1 dB shunt pad makes it a little lower.
 
 The first extraction had IN and OUT shorted. Each section's input and output rails ran
 across the whole section, and because every other section is flipped, one section's input
@@ -12,6 +22,19 @@ The first DRC run found the unused gate contacts of the nf=1 gate-driver devices
 metal1 minimum area, the lone B landing under the metal3 minimum area, the body stub 0.25 um
 from the large drain and source plates (met2.3a wants 0.28), and the MIMs 0.8 um from the
 unrelated input rail (capm.11 wants 1.34 um). Each was fixed in the script.
+
+The first DRC run on the striped pads found the lower via stacks of the narrow shunt stripes
+0.105 um (met2.2) and 0.275 um (met2.3b) from the series switch's wide drain or source plate.
+Both are the arm's RF net, so a metal2 bar now joins the stacks to the plate.
+
+signoff's lvs now stops before it compares, because the schematic's pad capacitance
+estimates (CRSIN, CRPIAI and the rest) are ideal capacitors, and scripts/lvs_netlist.tcl
+takes out only the wire estimates (CW*). `signoff extract`, which matches the same layout
+against the same schematic, writes build/extracted/atten.spice with every net named from the
+schematic and all 65 pad stripes at their drawn w and l. With the deep n-well left out under
+one switch (tests/faults/layout_no_dnw.patch) it reports the mismatch instead. A plain netgen
+run on Magic's extraction, against the LVS schematic without the CR* lines, matched uniquely,
+so dropping those lines in scripts/lvs_netlist.tcl as is done for CW* should let lvs compare.
 
 Magic's RC extraction (parasitics = "rc") is not usable on this layout. It gave 10,464
 resistors, read 50 to 100 ohm between two pad terminals on one RF net (n2), and the sparam
