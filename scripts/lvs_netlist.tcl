@@ -1,8 +1,8 @@
 # The attenuator's schematic as LVS sees it: tclsh scripts/lvs_netlist.tcl OUT IN
 # Magic's sky130A tech has no device for the p-well and deep n-well junction diodes, so the
 # kit's pw2dn and ps2dn instances are left out here. The extracted netlist that is simulated
-# gets them back with their drawn areas (scripts/extracted.tcl). The wire estimates (CW*)
-# go too: the extraction replaces them.
+# gets them back with their drawn areas (scripts/extracted.tcl). The wire and pad capacitance
+# estimates (CW* and CR*) go too: the extraction replaces them.
 
 lassign $argv target source
 set handle [open $source]
@@ -17,7 +17,7 @@ foreach line $lines {
         incr dropped
         continue
     }
-    if {[regexp {^\s*[cC][wW]\S*\s} $line]} {
+    if {[regexp {^\s*[cC][wWrR]\S*\s} $line]} {
         incr wires
         continue
     }
@@ -29,6 +29,6 @@ if {$dropped == 0 || $wires == 0} {
 }
 
 set handle [open $target w]
-puts $handle "* [file tail $target]: $source without its $dropped well diodes and $wires wire estimates"
+puts $handle "* [file tail $target]: $source without its $dropped well diodes and $wires capacitance estimates"
 puts -nonewline $handle [join $kept \n]
 close $handle
