@@ -6,7 +6,8 @@ export TMPDIR := /tmp
 
 SECTIONS := atten_1db atten_2db atten_4db atten_8db
 LEAVES := $(SECTIONS) gatedrv driver bias
-BENCHES := sparam compress settle wake current stab start func attp1db
+BENCHES := sparam compress settle wake wake_late current stab start func headroom
+ATTEN_BENCHES := attsp attp1db
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
@@ -73,8 +74,12 @@ $(SEQ): build/seq/ovastep_seq.v scripts/seq_spice.tcl
 datasheet: views layout
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/ovastep.toml $$bench --corner tt --samples 0 > build/datasheet.$$bench.log 2>&1 & \
+	done; \
+	for bench in $(ATTEN_BENCHES); do \
+	  signoff sim signoff/atten.toml $$bench --corner tt --samples 0 > build/datasheet.$$bench.log 2>&1 & \
 	done; wait
-	tclsh scripts/results.tcl $(BENCHES:%=build/signoff/ovastep.sim.%/spec/values.csv)
+	tclsh scripts/results.tcl $(BENCHES:%=build/signoff/ovastep.sim.%/spec/values.csv) \
+	  $(ATTEN_BENCHES:%=build/signoff/atten.sim.%/spec/values.csv)
 
 # each block's shortest bench at the crossings of the ranges, outside CI, four runs at a time
 CROSS_CORNERS := ff_low_hot ff_high_cold ss_lowpass ff_highpass tt_vddd_low tt_vddd_high
