@@ -177,6 +177,72 @@ if {$dropped_c > 0.5 * $total_c} {
     fail "the well plates are [format %.0f [expr {$dropped_c * 1e15}]] fF of Magic's [format %.0f [expr {$total_c * 1e15}]] fF"
 }
 
+# Magic writes each finger of a multi-finger device as a device of its own, some 300 for the
+# switches alone, which slowed the whole-macro transients several times over. Fingers with
+# the same gate, body, length and pair of diffusion nets are one device with nf fingers, as
+# the schematic has it: widths, areas and perimeters add up, each side to its own net.
+proc merge_fingers {lines} {
+    set groups {}
+    set order {}
+    set result {}
+    foreach line $lines {
+        set words [split [string trim $line]]
+        set model [lindex $words 5]
+        if {[string tolower [string index [lindex $words 0] 0]] ne "x" || ![regexp {^sky130_fd_pr__[np]fet_01v8$} $model]} {
+            lappend result $line
+            continue
+        }
+        lassign [lrange $words 1 4] drain gate source body
+        set values [dict create nf 1]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^(\w+)=(\S+)$} $word -> name value] || ![string is double -strict $value]} {
+                fail "cannot read '$word' on [lindex $words 0]"
+            }
+            dict set values [string tolower $name] $value
+        }
+        foreach name {w l ad as pd ps} {
+            if {![dict exists $values $name]} { fail "[lindex $words 0] has no $name" }
+        }
+        set key [list $model [dict get $values l] $gate $body [lsort [list $drain $source]]]
+        if {![dict exists $groups $key]} {
+            lappend order $key
+            lappend result [list merged $key]
+            dict set groups $key [dict create name [lindex $words 0] drain $drain source $source \
+                                      w 0.0 nf 0 area [dict create] perimeter [dict create]]
+        }
+        set group [dict get $groups $key]
+        dict set group w [expr {[dict get $group w] + [dict get $values w]}]
+        dict set group nf [expr {[dict get $group nf] + [dict get $values nf]}]
+        foreach {net area perimeter} [list $drain ad pd $source as ps] {
+            dict set group area $net [expr {([dict exists $group area $net] ? [dict get $group area $net] : 0.0) + [dict get $values $area]}]
+            dict set group perimeter $net [expr {([dict exists $group perimeter $net] ? [dict get $group perimeter $net] : 0.0) + [dict get $values $perimeter]}]
+        }
+        dict set groups $key $group
+    }
+    set out {}
+    foreach line $result {
+        if {[lindex $line 0] ne "merged"} {
+            lappend out $line
+            continue
+        }
+        set key [lindex $line 1]
+        set group [dict get $groups $key]
+        lassign $key model length gate body
+        set drain [dict get $group drain]
+        set source [dict get $group source]
+        set area_of [dict get $group area]
+        set perimeter_of [dict get $group perimeter]
+        if {$drain eq $source} { fail "[dict get $group name] has its drain and source on one net" }
+        lappend out [format "%s %s %s %s %s %s ad=%.6g pd=%.6g as=%.6g ps=%.6g w=%.6g l=%s nf=%d" \
+                         [dict get $group name] $drain $gate $source $body $model \
+                         [dict get $area_of $drain] [dict get $perimeter_of $drain] \
+                         [dict get $area_of $source] [dict get $perimeter_of $source] \
+                         [dict get $group w] $length [dict get $group nf]]
+    }
+    return $out
+}
+set out [merge_fingers $out]
+
 set handle [open $target w]
 if {$wells_too} {
     puts $handle "* atten, extracted, with the well diodes and pad heads added by scripts/extracted.tcl"

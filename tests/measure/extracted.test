@@ -77,6 +77,29 @@ test extracted-1.3 {well plates go, other capacitance stays} -body {
     list $code [lines_matching $text {^Cw}] [lines_matching $text {^Cw\d+ IN VSS 1e-11$}]
 } -result {0 1 1}
 
+test extracted-1.6 {fingers of one switch, either way round, become one device with nf} -body {
+    set netlist [edited $case_netlist fingers.spice \
+        "X0 IN xs8_gs N1 xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15" \
+        "X0 IN xs8_gs N1 xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15\nX0b N1 xs8_gs IN xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=2.0 pd=12 as=1.0 ps=8 w=10 l=0.15"]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text
+    list $code [lines_matching $text {^X0b }] \
+        [lines_matching $text {^X0 IN xs8_gs N1 xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=2.65 pd=18.33 as=3.65 ps=22.33 w=20 l=0.15 nf=2$}]
+} -result {0 0 1}
+
+test extracted-1.7 {fingers of another gate or length stay apart} -body {
+    set netlist [edited $case_netlist apart.spice \
+        "X0 IN xs8_gs N1 xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15" \
+        "X0 IN xs8_gs N1 xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15\nX0b N1 xs8_gs IN xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.3"]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text
+    list $code [lines_matching $text {^X0b .* w=10 l=0.3 nf=1$}] [lines_matching $text {^X0 .* w=10 l=0.15 nf=1$}] [lines_matching $text {^X4 .* nf=1$}]
+} -result {0 1 1 1}
+
+test extracted-2.8 {a transistor value that is not a number stops the run} -body {
+    set netlist [edited $case_netlist garbled.spice "ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15" "ad=1.65 pd=10.33 as=1.65 ps=10.33 w=ten l=0.15"]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
+    list $code [string match "*cannot read 'w=ten'*" $stderr]
+} -result {1 1}
+
 test extracted-2.1 {a deep n-well that is not where it was drawn stops the run} -body {
     set netlist [edited $case_netlist moved.spice well_50_5_51_715_dw well_50_5_51_72_dw]
     lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
