@@ -13,9 +13,11 @@ that hold at the locked corners and miss at crossings that the specification's r
 
 The locked ff_hot corner pairs fast transistors with low passives, and that pairing is the
 kind one for accuracy: with typical or high passives at 1.98 V the error doubles. The
-cause has not been analysed yet. The sections were centred on the locked corners
-(atten-corner-centring.md), and the driver's output match against the attenuator's input
-changes with state, so both the pads and the driver's S22 at fast process are suspects.
+drawing is not the cause, since the same sparam bench with the schematic attenuator reads
+0.667 dB at ff_high_cold and 0.832 dB at ff_highpass. The cause has not been analysed
+further. The sections were centred on the locked corners (atten-corner-centring.md), and
+the driver's output match against the attenuator's input changes with state, so both the
+pads and the driver's output impedance at fast process are suspects.
 The headroom misses are 3 to 10 mV, at corners where the stage runs at its highest current.
 
 Neither case is a row yet. Both stand in signoff/pending under crossings until they are
