@@ -18,6 +18,7 @@ drawing is not the cause, since the same sparam bench with the schematic attenua
 further. The sections were centred on the locked corners (atten-corner-centring.md), and
 the driver's output match against the attenuator's input changes with state, so both the
 pads and the driver's output impedance at fast process are suspects.
+
 The headroom misses are 3 to 10 mV, at corners where the stage runs at its highest current.
 
 Neither case is a row yet. Both stand in signoff/pending under crossings until they are
