@@ -92,10 +92,8 @@ crossings: views layout
 	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 > build/crossings.$$0.$$1.log 2>&1; true'
 	@{ echo "# Crossings"; echo; \
 	  echo "Written by \`make crossings\` (scripts/results.tcl over signoff's values.csv) for the benches"; \
-	  echo "$(CROSS_BENCHES). The attenuator is its extracted netlist with heads and well diodes, the driver"; \
-	  echo "and bias are schematics (signoff's Netlist column says schematic for all, since the attenuator comes"; \
-	  echo "through the netlist key). Corners are in crossings/crossings.toml. A bench that gave no figure is"; \
-	  echo "named under the table."; echo; \
+	  echo "$(CROSS_BENCHES), on the netlists that signoff/ovastep.toml names. Corners are in"; \
+	  echo "crossings/crossings.toml. A bench that gave no figure is named under the table."; echo; \
 	  tclsh scripts/results.tcl $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c)/spec/values.csv)) 2>&1; } > doc/crossings.md
 
 measure-test:

@@ -1,10 +1,11 @@
 # Crossings
 
 Written by `make crossings` (scripts/results.tcl over signoff's values.csv) for the benches
-sparam headroom start. The attenuator is its extracted netlist with heads and well diodes, the driver
-and bias are schematics (signoff's Netlist column says schematic for all, since the attenuator comes
-through the netlist key). Corners are in crossings/crossings.toml. A bench that gave no figure is
-named under the table.
+sparam headroom start, on the netlists that signoff/ovastep.toml named. For this run it gave the
+attenuator as its extracted netlist with heads and well diodes (build/layout/atten_sim.spice, through
+the netlist key, so signoff's Netlist column says schematic for every row); the driver and bias are
+schematics. Corners are in crossings/crossings.toml. A bench that gave no figure is named under the
+table.
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
