@@ -27,24 +27,18 @@ The first DRC run on the striped pads found the lower via stacks of the narrow s
 0.105 um (met2.2) and 0.275 um (met2.3b) from the series switch's wide drain or source plate.
 Both are the arm's RF net, so a metal2 bar now joins the stacks to the plate.
 
-signoff's lvs now stops before it compares, because the schematic's pad capacitance
-estimates (CRSIN, CRPIAI and the rest) are ideal capacitors, and scripts/lvs_netlist.tcl
-takes out only the wire estimates (CW*). `signoff extract`, which matches the same layout
-against the same schematic, writes build/extracted/atten.spice with every net named from the
-schematic and all 65 pad stripes at their drawn w and l. With the deep n-well left out under
-one switch (tests/faults/layout_no_dnw.patch) it reports the mismatch instead. A plain netgen
-run on Magic's extraction, against the LVS schematic without the CR* lines, matched uniquely,
-so dropping those lines in scripts/lvs_netlist.tcl as is done for CW* should let lvs compare.
+signoff's lvs then stopped before it compared, because the schematic's pad capacitance
+estimates (CRSIN, CRPIAI and the rest) are ideal capacitors and scripts/lvs_netlist.tcl took
+out only the wire estimates (CW*). It now drops both, and lvs matches.
 
 Magic's RC extraction (parasitics = "rc") is not usable on this layout. It gave 10,464
 resistors, read 50 to 100 ohm between two pad terminals on one RF net (n2), and the sparam
 bench at tt read a state error of 9.7 dB where the capacitance-only extraction reads 0.31 dB.
 The settle bench on it did not finish within signoff's 30 minutes. Most of that resistance
 sits in the pad heads and the finger strips, which the tech meshes with unsilicided poly
-(48 ohm/sq) and diffusion (120 ohm/sq). The whole-macro benches therefore simulate the
-extraction with capacitance only, and the series resistance of the RF and shunt-ground
-paths is not in the simulated netlist yet. Resistors computed from the drawn rails and
-plates would close that.
+(48 ohm/sq) and diffusion (120 ohm/sq). Both simulated netlists therefore start from the
+capacitance-only extraction, and the series resistance of the RF and shunt-ground paths is
+not in them yet. Resistors computed from the drawn rails and plates would close that.
 
 The well junctions and the pad heads are not in the simulated netlist either.
 scripts/extracted.tcl writes a netlist that has them, but signoff refuses it in both places
@@ -62,3 +56,24 @@ other way round. With the diodes in both, pex also refuses the head resistors wr
 the kit's corner parameter (`cannot read the value in 'RHEAD_XS4_RPI ... mrcp1
 r={rcp1/5+rcp1/5}'`) and reads them only as plain numbers, which cannot follow the res
 corners.
+
+## What is simulated now
+
+The heads are accepted when they are written on each stripe's own card, as
+r={rcp1/N1+rcp1/N2}, in place of a separate resistor. scripts/extracted.tcl therefore writes
+two netlists from signoff's extraction. build/layout/atten_heads.spice (with -nowells) has the
+heads and keeps Magic's well plates, and signoff/atten.toml simulates it as its extracted
+netlist, which pex accepts. build/layout/atten_sim.spice has the heads and the diodes.
+
+Magic also writes each finger of a multi-finger device as a device of its own, about 300 for
+the switches. The script joins fingers with the same gate, body, length and diffusion nets
+into one device with nf fingers, as the schematic has them, which moved the accuracy at tt
+from 0.323 to 0.277 dB on the whole macro.
+
+The whole macro (signoff/ovastep.toml) simulated atten_sim.spice through its netlist key for
+a while, but its transients ran 2.7 times slower than on the schematic (the first 150 ns of
+func at tt took 183 s against 67 s), also with every capacitor taken out, so the cause is not
+the wiring. At four corners that took CI past its time, and the whole macro is back on the
+schematic attenuator until the cause is found (signoff/pending, extracted_macro). The
+extracted figures from single runs are in the README.
+
