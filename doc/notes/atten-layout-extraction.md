@@ -72,8 +72,8 @@ from 0.323 to 0.277 dB on the whole macro.
 
 The whole macro (signoff/ovastep.toml) simulated atten_sim.spice through its netlist key for
 a while, but its transients ran 2.7 times slower than on the schematic (the first 150 ns of
-func at tt took 183 s against 67 s), also with every capacitor taken out, so the cause is not
-the wiring. At four corners that took CI past its time, and the whole macro is back on the
+func at tt took 183 s against 67 s). With every capacitor taken out it still took over 134 s
+(the run was stopped there), so the wiring capacitance is not the main cause. At four corners that took CI past its time, and the whole macro is back on the
 schematic attenuator until the cause is found (signoff/pending, extracted_macro). The
 extracted figures from single runs are in the README.
 
