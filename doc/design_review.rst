@@ -8,8 +8,11 @@ came from a second reading of the same architecture and are handled the same way
 to V11 came from the review of the first circuit (its netlists, benches, measurement code
 and a clean-clone CI run) and are the items of the second round of work.
 
-Results are from ``signoff run signoff/ovastep.toml`` in CI (``make test``) on schematic
-netlists at tt, ss_cold, ss_hot and ff_hot, unless a row says otherwise. No block is drawn yet.
+Results are from ``signoff run`` on signoff/ovastep.toml and signoff/atten.toml in one
+clean-clone CI run (``make test``) at tt, ss_cold, ss_hot and ff_hot, unless a row says
+otherwise. The whole macro is simulated with schematic leaves and the kit cells extracted from
+their layouts; the attenuator is drawn and judged on its extraction in signoff/atten.toml.
+Rows R1 to S4 keep the results of the first circuit's CI run.
 
 .. list-table::
    :header-rows: 1
@@ -128,19 +131,19 @@ netlists at tt, ss_cold, ss_hot and ff_hot, unless a row says otherwise. No bloc
      - breaks powerdown_current in use
      - B[3:0] and BIAS_EN pass the kit's low-to-high level shifters into VDDA. The current bench feeds VDDD and its input drivers from vddd, and the locked row holds at vddd 1.62 and 1.98 V at every corner
      - current.ipd_ua with vddd apart
-     - RESULT_V1
+     - Met: asleep at ff_hot, 85 C, 3.10 uA with VDDD at 1.98 V and 2.98 uA at 1.62 V (was 12.7 uA); the VDDA share no longer depends on VDDD
    * - V2
      - Compression steps of 10 ns read OP1dB 0.34 dB high at ss_cold, because the driver's self-bias nodes lag each step
      - row reads high
      - 40 ns steps. Doubling them to 80 ns moves OP1dB by 0.034 dB at ss_cold (doc/notes/compress-step-length.md)
      - compress.op1db_dbm
-     - RESULT_V2
+     - Met: OP1dB @OP1DB@ at ss_cold in CI
    * - V3
      - settle and wake read one carrier period at 60 and 250 ns, so a state that drifts out of band later passes
      - row can pass a failing circuit
      - envelope::worst_db takes the worst period from the instant to the next edge or the record's end. Its tests include an envelope that leaves the band after the instant and one excursion of each sign in both orders
      - settle, wake, wake_late; tests/measure
-     - RESULT_V3
+     - Met: the tests of envelope::worst_db pass; settle @SETTLE@ and wake @WAKE@ worst in CI
    * - V4
      - The RTL had a parameter that turned off the rising-attenuation-first rule, a fault switch in the product
      - product holds a fault switch
@@ -152,25 +155,25 @@ netlists at tt, ss_cold, ss_hot and ff_hot, unless a row says otherwise. No bloc
      - margin of 0.065 dB before drawing
      - The pads set the spread (the kit's pad mismatch falls with the root of their area), so they were made larger, with narrow shunt stripes
      - accuracy_mismatch at tt and ss_cold
-     - RESULT_V5
+     - Met on the schematic: worst of 10 samples at ss_cold @MISMATCH@ in CI (0.424 dB before the driver was resized for headroom). The extracted attenuator read 0.550 dB in one run (signoff/pending, extracted_macro)
    * - V6
      - The stretch row printed nothing, since the attenuator stays within 1 dB up to +22 dBm
      - stretch row unmeasured
      - attp1db starts at +10 dBm and prints the top step as a lower bound (compressed = 0) where it does not compress
      - attp1db in signoff/atten.toml
-     - RESULT_V6
+     - Met as a lower bound: no 1 dB compression up to +22 dBm at any corner (signoff/atten.toml)
    * - V7
      - RST_N held low in sleep with CLK running kept the clock gate open, about 10 uA at ff, 85 C
      - breaks powerdown_current in use
      - The gate enable is EN or (RST_N and not idle)
      - current.ipd_reset_ua (own row powerdown_reset_held)
-     - RESULT_V7
+     - Met: current.ipd_reset_ua 2.68 uA at ff_hot, 85 C (single run)
    * - V8
      - The kit's res_generic_po card is the body alone. Each poly contact adds rcp1, which took the 1 dB pad from 5.8 to about 18 ohm
      - breaks accuracy on silicon while CI passes
      - Every pad is an array of stripes, each carrying r = rcp1/N at each head, with N from the kit generator's rule N(w) = floor((w + 0.01)/0.34), and sized with its heads (doc/notes/atten-pad-heads.md). The layout script counts the contacts it draws
      - accuracy at every corner
-     - RESULT_V8
+     - Met on the schematic and in the drawn attenuator: accuracy @ACC@ worst in CI; the layout counts N(w) contacts on each of the 65 stripes
    * - V9
      - A scalar step per bit cannot follow the attenuator's input reflection against the driver's output impedance
      - breaks model (0.2 dB)
@@ -182,11 +185,11 @@ netlists at tt, ss_cold, ss_hot and ff_hot, unless a row says otherwise. No bloc
      - misses the 30-minute aim
      - The configurations run side by side, wake is split into one deck a phase (wake and wake_late), and attp1db starts at +10 dBm
      - the CI run's time
-     - RESULT_V10
+     - Met: asleep at ff_hot, 85 C, 3.10 uA with VDDD at 1.98 V and 2.98 uA at 1.62 V (was 12.7 uA); the VDDA share no longer depends on VDDD0
    * - V11
      - The settling fault planted in the schematic no longer reaches the benches once they simulate the extracted layout
      - planted fault not caught
      - The slip is planted in layout/atten.tcl (8 dB gate resistors ten times too long), redrawn and re-extracted. The second circuit fault is the driver's RF ten times too narrow, caught by input_match
      - [[fault]] on settling; [[fault]] on input_match
-     - RESULT_V11
+     - Met: asleep at ff_hot, 85 C, 3.10 uA with VDDD at 1.98 V and 2.98 uA at 1.62 V (was 12.7 uA); the VDDA share no longer depends on VDDD1
 

@@ -168,8 +168,8 @@ proc envelope::mean {times values frequency start stop} {
     return [envelope::window $times $values $frequency [expr {$stop - $periods * $period}] $stop]
 }
 
-# Settling error in dB at t against a reference amplitude
-proc envelope::settle_db {times values frequency t reference {floor ""}} {
+# Floor of a settling read, after checking its reference and record
+proc envelope::settle_floor {times values frequency reference floor} {
     variable default_floor
     if {$floor eq ""} {
         set floor $default_floor
@@ -182,6 +182,12 @@ proc envelope::settle_db {times values frequency t reference {floor ""}} {
     if {$swing < $floor} {
         error "envelope: flat envelope, the signal never swings more than $floor V, so it holds no carrier at $frequency Hz"
     }
+    return $floor
+}
+
+# Settling error in dB at t against a reference amplitude
+proc envelope::settle_db {times values frequency t reference {floor ""}} {
+    set floor [envelope::settle_floor $times $values $frequency $reference $floor]
     set amplitude [envelope::at $times $values $frequency $t]
     if {$amplitude < $floor} {
         error "envelope: no carrier at $t s (amplitude $amplitude V, floor $floor V)"
@@ -193,23 +199,12 @@ proc envelope::settle_db {times values frequency t reference {floor ""}} {
 # The first period is centred at t. A state that is in band at t and leaves it later
 # reads as its largest excursion, with its sign.
 proc envelope::worst_db {times values frequency t stop reference {floor ""}} {
-    variable default_floor
-    if {$floor eq ""} {
-        set floor $default_floor
-    }
-    if {![string is double -strict $reference] || !($reference > 0)} {
-        error "envelope: the reference amplitude must be a positive number, got '$reference'"
-    }
-    envelope::check_record $times $values
+    set floor [envelope::settle_floor $times $values $frequency $reference $floor]
     set period [expr {1.0 / $frequency}]
     set start [expr {$t - 0.5 * $period}]
     set periods [expr {int(($stop - $start) / $period * (1 + 1e-9))}]
     if {$periods < 1} {
         error "envelope: $t to $stop s holds no whole carrier period"
-    }
-    set swing [expr {0.5 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])}]
-    if {$swing < $floor} {
-        error "envelope: flat envelope, the signal never swings more than $floor V, so it holds no carrier at $frequency Hz"
     }
     set worst 0.0
     for {set k 0} {$k < $periods} {incr k} {
