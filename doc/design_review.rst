@@ -77,7 +77,7 @@ Rows R1 to S4 keep the results of the first circuit's CI run.
      - planted fault not caught
      - The slip is the unit (meg for k); the 8 dB section's R_g C_g is 5.5 ns. The gate resistors are res_high_po set by length, so the patch scales the lengths
      - [[fault]] on settling
-     - Not planted yet (listed in signoff/pending). A development run with the 8 dB gate resistors ten times longer read 2.3 dB at 60 ns (schematic, tt)
+     - Met: planted as tests/faults/atten_gate_long_schematic.patch and caught by settling in CI
    * - R10
      - Wake: 31 + 156 + 60 ns leaves 2.5 ns, and a counter behind a gate opened by registered EN loses another edge
      - risks wake and function
@@ -113,13 +113,13 @@ Rows R1 to S4 keep the results of the first circuit's CI run.
      - risks accuracy, gain, S11 and settling on silicon
      - The extracted attenuator must keep the kit's well diodes with drawn areas and fail where one is missing
      - the drawn attenuator
-     - Not built yet, listed under layout in signoff/pending with this rule
+     - In part: scripts/extracted.tcl adds each switch's diodes with the drawn areas and stops where one is missing, but signoff/atten.toml simulates Magic's plates (tool row atten_well_diodes) and the whole macro is not yet on the netlist with the diodes (extracted_macro)
    * - S3
      - Capacitance-only extraction hides about 0.5 ohm of wiring in each series branch, 0.16 dB of relative error
      - risks accuracy
      - Extract resistance on the RF and shunt-ground paths, or add resistors from the drawn wires
      - the drawn attenuator
-     - Not built yet, listed under layout in signoff/pending with this rule
+     - Open: neither simulated netlist has the path resistance yet (signoff/pending, atten_wiring)
    * - S4
      - The current bench simulates the synthesised sequencer, not the routed one, whose clock tree may put a buffer ahead of the clock gates
      - risks powerdown_current
@@ -137,13 +137,13 @@ Rows R1 to S4 keep the results of the first circuit's CI run.
      - row reads high
      - 40 ns steps. Doubling them to 80 ns moves OP1dB by 0.034 dB at ss_cold (doc/notes/compress-step-length.md)
      - compress.op1db_dbm
-     - Met: OP1dB @OP1DB@ at ss_cold in CI
+     - Met: OP1dB -1.52 dBm at ss_cold in CI
    * - V3
      - settle and wake read one carrier period at 60 and 250 ns, so a state that drifts out of band later passes
      - row can pass a failing circuit
      - envelope::worst_db takes the worst period from the instant to the next edge or the record's end. Its tests include an envelope that leaves the band after the instant and one excursion of each sign in both orders
      - settle, wake, wake_late; tests/measure
-     - Met: the tests of envelope::worst_db pass; settle @SETTLE@ and wake @WAKE@ worst in CI
+     - Met: the tests of envelope::worst_db pass; settle 0.034 dB (ss_hot) and wake 0.039 dB (wake_late, ss_cold) worst in CI
    * - V4
      - The RTL had a parameter that turned off the rising-attenuation-first rule, a fault switch in the product
      - product holds a fault switch
@@ -155,7 +155,7 @@ Rows R1 to S4 keep the results of the first circuit's CI run.
      - margin of 0.065 dB before drawing
      - The pads set the spread (the kit's pad mismatch falls with the root of their area), so they were made larger, with narrow shunt stripes
      - accuracy_mismatch at tt and ss_cold
-     - Met on the schematic: worst of 10 samples at ss_cold @MISMATCH@ in CI (0.424 dB before the driver was resized for headroom). The extracted attenuator read 0.550 dB in one run (signoff/pending, extracted_macro)
+     - Met on the schematic: worst of 10 samples at ss_cold 0.433 dB in CI (0.424 dB before the driver was resized for headroom). The extracted attenuator read 0.550 dB in one run (signoff/pending, extracted_macro)
    * - V6
      - The stretch row printed nothing, since the attenuator stays within 1 dB up to +22 dBm
      - stretch row unmeasured
@@ -173,7 +173,7 @@ Rows R1 to S4 keep the results of the first circuit's CI run.
      - breaks accuracy on silicon while CI passes
      - Every pad is an array of stripes, each carrying r = rcp1/N at each head, with N from the kit generator's rule N(w) = floor((w + 0.01)/0.34), and sized with its heads (doc/notes/atten-pad-heads.md). The layout script counts the contacts it draws
      - accuracy at every corner
-     - Met on the schematic and in the drawn attenuator: accuracy @ACC@ worst in CI; the layout counts N(w) contacts on each of the 65 stripes
+     - Met on the schematic and in the drawn attenuator: accuracy 0.377 dB (ff_hot) worst in CI; the layout counts N(w) contacts on each of the 65 stripes
    * - V9
      - A scalar step per bit cannot follow the attenuator's input reflection against the driver's output impedance
      - breaks model (0.2 dB)

@@ -22,7 +22,87 @@ instead of clamping it.
   EN, RST_N, D[3:0], CLK ──[ ovastep_seq on VDDD, sky130_fd_sc_hd ]──┘
 ```
 
-@@RESULTS@@
+## Results
+
+The figures below come from one clean-clone run of `.ci/run` (`make test`), which runs
+`signoff run` on signoff/ovastep.toml (the whole macro) and signoff/atten.toml (the drawn
+attenuator) side by side. In the whole macro the attenuator, driver and bias are xschem
+schematics with estimated wire loads and the kit's well diodes, and the sequencer and level
+shifters are sky130_fd_sc_hd cells extracted from their layouts with capacitance. The
+attenuator rows of signoff/atten.toml are simulated on its extracted layout. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ss_hot (1.62 V, 85 C) with high passives, and
+ff_hot (1.98 V, 85 C) with low passives. The verdicts were SIGNOFF PASS for the drawn attenuator and SIGNOFF OPEN for the whole macro, with every open item
+in `signoff/pending`.
+
+| Row | Limit | tt | Worst | Worst at |
+|---|---|---|---|---|
+| accuracy, every state against its code, 0.4 to 2.5 GHz | at most 0.6 dB | 0.148 dB | 0.377 dB | ff_hot |
+| accuracy_mismatch, 10 samples at tt and at ss_cold | at most 0.6 dB | 0.250 dB | 0.433 dB | ss_cold, sample 4 |
+| gain, S21 in state 0 | at least 0 dB | 5.12 dB | 3.33 dB | ff_hot |
+| input_match, S11 over all states | at most -8 dB | -11.4 dB | -10.7 dB | ff_hot |
+| op1db, state 0 at 2.45 GHz, 40 ns steps | at least -2 dBm | +2.88 dBm | -1.52 dBm | ss_cold |
+| settling, from 60 ns after the 8 dB edge to the next edge | at most 0.2 dB | 0.003 dB | 0.034 dB | ss_hot |
+| wake, from 250 ns after EN, EN just after a clock edge | at most 0.5 dB | 0.011 dB | 0.019 dB | ff_hot |
+| wake_late (own row), EN just before a clock edge | at most 0.5 dB | 0.019 dB | 0.039 dB | ss_cold |
+| supply_current, awake in state 0 | at most 17 mA | 10.9 mA | | tt only |
+| powerdown_current at 85 C, clock running, VDDD 1.62 and 1.98 V | at most 5 uA | 1.17 uA | 3.10 uA | ff_hot, VDDD 1.98 V |
+| powerdown_clock_stopped at 85 C (own row) | at most 5 uA | 0.65 uA | 2.57 uA | ff_hot |
+| powerdown_reset_held at 85 C (own row) | at most 5 uA | 0.68 uA | 2.68 uA | ff_hot |
+| function_tt and function, whole circuit with the sequencer | at most 0.6 dB | 0.135 dB | 0.350 dB | ff_hot |
+| stability, worst phase margin | at least 45 deg | 141 deg | 133 deg | ss_cold |
+| startup, bias within 2% | at most 150 ns | 41 ns | 68 ns | ss_cold |
+| driver_headroom (own row), least Vds - Vdsat at 0.36 V peak | at least 0.1 V | 0.187 V | 0.112 V | ss_hot |
+| atten_accuracy (own row, drawn attenuator alone) | at most 0.6 dB | 0.469 dB | 0.553 dB | ff_hot |
+| atten_settling (own row, drawn attenuator alone) | at most 0.2 dB | 0.001 dB | 0.002 dB | ss_cold |
+| atten_p1db (stretch, drawn attenuator alone) | at least +12 dBm | +22 dBm or more | +22 dBm or more | every corner |
+
+The run took 27 minutes on 8 cores. The planted faults were caught: the driver's RF ten
+times too narrow by input_match, the 8 dB gate resistors ten times too long in the schematic
+by settling, the same slip in layout/atten.tcl by lvs, and the deep n-well left out under one
+switch by lvs.
+
+The stretch row is a lower bound. The attenuator has not compressed by 1 dB at the bench's
+top step of +22 dBm at any corner, and above it the kit's well-diode cards stop the run
+(doc/notes/attp1db-well-junctions.md), so the post prints that step with compressed = 0.
+The model, the logic bench and reset test, and the OpenROAD flow are not built yet, so their
+rows are open. At the crossings of the ranges outside the locked corners (doc/crossings.md)
+accuracy misses at fast process and 1.98 V with typical or high passives, and the driver's
+headroom misses by a few mV at two hot fast crossings (doc/notes/crossings-fast-high-supply.md).
+
+### Drawn attenuator
+
+layout/atten.tcl draws the attenuator with its gate drivers from the kit's device generators,
+453.5 by 380.1 um. Each switch sits in its own deep n-well with a p-tap ring for the body and
+an n-tap ring for the deep n-well, the shunt arms are mirrored about the series switch, and
+each pad is drawn as the schematic's stripes, every stripe with its own contact heads. It is
+clean in the KLayout deck and Magic's full rules and matches its schematic in LVS, with the
+well diodes and the capacitance estimates left out of the LVS netlist.
+
+scripts/extracted.tcl adds to signoff's capacitance extraction what Magic leaves out: the
+contact heads of each pad stripe (rcp1 over the counted contacts) and each switch's well
+diodes with their drawn areas. signoff/atten.toml simulates the extraction with the heads,
+and the wells as Magic's plate capacitance, because signoff requires its extracted netlist to
+match a schematic that cannot hold the well diodes. The netlist with the diodes made the
+whole macro's transients 2.7 times slower, which took CI past its time, so the whole macro
+still simulates the schematic attenuator (signoff/pending, extracted_macro). Single
+`signoff sim` runs of the sparam bench with the extracted netlist, heads and diodes included,
+gave:
+
+| Figure | Corner | Schematic (CI run) | Extracted (single run) |
+|---|---|---|---|
+| accuracy | tt | 0.148 dB | 0.277 dB |
+| accuracy | ss_cold | 0.335 dB | 0.428 dB |
+| accuracy | ss_hot | 0.249 dB | 0.275 dB |
+| accuracy | ff_hot | 0.377 dB | 0.250 dB |
+| gain | ss_cold | 4.96 dB | 5.01 dB |
+| gain | ff_hot | 3.33 dB | 3.41 dB |
+| input_match | ff_hot | -10.7 dB | -10.8 dB |
+
+The drawing costs accuracy at tt and ss_cold. Each series switch's finger strips and plates
+add about 100 fF between the RF nodes on either side, and each RF node between sections
+carries about 30 fF where the schematic estimated 15 fF. The series resistance of the RF and
+shunt-ground paths is not in either simulated netlist yet (signoff/pending, atten_wiring).
+
 ## Ports
 
 | Port | Direction | Level | Notes |
