@@ -81,20 +81,28 @@ datasheet: views layout
 	tclsh scripts/results.tcl $(BENCHES:%=build/signoff/ovastep.sim.%/spec/values.csv) \
 	  $(ATTEN_BENCHES:%=build/signoff/atten.sim.%/spec/values.csv)
 
-# each block's shortest bench at the crossings of the ranges, outside CI, four runs at a time
-CROSS_CORNERS := ff_low_hot ff_high_cold ss_lowpass ff_highpass tt_vddd_low tt_vddd_high
+# each block's shortest bench at the crossings of the ranges, outside CI, four runs at a time;
+# func also where VDDA and VDDD are apart
+CROSS_CORNERS := ff_low_hot ff_high_cold ss_lowpass ff_highpass \
+  ss_cold_vdda_low ss_cold_vdda_high ff_hot_vdda_low ff_hot_vdda_high
+CROSS_SPLIT := ss_cold_vdda_low ss_cold_vdda_high ff_hot_vdda_low ff_hot_vdda_high
 CROSS_BENCHES := sparam headroom start current
+CROSS_RUNS := $(foreach c,$(CROSS_SPLIT),func.$(c)) \
+  $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),$(b).$(c)))
 
 crossings: views layout
 	@rm -rf build/crossings
-	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
-	  echo "$$bench $$corner"; done; done | xargs -P 4 -L 1 sh -c \
+	@for run in $(CROSS_RUNS); do echo "$$run" | tr . ' '; done | xargs -P 4 -L 1 sh -c \
 	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 > build/crossings.$$0.$$1.log 2>&1; true'
 	@{ echo "# Crossings"; echo; \
 	  echo "Written by \`make crossings\` (scripts/results.tcl over signoff's values.csv) for the benches"; \
-	  echo "$(CROSS_BENCHES), on the netlists that signoff/ovastep.toml names. Corners are in"; \
-	  echo "crossings/crossings.toml. A bench that gave no figure is named under the table."; echo; \
-	  tclsh scripts/results.tcl $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CORNERS),build/crossings/$(b).$(c)/spec/values.csv)) 2>&1; } > doc/crossings.md
+	  echo "$(CROSS_BENCHES) at every crossing corner and func where the supplies are apart, on the"; \
+	  echo "netlists that signoff/ovastep.toml names: the attenuator is its extraction with the pad"; \
+	  echo "heads, the well diodes and the wiring resistance (build/layout/atten_sim.spice, through the"; \
+	  echo "netlist key, so the Netlist column says schematic), the driver and bias are schematics and"; \
+	  echo "the sequencer is its synthesised netlist of kit cells. Corners are in crossings/crossings.toml. A bench that gave no figure is named"; \
+	  echo "under the table."; echo; \
+	  tclsh scripts/results.tcl $(foreach r,$(CROSS_RUNS),build/crossings/$(r)/spec/values.csv) 2>&1; } > doc/crossings.md
 
 measure-test:
 	tclsh tests/run_measure.tcl

@@ -39,7 +39,10 @@ Xref_hi rfin_hi rfout_hi en b0 b1 b2 b3_hi vdda 0 ovastep_core
 
 * Without a floor on breakpoint spacing the run stopped at a clock edge with a timestep
 * of 2.5e-23 s.
-.option minbreak=1e-13
+* The plain Newton operating point leaves the bodies of the reference macros' 1 dB shunt
+* switches at 0.64 V on the extracted attenuator, and the transient then crawls. Going straight
+* to gmin stepping finds the true point (bodies at 0 V).
+.option minbreak=1e-13 noopiter
 .tran 5p 185n 0 20p
 .control
 set num_threads=1

@@ -5,14 +5,14 @@
 # lengths, shunt pad (stripe w, l, stripes), shunt MIM side, shunt switch (nf w), its R_g R_b
 # R_dn lengths. Every pad stripe has its own two heads, as the schematic's r assumes.
 set sections {
-    atten_8db {rs {4.10 20.07 5} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {1.67 12.97 5} cp 7.77 mp {12 10} mp_res {29.18 24.16 59.34}}
+    atten_8db {rs {4.10 20.45 5} ms {52 10} ms_res {7.07 5.06 24.16}
+               rp {1.67 12.77 5} cp 7.77 mp {12 10} mp_res {29.18 24.16 59.34}}
     atten_2db {rs {4.10 8.23 10} ms {52 10} ms_res {7.07 5.06 24.16}
                rp {0.65 9.02 3} cp 5.58 mp {4 10} mp_res {74.41 44.26 74.41}}
     atten_1db {rs {4.10 4.44 14} ms {52 10} ms_res {7.07 5.06 24.16}
                rp {0.65 10.46 2} cp 5.33 mp {4 6} mp_res {109.59 89.49 99.54}}
-    atten_4db {rs {4.10 14.91 8} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {0.99 11.92 4} cp 6.0 mp {7 10} mp_res {44.26 39.24 69.39}}
+    atten_4db {rs {4.10 15.04 8} ms {52 10} ms_res {7.07 5.06 24.16}
+               rp {0.99 11.81 4} cp 6.0 mp {7 10} mp_res {44.26 39.24 69.39}}
 }
 # gate driver stages in chain order: name, pfet w, nfet w
 set stages {IN {0.84 0.42} BUF {2 1} GB {6 3} MID {2 1} G {6 3}}
@@ -98,6 +98,51 @@ proc place {cell x y {flip 0}} {
     set orient [expr {$flip ? "v" : "0"}]
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [q $x]um [q $y]um
+}
+
+# ---- wiring resistance from the drawn geometry and the kit's sheet values ----
+# Magic's tech file gives each metal's sheet resistance in milliohm per square and each via's
+# per cut; the RF and shunt-ground paths are drawn wide and computed here, because Magic's RC
+# extraction meshes the pads and fingers into a netlist that cannot be simulated (see
+# doc/notes/atten-wiring.md).
+set techfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech
+set sheet {}
+set per_cut {}
+set handle [open $techfile]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\s*resist\s+\(allm([345])\)/metal\d\s+(\d+)\s*$} $line -> m value]} {
+        if {![dict exists $sheet metal$m]} { dict set sheet metal$m [expr {$value / 1000.0}] }
+    }
+    if {[regexp {^\s*contact\s+(m3c|via3|via4)\s+(\d+)\s*$} $line -> cut value]} {
+        if {![dict exists $per_cut $cut]} { dict set per_cut $cut [expr {$value / 1000.0}] }
+    }
+}
+close $handle
+foreach key {metal3 metal4 metal5} {
+    if {![dict exists $sheet $key]} { error "no sheet resistance for $key in $techfile" }
+}
+foreach key {m3c via3 via4} {
+    if {![dict exists $per_cut $key]} { error "no contact resistance for $key in $techfile" }
+}
+
+# ohms of a straight strip: length along the current, width across it
+proc strip {layer length width} {
+    global sheet
+    return [expr {[dict get $sheet $layer] * abs($length) / $width}]
+}
+
+# ohms of a via array drawn by via2, via3 or via4 on this box, its cuts counted in what
+# Magic writes
+proc cut_array {layer x1 y1 x2 y2} {
+    global per_cut
+    set cif [dict get {via2 VIA2 via3 VIA3 via4 VIA4} $layer]
+    set card [dict get {via2 m3c via3 via3 via4 via4} $layer]
+    box values [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um [q [expr {max($x1,$x2)}]]um [q [expr {max($y1,$y2)}]]um
+    cif see $cif
+    set n [feedback count]
+    feedback clear
+    if {$n < 1} { error "no $cif cuts in ($x1 $y1 $x2 $y2)" }
+    return [expr {[dict get $per_cut $card] / $n}]
 }
 
 proc port_label {name layer x y} {
@@ -367,6 +412,7 @@ proc section_cell {name spec gd} {
     set rail_mid [expr {($rail_lo + $rail_hi) / 2.0}]
     set rails {}
     set pins {}
+    set ground {}
 
     # series switch and its pad
     place ${name}_ms 0 0
@@ -446,6 +492,11 @@ proc section_cell {name spec gd} {
         via2 [expr {-$hxp - 0.1}] [expr {$s * ($vlo + 0.2)}] [expr {$hxp + 0.1}] [expr {$s * ($vlo + 1.8)}]
         lappend rails [list VSS [expr {$s * $vlo}] [expr {$s * ($vlo + 3.0)}] [expr {$hxp + 0.2}]]
         set top($s) [expr {$vlo + 3.0}]
+        # the arm's ground: the via2 array under the switch, then its VSS rail from the switch's
+        # centre to the strap at the left edge (added once the edge is known)
+        dict set ground $arm [dict create via [cut_array via2 [expr {-$hxp - 0.1}] [expr {$s * ($vlo + 0.2)}] \
+                                                  [expr {$hxp + 0.1}] [expr {$s * ($vlo + 1.8)}]] \
+                                  y [expr {$s * ($vlo + 1.5)}]]
     }
 
     # resistor columns
@@ -516,11 +567,24 @@ proc section_cell {name spec gd} {
     }
     save $name
 
+    # RF rails, in ohms: input edge to the input arm's tap (a), tap to the series switch's
+    # centre (b), series switch to the output edge (c), output arm's tap to the switch (d);
+    # each arm's ground as far as the strap
+    set rf [dict create \
+                a [strip metal3 [expr {$xrp - $left}] $rf_width] \
+                b [strip metal3 $xrp $rf_width] \
+                c [strip metal3 $right $rf_width] \
+                d [strip metal3 $xrp $rf_width]]
+    dict for {arm g} $ground {
+        dict set ground $arm rail [strip metal3 $left 3.0]
+    }
+
     lassign [dict get $gd B] bx by
     set ybot [expr {$ygd + [dict get $gd VSS] - 2.0}]
     return [dict create left $left right $right rails $out rail [list $rail_lo $rail_hi] \
                 B [list [expr {$xgd + $bx}] [expr {$ygd + $by}]] \
-                top [expr {max($top(1), $top(-1))}] bottom $ybot wells $wells heads $heads]
+                top [expr {max($top(1), $top(-1))}] bottom $ybot wells $wells heads $heads \
+                rf $rf ground $ground]
 }
 
 # ---- top: 8, 2, 1 and 4 dB from IN to OUT, every other section flipped so that each
@@ -552,6 +616,8 @@ foreach {inst cell bit} $chain {
     set flip [expr {!$flip}]
 }
 set xend $x
+set wires {}
+set straps {}
 set ytrunk [expr {$ymax + 3.0}]
 set ybtrunk [expr {$ymin - 3.0}]
 
@@ -580,6 +646,39 @@ foreach p $placed {
         via4 [expr {$x0 + 0.5}] [expr {$y - 0.9}] [expr {$x1 - 0.5}] [expr {$y + 0.9}]
     }
 
+    # shunt grounds: each arm's rail lands on the VSS strap through a via3 array, and the strap
+    # runs from the lower trunk to the upper one with the arms' landings along it
+    lassign [dict get $bus VSS] x0 x1
+    set taps {}
+    dict for {arm a} [dict get $g ground] {
+        set y [expr {$s * [dict get $a y]}]
+        set r [expr {[dict get $a via] + [dict get $a rail] + \
+                         [cut_array via3 [expr {$x0 + 0.2}] [expr {$y - 1.35}] [expr {$x1 - 0.2}] [expr {$y + 1.35}]]}]
+        lappend wires [list $inst:g$arm $inst:strap$arm $r "arm $arm: via2, metal3 rail, via3"]
+        lappend taps [list $y $inst:strap$arm]
+    }
+    set taps [lsort -real -index 0 $taps]
+    set below [list $ybtrunk $inst:bottom]
+    foreach tap [concat $taps [list [list $ytrunk $inst:top]]] {
+        lassign $below yb nb
+        lassign $tap yt nt
+        lappend wires [list $nb $nt [strip metal4 [expr {$yt - $yb}] $bus_width] "metal4 strap"]
+        set below $tap
+    }
+    foreach {end y} [list top $ytrunk bottom $ybtrunk] {
+        lappend wires [list $inst:$end trunk_$end:$inst \
+                           [cut_array via4 [expr {$x0 + 0.5}] [expr {$y - 0.9}] [expr {$x1 - 0.5}] [expr {$y + 0.9}]] \
+                           "via4 onto the $end trunk"]
+    }
+    lappend straps [list $inst [expr {($x0 + $x1) / 2.0}]]
+
+    # RF rails between the arms' taps and the series switch
+    set rf [dict get $g rf]
+    lappend wires [list $inst:in $inst:ti [dict get $rf a] "metal3 input rail to the input arm"] \
+        [list $inst:ti $inst:si [dict get $rf b] "metal3 input rail to the series switch"] \
+        [list $inst:to $inst:so [dict get $rf d] "metal3 output rail, the output arm to the series switch"] \
+        [list $inst:so $inst:out [dict get $rf c] "metal3 output rail to the output edge"]
+
     # gate driver input, labelled here
     lassign [dict get $g B] bx by
     set bx [expr {$xo + $bx}]
@@ -591,6 +690,18 @@ set xl0 [expr {[dict get $geo XS8 left]}]
 set xl0 [expr {[lindex [lindex $placed 0] 3] + $xl0}]
 foreach {net y} [list VSS $ytrunk VDDA [expr {$ytrunk + 5.0}] VSS $ybtrunk VDDA [expr {$ybtrunk - 5.0}]] {
     rect metal5 [expr {$xl0 - 8.0}] [expr {$y - 1.6}] [expr {$xend + 8.0}] [expr {$y + 1.6}]
+}
+# the VSS trunks from strap to strap; the VSS port sits on the upper one
+foreach end {top bottom} {
+    set from [expr {$end eq "top" ? [list VSS [expr {$xl0 - 4.0}]] : ""}]
+    foreach strap $straps {
+        lassign $strap inst xs
+        if {$from ne ""} {
+            lassign $from node xf
+            lappend wires [list $node trunk_$end:$inst [strip metal5 [expr {$xs - $xf}] 3.2] "metal5 $end trunk"]
+        }
+        set from [list trunk_$end:$inst $xs]
+    }
 }
 
 # ports on the RF rails, with the bleed resistors hanging from them
@@ -609,6 +720,9 @@ foreach {port x0 x1 xb} [list IN [expr {$xl0 - 8.0}] $xl0 [expr {$xl0 - 5.0}] \
     via4 [expr {$xb - 0.6}] [expr {$ytrunk - 0.9}] [expr {$xb + 0.6}] [expr {$ytrunk + 0.9}]
     port_label $port metal3 [expr {($x0 + $x1) / 2.0}] $rmid
 }
+# the port stubs, from each label to the rail's edge
+lappend wires [list IN XS8:in [strip metal3 4.0 [expr {$rhi - $rlo}]] "metal3 IN stub"] \
+    [list XS4:out OUT [strip metal3 4.0 [expr {$rhi - $rlo}]] "metal3 OUT stub"]
 port_label VSS metal5 [expr {$xl0 - 4.0}] $ytrunk
 port_label VDDA metal5 [expr {$xl0 - 4.0}] [expr {$ytrunk + 5.0}]
 save atten
@@ -619,6 +733,11 @@ gds write [file tail $out]
 set handle [open [file rootname [file tail $out]].drawn w]
 puts $handle "# well: section, switch, pw2dn area perim, ps2dn area perim, deep n-well llx lly urx ury"
 puts $handle "# heads: section, pad, contacts of each head, a line for each stripe"
+puts $handle "# wire: from, to, ohms at the kit's sheet and cut values, what it is"
+foreach w $wires {
+    lassign $w a b r what
+    puts $handle [format "wire %s %s %.4f {%s}" $a $b $r $what]
+}
 foreach p $placed {
     lassign $p inst cell bit xo flip
     set g [dict get $geo $inst]

@@ -8,7 +8,12 @@
 # - unless -nowells, each switch's well junctions as the kit's pw2dn and ps2dn diodes with the
 #   drawn areas and perimeters. They replace Magic's plate capacitance between the body, the
 #   deep n-well and the substrate, which would count the same junctions twice.
-# Any switch or stripe not found exactly as drawn stops the script.
+# - unless -nowells, the series resistance of the RF rails and of each shunt arm's ground path
+#   (its rail, the VSS strap and the trunks) that layout/atten.tcl computes from the drawn
+#   geometry: each section's series switch and pad, and each arm's pad and MIM, move onto
+#   nodes of their own along the rails, and each arm's grounded switch onto its own ground
+#   node; the wiring capacitance stays on the net where Magic put it.
+# Any switch, stripe or wire not found exactly as drawn stops the script.
 
 proc fail {message} {
     puts stderr "extracted.tcl: $message"
@@ -57,12 +62,17 @@ if {[dict size $section_nets] != 4} { fail "found [dict size $section_nets] sect
 # drawn figures
 set wells {}
 set heads {}
+set wires {}
 foreach line [split [slurp $drawn] \n] {
     switch -- [lindex $line 0] {
         well  { lappend wells [lrange $line 1 end] }
         heads { lappend heads [lrange $line 1 end] }
+        wire  { lappend wires [lrange $line 1 end] }
     }
 }
+# each section: two arms with a strap of three pieces and two via4 landings, four rail pieces;
+# three pieces of each trunk and two port stubs
+if {[llength $wires] != 4 * 11 + 6 + 1 + 2} { fail "$drawn lists [llength $wires] wires, expected 53" }
 set pad_names [lsort -unique [lmap head $heads {lrange $head 0 1}]]
 if {[llength $wells] != 20 || [llength $pad_names] != 12} {
     fail "$drawn lists [llength $wells] switches and [llength $pad_names] pads, expected 20 and 12"
@@ -126,6 +136,166 @@ foreach head $heads {
     dict set pads $want heads [linsert [dict get $pads $want heads] end [list $n1 $n2]]
 }
 
+# the drawn wires' nodes: SECTION:in and SECTION:out are the section's RF nets where two
+# sections meet, and nodes of their own at the ports; every other node is new
+set ports {in out vss}
+proc node {name} {
+    global section_nets ports
+    if {[string tolower $name] in $ports} { return [string toupper $name] }
+    lassign [split [string tolower $name] :] a b
+    if {[dict exists $section_nets $a] && $b in {in out}} {
+        set net [lindex [dict get $section_nets $a] [expr {$b eq "out"}]]
+        if {$net ni $ports} { return $net }
+    }
+    return "w_${a}_$b"
+}
+set wire_lines {}
+set k 0
+foreach w $wires {
+    lassign $w a b ohms what
+    if {![string is double -strict $ohms] || $ohms <= 0} { fail "wire $a $b has no resistance: '$ohms'" }
+    set na [node $a]
+    set nb [node $b]
+    if {$na eq $nb} { fail "wire $a $b joins $na to itself" }
+    lappend wire_lines "RWIRE[incr k] $na $nb $ohms"
+}
+
+# Without the wells (-nowells), the netlist must stay an extraction of the cell, which takes no
+# resistor of its own. There each shunt arm's ground resistance, from its grounded switch to
+# the VSS port through the arm's rail, the strap and the trunks with the other arms open, is
+# added to the card r of the arm's pad stripes (stripes times it, since they are in
+# parallel); the MIM across the pad does not see it. The RF rails are left out there.
+proc ground_ohms {wires} {
+    set rf {:in :ti :si :so :to :out}
+    set edges {}
+    set names {}
+    foreach w $wires {
+        lassign $w a b ohms
+        set on_rf 0
+        foreach n [list $a $b] {
+            if {$n in {IN OUT}} { set on_rf 1 }
+            foreach tag $rf { if {[string match *$tag $n]} { set on_rf 1 } }
+        }
+        if {$on_rf} continue
+        lappend edges [list $a $b [expr {1.0 / $ohms}]]
+        foreach n [list $a $b] { if {$n ne "VSS" && $n ni $names} { lappend names $n } }
+    }
+    set size [llength $names]
+    if {$size == 0 || [lsearch -exact [join [lmap e $edges {lrange $e 0 1}]] VSS] < 0} {
+        fail "the drawn wires have no ground network to VSS"
+    }
+    set index {}
+    set k 0
+    foreach n $names { dict set index $n $k; incr k }
+    # nodal conductance matrix with VSS as the reference
+    set g [lrepeat $size [lrepeat $size 0.0]]
+    foreach e $edges {
+        lassign $e a b y
+        foreach {p q} [list $a $b $b $a] {
+            if {$p eq "VSS"} continue
+            set i [dict get $index $p]
+            lset g $i $i [expr {[lindex $g $i $i] + $y}]
+            if {$q ne "VSS"} {
+                set j [dict get $index $q]
+                lset g $i $j [expr {[lindex $g $i $j] - $y}]
+            }
+        }
+    }
+    # the resistance to VSS of each grounded switch's node: solve g v = unit current there
+    set result {}
+    foreach n $names {
+        if {![regexp {^(XS\d+):g([IO])$} $n -> inst arm]} continue
+        set a $g
+        set rhs [lrepeat $size 0.0]
+        lset rhs [dict get $index $n] 1.0
+        for {set c 0} {$c < $size} {incr c} {
+            set pivot [lindex $a $c $c]
+            if {abs($pivot) < 1e-12} { fail "the ground network is not joined to VSS at $n" }
+            for {set r [expr {$c + 1}]} {$r < $size} {incr r} {
+                set f [expr {[lindex $a $r $c] / $pivot}]
+                if {$f == 0.0} continue
+                for {set j $c} {$j < $size} {incr j} {
+                    lset a $r $j [expr {[lindex $a $r $j] - $f * [lindex $a $c $j]}]
+                }
+                lset rhs $r [expr {[lindex $rhs $r] - $f * [lindex $rhs $c]}]
+            }
+        }
+        set v [lrepeat $size 0.0]
+        for {set r [expr {$size - 1}]} {$r >= 0} {incr r -1} {
+            set sum [lindex $rhs $r]
+            for {set j [expr {$r + 1}]} {$j < $size} {incr j} {
+                set sum [expr {$sum - [lindex $a $r $j] * [lindex $v $j]}]
+            }
+            lset v $r [expr {$sum / [lindex $a $r $r]}]
+        }
+        dict set result [string tolower $inst] $arm [lindex $v [dict get $index $n]]
+    }
+    if {[dict size $result] != 4} { fail "found grounded switches of [dict size $result] sections in the drawn wires, expected 4" }
+    return $result
+}
+set arm_ground [ground_ohms $wires]
+
+# a device terminal on an RF net moves onto its own node along the rails:
+# the series switch and pad to SECTION:si and :so, the arms' pads and MIMs to :ti and :to,
+# and each arm's grounded switch from VSS to :gI or :gO
+set rf_of {}
+dict for {inst pair} $section_nets {
+    lassign $pair in out
+    dict lappend rf_of $in [list $inst in]
+    dict lappend rf_of $out [list $inst out]
+}
+set moved 0
+proc rewire {words} {
+    global section_nets rf_of moved
+    set model [lsearch -inline -glob $words sky130_fd_pr__*]
+    set at [lsearch -exact $words $model]
+    set pins [lrange $words 1 [expr {$at - 1}]]
+    set bases [lmap pin $pins {base $pin}]
+    set new $pins
+    switch -glob -- $model {
+        sky130_fd_pr__nfet_01v8 {
+            set gate [lindex $bases 1]
+            dict for {inst pair} $section_nets {
+                if {$gate eq "${inst}_gs"} {
+                    foreach i {0 2} {
+                        set b [lindex $bases $i]
+                        lassign $pair in out
+                        if {$b eq $in} { lset new $i w_${inst}_si } elseif {$b eq $out} { lset new $i w_${inst}_so }
+                    }
+                }
+                foreach arm {i o} {
+                    if {$gate eq "${inst}_g${arm}2"} {
+                        foreach i {0 2} {
+                            if {[lindex $bases $i] eq "vss"} { lset new $i w_${inst}_g$arm }
+                        }
+                    }
+                }
+            }
+        }
+        sky130_fd_pr__res_generic_po - sky130_fd_pr__cap_mim_m3_1 {
+            dict for {inst pair} $section_nets {
+                lassign $pair in out
+                set set_of [lsort $bases]
+                if {$set_of eq [lsort [list $in $out]] && $model eq "sky130_fd_pr__res_generic_po"} {
+                    set new [lmap b $bases {expr {$b eq $in ? "w_${inst}_si" : "w_${inst}_so"}}]
+                } elseif {$set_of eq [lsort [list $in ${inst}_ai]]} {
+                    set new [lmap b $bases p $pins {expr {$b eq $in ? "w_${inst}_ti" : $p}}]
+                } elseif {$set_of eq [lsort [list $out ${inst}_ao]]} {
+                    set new [lmap b $bases p $pins {expr {$b eq $out ? "w_${inst}_to" : $p}}]
+                }
+            }
+        }
+    }
+    # nothing else may touch an inner RF net; the ports keep their bleed resistors
+    foreach p $new b [lmap pin $new {base $pin}] {
+        if {[dict exists $rf_of $b] && $b ni {in out}} {
+            fail "[lindex $words 0] ($model) is on the RF net $b, which no drawn wire places"
+        }
+    }
+    if {$new ne $pins} { incr moved }
+    return [concat [lindex $words 0] $new [lrange $words $at end]]
+}
+
 set out {}
 set dropped_c 0.0
 foreach line $lines {
@@ -146,6 +316,11 @@ foreach line $lines {
         if {$line eq ""} continue
     }
 
+    if {$wells_too && $kind eq "x"} {
+        # the pad's key below reads the nets as extracted
+        set line [join [rewire $words]]
+    }
+
     if {$kind eq "x" && [lsearch -exact $words sky130_fd_pr__res_generic_po] == 3} {
         set key [lsort [list [base [lindex $words 1]] [base [lindex $words 2]]]]
         if {![dict exists $pads $key]} { fail "a res_generic_po between $key that no drawn pad names" }
@@ -157,12 +332,19 @@ foreach line $lines {
         if {[lsearch -glob [string tolower $words] r=*] >= 0} { fail "stripe [lindex $words 0] already carries r" }
         lassign [lindex [dict get $pad heads] $index] n1 n2
         dict set pads $key found [expr {$index + 1}]
-        lappend out "$line r=\{rcp1/$n1+rcp1/$n2\}"
+        set extra ""
+        if {!$wells_too && [regexp {_(RP[IO])$} [dict get $pad name] -> which]} {
+            lassign [split [string tolower [dict get $pad name]] _] inst
+            set stripes [llength [dict get $pad heads]]
+            set extra [format "+%.4f" [expr {$stripes * [dict get $arm_ground $inst [string index $which 2]]}]]
+        }
+        lappend out "$line r=\{rcp1/$n1+rcp1/$n2$extra\}"
         continue
     }
 
     if {$wells_too && [regexp -nocase {^\.ends} $first]} {
         lappend out "* well junctions from the drawn figures" {*}$added
+        lappend out "* rail and shunt-ground resistance from the drawn figures" {*}$wire_lines
     }
     lappend out $line
 }
@@ -170,6 +352,12 @@ dict for {key pad} $pads {
     if {[dict get $pad found] != [llength [dict get $pad heads]]} {
         fail "pad [dict get $pad name] has [dict get $pad found] of its [llength [dict get $pad heads]] drawn stripes in $extracted"
     }
+}
+
+# moved onto the wires: every pad stripe, and in each section at least the series switch and
+# each arm's MIM and grounded switch (more while the fingers are apart)
+if {$wells_too && $moved < [llength $heads] + 4 * 5} {
+    fail "only $moved devices moved onto the drawn wires, expected at least [expr {[llength $heads] + 20}]"
 }
 
 # the diodes replace only the junctions' plate capacitance, never most of it
@@ -247,8 +435,13 @@ set handle [open $target w]
 if {$wells_too} {
     puts $handle "* atten, extracted, with the well diodes and pad heads added by scripts/extracted.tcl"
     puts $handle "* [llength $wells] switches, 12 pads, [format %.1f [expr {$dropped_c * 1e15}]] fF of well plates replaced by diodes"
+    puts $handle "* [llength $wire_lines] wire resistors on the RF rails and shunt grounds, $moved device lines moved onto them"
 } else {
     puts $handle "* atten, extracted, with the pad heads added by scripts/extracted.tcl; the wells are Magic's plates"
+    puts $handle "* each shunt pad stripe's r also holds its arm's ground resistance to VSS, stripes times it:"
+    dict for {inst arms} $arm_ground {
+        puts $handle "*   $inst: in arm [format %.3f [dict get $arms I]] ohm, out arm [format %.3f [dict get $arms O]] ohm"
+    }
 }
 puts $handle [join $out \n]
 close $handle

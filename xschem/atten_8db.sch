@@ -14,12 +14,12 @@ T {Each deep n-well returns to VDDA through its own R_dn, so its junction to the
 T {sits in series with the p-well junction. Tied straight to VDDA, the wells added 0.18 dB} -400 -595 0 0 0.3 0.3 {}
 T {of reference loss at 2.5 GHz and tripled the worst state error.} -400 -570 0 0 0.3 0.3 {}
 T {series arm} -100 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS[4:0] W=4.10 L=20.07 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/12+rcp1/12\}"
+C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS[4:0] W=4.10 L=20.45 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/12+rcp1/12\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
 T {5 stripes 4.10 x 20.07 um, 12 contacts a head: body 47.84 + heads 4.84 ohm} 60 -402 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 0 -370 0 0 {name=l8 lab=OUT}
-T {Rs 52.69 ohm, 8 dB plus the bypass loss, +0.15 dB to centre the corners} 60 -420 0 0 0.25 0.25 {}
+T {Rs 53.60 ohm, 8 dB plus the bypass loss, +0.26 dB to centre the corners with the wiring in} 60 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MS L=0.15 W=520 nf=52 mult=1 ad=75.4 pd=535.08 ps=555.66 nrd=0.0005577 nrs=0.0005577 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X as=78.3}
 C {lab_pin.sym} 20 -280 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=gS}
@@ -50,12 +50,12 @@ C {capa.sym} 900 -250 0 0 {name=CWS m=1 value=2f}
 C {lab_pin.sym} 900 -280 0 0 {name=l26 lab=gS}
 C {lab_pin.sym} 900 -220 0 0 {name=l27 lab=VSS}
 T {shunt arm at IN} -100 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RPI[4:0] W=1.67 L=12.97 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/4+rcp1/4\}"
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RPI[4:0] W=1.67 L=12.77 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/4+rcp1/4\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
 T {5 stripes 1.67 x 12.97 um, 4 contacts a head: body 77.47 + heads 14.53 ohm} 60 -2 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l28 lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l29 lab=AI}
-T {Rp 92.0 ohm, stack Ron 14.8 ohm taken out} 60 -20 0 0 0.25 0.25 {}
+T {Rp 90.8 ohm, stack Ron 14.8 ohm taken out} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CPI model=cap_mim_m3_1 W=7.77 L=7.77 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} -500 30 0 0 {name=l31 lab=AI}
@@ -119,12 +119,12 @@ C {capa.sym} 900 300 0 0 {name=CWI2 m=1 value=2f}
 C {lab_pin.sym} 900 270 0 0 {name=l68 lab=gI2}
 C {lab_pin.sym} 900 330 0 0 {name=l69 lab=VSS}
 T {shunt arm at OUT} -100 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=RPO[4:0] W=1.67 L=12.97 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/4+rcp1/4\}"
+C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=RPO[4:0] W=1.67 L=12.77 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/4+rcp1/4\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
 T {5 stripes 1.67 x 12.97 um, 4 contacts a head: body 77.47 + heads 14.53 ohm} 60 498 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 470 0 0 {name=l70 lab=OUT}
 C {lab_pin.sym} 0 530 0 0 {name=l71 lab=AO}
-T {Rp 92.0 ohm, stack Ron 14.8 ohm taken out} 60 480 0 0 0.25 0.25 {}
+T {Rp 90.8 ohm, stack Ron 14.8 ohm taken out} 60 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CPO model=cap_mim_m3_1 W=7.77 L=7.77 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 470 0 0 {name=l72 lab=OUT}
 C {lab_pin.sym} -500 530 0 0 {name=l73 lab=AO}

@@ -1,4 +1,4 @@
-# scripts/extracted.tcl: well diodes and pad heads added to the attenuator's extraction
+# scripts/extracted.tcl: well diodes, pad heads and wiring resistance added to the attenuator's extraction
 
 package require tcltest 2.5
 namespace import ::tcltest::test
@@ -53,8 +53,8 @@ test extracted-1.1 {every switch gets both diodes with its drawn figures} -body 
 
 test extracted-1.2 {heads in both orders of unequal counts, on the card's own r} -body {
     lassign [run_extracted $case_netlist $case_drawn $case_top] code text
-    list $code [lines_matching $text {^X\d+ N3__a_1t\d+ N2__a_2t\d+ sky130_fd_pr__res_generic_po w=4 l=4.31 r=\{rcp1/13\+rcp1/15\}$}] \
-        [lines_matching $text {^X\d+ OUT xs4_ao__a_3t\d+ sky130_fd_pr__res_generic_po w=2 l=7.67 r=\{rcp1/9\+rcp1/5\}$}] \
+    list $code [lines_matching $text {^X66 w_xs1_so w_xs1_si sky130_fd_pr__res_generic_po w=4 l=4.31 r=\{rcp1/13\+rcp1/15\}$}] \
+        [lines_matching $text {^X91 w_xs4_to xs4_ao__a_3t91 sky130_fd_pr__res_generic_po w=2 l=7.67 r=\{rcp1/9\+rcp1/5\}$}] \
         [lines_matching $text {sky130_fd_pr__res_generic_po .* r=}] [lines_matching $text {^RHEAD}]
 } -result {0 1 1 12 0}
 
@@ -66,16 +66,16 @@ test extracted-1.4 {a pad of two stripes: each stripe gets its own heads} -body 
     list $code [lines_matching $text {^X21 .* r=\{rcp1/5\+rcp1/7\}$}] [lines_matching $text {^X21b .* r=\{rcp1/6\+rcp1/6\}$}]
 } -result {0 1 1}
 
-test extracted-1.5 {without the wells: no diodes, the plates stay, the heads are there} -body {
+test extracted-1.5 {without the wells: no diodes and no wires, the plates stay, the heads are there} -body {
     lassign [run_extracted $case_netlist $case_drawn $case_top -nowells] code text
-    list $code [lines_matching $text {^XD(PW|DN)_}] [lines_matching $text {sky130_fd_pr__res_generic_po .* r=}] \
+    list $code [lines_matching $text {^XD(PW|DN)_}] [lines_matching $text {^RWIRE}] [lines_matching $text {sky130_fd_pr__res_generic_po .* r=}] \
         [expr {[lines_matching $text {^C}] > [lines_matching [lindex [run_extracted $case_netlist $case_drawn $case_top] 1] {^C}]}]
-} -result {0 0 12 1}
+} -result {0 0 0 12 1}
 
 test extracted-1.3 {well plates go, other capacitance stays} -body {
     lassign [run_extracted $case_netlist $case_drawn $case_top] code text
     list $code [lines_matching $text {^Cw}] [lines_matching $text {^Cw\d+ IN VSS 1e-11$}]
-} -result {0 1 1}
+} -result {0 2 1}
 
 test extracted-1.6 {fingers of one switch, either way round, become one device with nf} -body {
     set netlist [edited $case_netlist fingers.spice \
@@ -83,7 +83,7 @@ test extracted-1.6 {fingers of one switch, either way round, become one device w
         "X0 IN xs8_gs N1 xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=1.65 pd=10.33 as=1.65 ps=10.33 w=10 l=0.15\nX0b N1 xs8_gs IN xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=2.0 pd=12 as=1.0 ps=8 w=10 l=0.15"]
     lassign [run_extracted $netlist $case_drawn $case_top] code text
     list $code [lines_matching $text {^X0b }] \
-        [lines_matching $text {^X0 IN xs8_gs N1 xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=2.65 pd=18.33 as=3.65 ps=22.33 w=20 l=0.15 nf=2$}]
+        [lines_matching $text {^X0 w_xs8_si xs8_gs w_xs8_so xs8_bs__w_1t0 sky130_fd_pr__nfet_01v8 ad=2.65 pd=18.33 as=3.65 ps=22.33 w=20 l=0.15 nf=2$}]
 } -result {0 0 1}
 
 test extracted-1.7 {fingers of another gate or length stay apart} -body {
@@ -113,7 +113,7 @@ test extracted-2.2 {a switch without its body net stops the run} -body {
 } -result {1 1}
 
 test extracted-2.3 {a pad missing from the extraction stops the run} -body {
-    set netlist [edited $case_netlist nopad.spice {xs2_ai N1 sky130_fd_pr__res_generic_po} {xs2_ai N1 sky130_fd_pr__res_generic_nd}]
+    set netlist [edited $case_netlist nopad.spice "X44 xs2_ai N1 sky130_fd_pr__res_generic_po w=2 l=7.67" "* X44 not extracted"]
     lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
     list $code [string match "*pad XS2_RPI has 0 of its 1 drawn stripes*" $stderr]
 } -result {1 1}
@@ -141,5 +141,67 @@ test extracted-2.5 {a missing input stops the run} -body {
     lassign [run_extracted [scratch_path none.spice] $case_drawn $case_top] code text stderr
     list $code [string match "*cannot read*" $stderr] $text
 } -result {1 1 {}}
+
+test extracted-1.8 {each RF device moves onto its node along the rails; ports and wiring capacitance stay} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top] code text
+    list $code \
+        [lines_matching $text {^X0 w_xs8_si xs8_gs w_xs8_so xs8_bs__w_1t0 }] \
+        [lines_matching $text {^X8 xs8_mi1 xs8_gi2 w_xs8_gi xs8_bi2__w_1t8 }] \
+        [lines_matching $text {^X16 xs8_mo1 xs8_go2 w_xs8_go xs8_bo2__w_1t16 }] \
+        [lines_matching $text {^X4 xs8_ai xs8_gi1 xs8_mi1 }] \
+        [lines_matching $text {^X44 xs2_ai w_xs2_ti sky130_fd_pr__res_generic_po }] \
+        [lines_matching $text {^XC2O w_xs2_to xs2_ao sky130_fd_pr__cap_mim_m3_1 }] \
+        [lines_matching $text {^XBL1 IN VSS VSS }] [lines_matching $text {^Cw93 N1 VSS 2e-14$}]
+} -result {0 1 1 1 1 1 1 1 1}
+
+test extracted-1.9 {the drawn wires as resistors: sections meet on their net, ports get stubs} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top] code text
+    list $code [lines_matching $text {^RWIRE\d+ }] \
+        [lines_matching $text {^RWIRE\d+ w_xs8_gi w_xs8_strapi 1.0$}] \
+        [lines_matching $text {^RWIRE\d+ w_xs8_so n1 0.7$}] [lines_matching $text {^RWIRE\d+ n1 w_xs2_ti 0.4$}] \
+        [lines_matching $text {^RWIRE\d+ IN w_xs8_in 0.03$}] [lines_matching $text {^RWIRE\d+ w_xs4_out OUT 0.04$}] \
+        [lines_matching $text {^RWIRE\d+ VSS w_trunk_top_xs8 0.1$}]
+} -result {0 53 1 1 1 1 1 1}
+
+test extracted-1.10 {without the wells, each arm's ground resistance to VSS sits in its pad stripes' r} -body {
+    # one path to VSS each: the lower trunk is 1 Mohm a piece in the case's drawn wires
+    lassign [run_extracted $case_netlist $case_drawn $case_top -nowells] code text
+    list $code [lines_matching $text {^X21 xs8_ai IN .* r=\{rcp1/5\+rcp1/7\+1.7000\}$}] \
+        [lines_matching $text {^X22 N1 xs8_ao__a_3t22 .* r=\{rcp1/9\+rcp1/5\+3.2000\}$}] \
+        [lines_matching $text {^X44 xs2_ai N1 .* r=\{rcp1/5\+rcp1/7\+2.7000\}$}] \
+        [lines_matching $text {^X20 N1 IN .* r=\{rcp1/11\+rcp1/13\}$}]
+} -result {0 1 1 1 1}
+
+test extracted-1.11 {two stripes in one arm carry twice its ground resistance each} -body {
+    set netlist [edited $case_netlist twoarm.spice "X21 xs8_ai IN sky130_fd_pr__res_generic_po w=2 l=7.67" \
+                     "X21 xs8_ai IN sky130_fd_pr__res_generic_po w=2 l=7.67\nX21b IN xs8_ai sky130_fd_pr__res_generic_po w=2 l=7.67"]
+    set drawn [edited $case_drawn twoarm.drawn "heads XS8 RPI 5 7" "heads XS8 RPI 5 7\nheads XS8 RPI 6 6"]
+    lassign [run_extracted $netlist $drawn $case_top -nowells] code text
+    list $code [lines_matching $text {^X21 .* r=\{rcp1/5\+rcp1/7\+3.4000\}$}] [lines_matching $text {^X21b .* r=\{rcp1/6\+rcp1/6\+3.4000\}$}]
+} -result {0 1 1}
+
+test extracted-2.9 {a drawn list without one wire stops the run} -body {
+    set drawn [edited $case_drawn nowire.drawn "wire XS2:gO XS2:strapO 2.0 {arm O}" "# wire XS2:gO XS2:strapO 2.0 {arm O}"]
+    lassign [run_extracted $case_netlist $drawn $case_top] code text stderr
+    list $code [string match "*lists 52 wires, expected 53*" $stderr]
+} -result {1 1}
+
+test extracted-2.10 {a wire whose resistance is not a number stops the run} -body {
+    set drawn [edited $case_drawn badwire.drawn "wire XS1:ti XS1:si 0.05" "wire XS1:ti XS1:si 0,05"]
+    lassign [run_extracted $case_netlist $drawn $case_top] code text stderr
+    list $code [string match "*wire XS1:ti XS1:si has no resistance*" $stderr]
+} -result {1 1}
+
+test extracted-2.11 {a device on an inner RF net that no wire places stops the run} -body {
+    set netlist [edited $case_netlist stray.spice "Cw93 N1 VSS 2e-14" "Cw93 N1 VSS 2e-14\nXST N2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=3"]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
+    list $code [string match "*XST (sky130_fd_pr__res_high_po_0p35) is on the RF net n2*" $stderr]
+} -result {1 1}
+
+test extracted-2.12 {an arm's ground not joined to VSS stops the run} -body {
+    set drawn [edited $case_drawn island.drawn "wire VSS trunk_top:XS8 0.1" "wire VSX trunk_top:XS8 0.1"]
+    lassign [run_extracted $case_netlist $drawn $case_top -nowells] code text stderr
+    list $code [string match "*ground network*" $stderr]
+} -result {1 1}
 
 tcltest::cleanupTests

@@ -63,7 +63,8 @@ The heads are accepted when they are written on each stripe's own card, as
 r={rcp1/N1+rcp1/N2}, in place of a separate resistor. scripts/extracted.tcl therefore writes
 two netlists from signoff's extraction. build/layout/atten_heads.spice (with -nowells) has the
 heads and keeps Magic's well plates, and signoff/atten.toml simulates it as its extracted
-netlist, which pex accepts. build/layout/atten_sim.spice has the heads and the diodes.
+netlist, which pex accepts; each shunt arm's ground resistance is in its stripes' r there
+(atten-wiring.md). build/layout/atten_sim.spice has the heads, the diodes and the wires.
 
 Magic also writes each finger of a multi-finger device as a device of its own, about 300 for
 the switches. The script joins fingers with the same gate, body, length and diffusion nets
@@ -72,8 +73,10 @@ from 0.323 to 0.277 dB on the whole macro.
 
 The whole macro (signoff/ovastep.toml) simulated atten_sim.spice through its netlist key for
 a while, but its transients ran 2.7 times slower than on the schematic (the first 150 ns of
-func at tt took 183 s against 67 s). With every capacitor taken out it still took over 134 s
-(the run was stopped there), so the wiring capacitance is not the main cause. At four corners that took CI past its time, and the whole macro is back on the
-schematic attenuator until the cause is found (signoff/pending, extracted_macro). The
-extracted figures from single runs are in the README.
-
+func at tt took 183 s against 67 s), and with every capacitor taken out it still took over
+134 s. Those runs were made before the fingers were merged. With the merged netlist the same
+150 ns of func at tt took 66 s against 54 s on the schematic, in one thread each on this
+machine: 19,012 Newton iterations over 4,051 time points against 14,588 over 3,918, so the
+unmerged fingers were the cause, and the 22% that stays comes from the extra iterations. The
+whole macro now simulates atten_sim.spice in every bench, with the wiring resistance of
+atten-wiring.md in it.
