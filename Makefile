@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
 SEQ := build/seq/ovastep_seq.spice
 
-.PHONY: all views layout extracted datasheet test measure-test signoff crossings clean
+.PHONY: all views layout extracted datasheet plots test measure-test signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: views datasheet
@@ -103,6 +103,18 @@ crossings: views layout
 	  echo "the sequencer is its synthesised netlist of kit cells. Corners are in crossings/crossings.toml. A bench that gave no figure is named"; \
 	  echo "under the table."; echo; \
 	  tclsh scripts/results.tcl $(foreach r,$(CROSS_RUNS),build/crossings/$(r)/spec/values.csv) 2>&1; } > doc/crossings.md
+
+# datasheet plots from tt and corner runs, outside CI; needs Debian's gnuplot and KLayout
+PLOT_CORNERS := tt ss_cold ss_hot ff_hot
+
+plots: views layout
+	@rm -rf build/plots; mkdir -p build/plots doc/plots
+	@{ for corner in $(PLOT_CORNERS); do echo "plots/plots.toml curves_sp $$corner"; done; \
+	  for bench in compress settle wake; do echo "signoff/ovastep.toml $$bench tt"; done; } | xargs -P 4 -L 1 sh -c \
+	  'signoff sim $$0 $$1 --corner $$2 --samples 0 --out build/plots/$$1.$$2 > build/plots/$$1.$$2.log 2>&1 || { tail -3 build/plots/$$1.$$2.log; exit 255; }'
+	tclsh plots/curves.tcl build/plots build/plots/tables
+	gnuplot -e "data='build/plots/tables'; out='doc/plots'" plots/curves.gp
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r plots/layout.py -rd gds=build/layout/atten.gds -rd png=doc/plots/layout.png
 
 measure-test:
 	tclsh tests/run_measure.tcl
