@@ -1,0 +1,328 @@
+# Model bench: block runs to model parameters, the model in Icarus, the whole core at 2.45 GHz
+
+set root [pwd]
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. measure raw.tcl]
+source [file join $here .. measure edges.tcl]
+source [file join $here .. measure twoport.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+    if {![info exists env($name)]} { fail "$name is not set" }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+    set env($name) [file normalize $env($name)]
+}
+set frequency 2.45e9
+set top_path [file join $root spice ovastep.spice]
+set model_path [file join $root model ovastep_model.sv]
+set states_path [file join $root benches model_states.sv]
+
+proc slurp {path} {
+    if {[catch {open $path} handle]} { fail "cannot read $path: $handle" }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Section cuts and wire estimates
+# The extracted attenuator is flat: each section ends at the rail node that the next section's
+# input wire leaves, and the current across that wire is the section's port current.
+if {[catch {twoport::expanded $env(SIGNOFF_NETLIST)} netlist]} { fail $netlist }
+set top [slurp $top_path]
+set order {8 2 1 4}
+set bits {8 3 2 1 1 0 4 2}
+set cuts {n1 w_xs2_ti n2 w_xs1_ti n3 w_xs4_ti}
+if {[catch {
+    set cut_ohms [dict create]
+    foreach {node tap} $cuts {
+        dict set cut_ohms $node [twoport::cut_resistor $netlist atten $node $tap]
+    }
+    set c_in [twoport::shunt_capacitance $top ovastep_core RFIN VSS]
+    set c_mid [twoport::shunt_capacitance $top ovastep_core drv_out VSS]
+    set c_out [twoport::shunt_capacitance $top ovastep_core RFOUT VSS]
+} message]} {
+    fail $message
+}
+
+proc run_deck {name lines} {
+    global env
+    cd $env(SIGNOFF_DIR)
+    set path [file join $env(SIGNOFF_DIR) $name.sp]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    set log [file join $env(SIGNOFF_DIR) $name.log]
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        fail "ngspice failed on $name.sp, see $log: $message"
+    }
+    set text [slurp $log]
+    if {[regexp -nocase {\n[^\n]*error[^\n]*} $text line]} {
+        fail "ngspice reported[string trimright $line] in $name.sp"
+    }
+    if {[catch {raw::read [file join $env(SIGNOFF_DIR) $name.raw]} plots]} {
+        fail $plots
+    }
+    return $plots
+}
+
+proc deck_head {title} {
+    global env
+    return [list "ovastep model: $title" ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+                "Vdda vdda 0 {vdd}" "Vhigh high 0 {vdd}" "Vlow low 0 0"]
+}
+
+proc bit_sources {tag state} {
+    set lines {}
+    foreach bit {0 1 2 3} {
+        set level [expr {($state >> $bit) & 1 ? "high" : "low"}]
+        lappend lines "Rb${bit}_$tag $level b${bit}_$tag 1k"
+    }
+    return $lines
+}
+
+# Blocks at 2.45 GHz
+# The driver with its bias, awake and asleep, from a 50 ohm source with the input wire estimate
+# and into 50 ohm: once driven, once with a current into its output. The attenuator in state 0
+# and with one bit set, driven from each end in turn.
+set deck [deck_head "driver and attenuator at 2.45 GHz"]
+set saves {}
+foreach awake {1 0} {
+    set level [expr {$awake ? "high" : "low"}]
+    foreach kind {v i} {
+        set tag d${awake}$kind
+        lappend deck "Ren_$tag $level en_$tag 1k" \
+            "Vs_$tag src_$tag 0 dc 0 ac [expr {$kind eq "v" ? 1 : 0}]" \
+            "Rs_$tag src_$tag in_$tag 50" "Cin_$tag in_$tag 0 $c_in" \
+            "Xbias_$tag en_$tag vbn_$tag vbp_$tag vdda 0 bias" \
+            "Xdrv_$tag in_$tag out_$tag vbn_$tag vbp_$tag en_$tag vdda 0 driver" \
+            "Rl_$tag out_$tag 0 50"
+        if {$kind eq "i"} {
+            lappend deck "Ii_$tag 0 out_$tag dc 0 ac 1"
+        }
+        lappend saves v(out_$tag)
+    }
+}
+foreach state {0 1 2 4 8} {
+    foreach direction {f r} {
+        set tag a${state}$direction
+        lappend deck {*}[bit_sources $tag $state] \
+            "Vs_$tag src_$tag 0 dc 0 ac 1" \
+            "Xatt_$tag in_$tag out_$tag b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 atten"
+        if {$direction eq "f"} {
+            lappend deck "Rs_$tag src_$tag in_$tag 50" "Rl_$tag out_$tag 0 50"
+        } else {
+            lappend deck "Rl_$tag in_$tag 0 50" "Rs_$tag src_$tag out_$tag 50"
+        }
+        lappend saves v(in_$tag) v(out_$tag)
+        foreach {node tap} $cuts {
+            lappend saves v(xatt_$tag.$node) v(xatt_$tag.$tap)
+        }
+    }
+}
+lappend deck ".control" "set num_threads=1" "save $saves" "ac lin 1 $frequency $frequency" \
+    "set filetype=binary" "write blocks.raw $saves" ".endc" ".end"
+set blocks [raw::plot [run_deck blocks $deck] AC*]
+
+proc phasor {plot name} {
+    set values [raw::vector $plot $name]
+    if {[llength $values] != 1} { fail "$name has [llength $values] points, expected one" }
+    return [lindex $values 0]
+}
+
+# Driver as a source
+set driver [dict create]
+foreach awake {1 0} {
+    if {[catch {
+        twoport::thevenin [phasor $blocks v(out_d${awake}v)] [phasor $blocks v(out_d${awake}i)] {1.0 0.0} 50.0
+    } source]} {
+        fail "driver: $source"
+    }
+    dict set driver $awake $source
+}
+
+# Sections in both states
+proc port_currents {plot tag direction} {
+    set source {1.0 0.0}
+    set vin [phasor $plot v(in_$tag)]
+    set vout [phasor $plot v(out_$tag)]
+    if {$direction eq "f"} {
+        set iin [twoport::div [twoport::sub $source $vin] {50.0 0.0}]
+        set iout [twoport::div $vout {50.0 0.0}]
+    } else {
+        set iin [twoport::div $vin {-50.0 0.0}]
+        set iout [twoport::div [twoport::sub $vout $source] {50.0 0.0}]
+    }
+    return [list $vin $iin $vout $iout]
+}
+
+proc boundaries {plot tag direction} {
+    global cuts cut_ohms
+    lassign [port_currents $plot $tag $direction] vin iin vout iout
+    set ports [list [list $vin $iin]]
+    foreach {node tap} $cuts {
+        set v [phasor $plot v(xatt_$tag.$node)]
+        set drop [twoport::sub $v [phasor $plot v(xatt_$tag.$tap)]]
+        lappend ports [list $v [twoport::div $drop [list [dict get $cut_ohms $node] 0.0]]]
+    }
+    lappend ports [list $vout $iout]
+    return $ports
+}
+
+set sections [dict create]
+foreach {step bit} $bits {
+    set index [lsearch $order $step]
+    foreach set {0 1} {
+        set state [expr {$set ? (1 << $bit) : 0}]
+        set forward [boundaries $blocks a${state}f f]
+        set reverse [boundaries $blocks a${state}r r]
+        if {[catch {
+            twoport::abcd {*}[lindex $forward $index] {*}[lindex $forward $index+1] \
+                {*}[lindex $reverse $index] {*}[lindex $reverse $index+1]
+        } matrix]} {
+            fail "$step dB section: $matrix"
+        }
+        dict set sections $step $set $matrix
+    }
+}
+
+# Start-up
+# Bias current from its supply after EN rises and falls through 1k, loaded by the driver, and
+# each section's series and shunt gate after B rises and falls through 1k.
+set rise 5e-9
+set fall 205e-9
+set stop 400e-9
+set deck [deck_head "bias start-up and switch gates"]
+lappend deck "Ven en_src 0 pwl(0 0 $rise 0 [expr {$rise + 100e-12}] {vdd} $fall {vdd} [expr {$fall + 100e-12}] 0)" \
+    "Ren en_src en 1k" "Vm vdda bias_supply 0" \
+    "Xbias en vbn vbp bias_supply 0 bias" \
+    "Xdrv rfin rfout vbn vbp en vdda 0 driver" "Rs rfin 0 50" "Rl rfout 0 50" \
+    "Rin_g in_g 0 50" "Rout_g out_g 0 50" \
+    "Xatt_g in_g out_g b0_g b1_g b2_g b3_g vdda 0 atten"
+foreach bit {0 1 2 3} {
+    lappend deck "Rb${bit}_g en_src b${bit}_g 1k"
+}
+set saves {i(vm) v(en_src)}
+foreach step $order {
+    lappend saves v(xatt_g.xs${step}_gs) v(xatt_g.xs${step}_gi1)
+}
+lappend deck ".control" "set num_threads=1" "save $saves" "tran 50p $stop 0 0.2n" \
+    "set filetype=binary" "write start.raw $saves" ".endc" ".end"
+set start [raw::plot [run_deck start $deck] tran*]
+set times [raw::scale $start]
+
+if {[catch {
+    set current [lmap value [raw::vector $start i(vm)] {expr {abs($value)}}]
+    set final ""
+    foreach t $times i $current {
+        if {$t <= $fall} { set final $i }
+    }
+    if {$final < 1e-5} { error "bias current [format %.3g $final] A before EN falls, the bias is off" }
+    set share [lmap i $current {expr {$i/$final}}]
+    set settled [twoport::settle_time $times $share $rise $fall 0.02]
+    set off [lindex [edges::crossings $times $share 0.1 fall] end]
+    if {$off eq "" || $off < $fall} { error "bias current does not fall below 10% after EN falls" }
+
+    # 2% and 10% points of the exponentials
+    set tau [expr {$settled/log(50.0)}]
+    set tau_off [expr {($off - $fall)/log(10.0)}]
+    if {$tau <= 0 || $tau_off <= 0} { error "bias start-up or turn-off in no time" }
+
+    set switch [dict create]
+    foreach step $order {
+        set worst 0.0
+        foreach gate {gs gi1} {
+            set values [raw::vector $start v(xatt_g.xs${step}_$gate)]
+            set worst [expr {max($worst, [twoport::settle_time $times $values $rise $fall 0.02],
+                                 [twoport::settle_time $times $values $fall $stop 0.02])}]
+        }
+        dict set switch $step [expr {$worst/log(50.0)}]
+    }
+} message]} {
+    fail "start-up: $message"
+}
+
+# Parameters
+set params [file join $env(SIGNOFF_DIR) model_params.txt]
+set lines [list "# ovastep model parameters at $env(SIGNOFF_CORNER), written by benches/model.tcl from its block runs"]
+lappend lines "frequency $frequency"
+foreach awake {1 0} name {on off} {
+    lassign [dict get $driver $awake] open impedance
+    lappend lines "source $name [join $open] [join $impedance]"
+}
+lappend lines "wire $c_mid $c_out"
+foreach step $order {
+    foreach set {0 1} name {ref att} {
+        lappend lines "section $step $name [join [join [dict get $sections $step $set]]]"
+    }
+}
+lappend lines [format "bias %.6g %.6g" [expr {$tau*1e9}] [expr {$tau_off*1e9}]]
+foreach step $order {
+    lappend lines [format "switch %d %.6g" $step [expr {[dict get $switch $step]*1e9}]]
+}
+set handle [open $params w]
+puts $handle [join $lines \n]
+close $handle
+
+# Model in Icarus, all 16 states
+set vvp [file join $env(SIGNOFF_DIR) model.vvp]
+if {[catch {exec iverilog -g2012 -o $vvp $model_path $states_path 2>@1} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n $vvp +model_params=$params 2>@1} output]} {
+    fail "vvp: $output"
+}
+set model_db [dict create]
+foreach line [split $output \n] {
+    if {[regexp {^state (\d+) gain_db (\S+)$} $line -> state value]} {
+        if {![string is double -strict $value] || [dict exists $model_db $state]} {
+            fail "model printed '$line'"
+        }
+        dict set model_db $state $value
+    }
+}
+for {set state 0} {$state < 16} {incr state} {
+    if {![dict exists $model_db $state]} { fail "model printed no gain for state $state:\n$output" }
+}
+
+# Whole core at 2.45 GHz, all 16 states
+set deck [deck_head "whole core at 2.45 GHz"]
+lappend deck ".include $top_path" "Ren high en 1k"
+set saves {}
+for {set state 0} {$state < 16} {incr state} {
+    set tag s$state
+    lappend deck {*}[bit_sources $tag $state] \
+        "Vs_$tag src_$tag 0 dc 0 ac 1" "Rs_$tag src_$tag rfin_$tag 50" "Rl_$tag rfout_$tag 0 50" \
+        "Xcore_$tag rfin_$tag rfout_$tag en b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 ovastep_core"
+    lappend saves v(rfout_$tag)
+}
+lappend deck ".control" "set num_threads=1" "save $saves" "ac lin 1 $frequency $frequency" \
+    "set filetype=binary" "write core.raw $saves" ".endc" ".end"
+set core [raw::plot [run_deck core $deck] AC*]
+
+# Attenuation against state 0
+set core_db [dict create]
+for {set state 0} {$state < 16} {incr state} {
+    set gain [expr {2*[twoport::magnitude [phasor $core v(rfout_s$state)]]}]
+    if {$gain <= 0} { fail "core gain is zero in state $state" }
+    dict set core_db $state [expr {20*log10($gain)}]
+}
+set worst 0.0
+set worst_state 0
+for {set state 1} {$state < 16} {incr state} {
+    set model_step [expr {[dict get $model_db 0] - [dict get $model_db $state]}]
+    set core_step [expr {[dict get $core_db 0] - [dict get $core_db $state]}]
+    set error [expr {abs($model_step - $core_step)}]
+    if {$error > $worst} {
+        set worst $error
+        set worst_state $state
+    }
+}
+puts [format "gain0_model_db = %.4f" [dict get $model_db 0]]
+puts [format "gain0_core_db = %.4f" [dict get $core_db 0]]
+puts [format "err_state = %d" $worst_state]
+puts [format "err_db = %.4f" $worst]

@@ -1,0 +1,371 @@
+// Real-number model of the ovastep RF core and of the whole macro's wake-up
+
+`timescale 1ns / 1ps
+
+// RF core at 2.45 GHz between 50 ohm ports. The driver is a Thevenin source (open-circuit
+// voltage per volt of source EMF, complex output impedance) and each attenuator section a
+// two-port ABCD matrix in its reference and its attenuating state. The bits select one matrix
+// per section, the four are chained in their drawn order (8, 2, 1 and 4 dB from the driver)
+// between the wire estimates, and S21 = 2 V(load) / EMF. The bias start-up scales the source
+// from its asleep value to its awake one, and a changed bit moves its section's matrix with
+// the gate's time constant.
+module ovastep_core_model (
+  input  logic       bias_en,
+  input  logic [3:0] b,
+  output real        gain_db
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real LOAD_OHM = 50.0;
+  localparam real STEP_NS = 0.25;
+  localparam real SETTLED = 1e-9;
+
+  // Parameters
+  real frequency;
+  real source_re [2], source_im [2];
+  real zout_re [2], zout_im [2];
+  real c_mid, c_out;
+  real section [4][2][8];
+  real bias_tau_ns, bias_off_tau_ns;
+  real switch_tau_ns [4];
+
+  // Section order from the driver, as bit numbers (8, 2, 1 and 4 dB)
+  function automatic int order(input int position);
+    case (position)
+      0: return 3;
+      1: return 1;
+      2: return 0;
+      default: return 2;
+    endcase
+  endfunction
+
+  // Records seen in the parameter file, one flag each
+  localparam int RECORDS = 17;
+  bit seen [RECORDS];
+
+  function automatic int bit_of_step(input int step);
+    case (step)
+      1: return 0;
+      2: return 1;
+      4: return 2;
+      8: return 3;
+      default: return -1;
+    endcase
+  endfunction
+
+  function automatic void mark(input int index, input string line);
+    if (seen[index]) $fatal(1, "ovastep_core_model: record repeated: %s", line);
+    seen[index] = 1'b1;
+  endfunction
+
+  // One record of the parameter file
+  function automatic void parse(input string line);
+    string keyword, word, rest;
+    int count, step, index;
+    real v [10];
+
+    count = $sscanf(line, "%s", keyword);
+    if (count != 1 || keyword.substr(0, 0) == "#") return;
+
+    if (keyword == "frequency") begin
+      count = $sscanf(line, "%s %f %s", keyword, v[0], rest);
+      if (count != 2 || v[0] <= 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
+      frequency = v[0];
+      mark(0, line);
+    end else if (keyword == "source") begin
+      count = $sscanf(line, "%s %s %f %f %f %f %s", keyword, word, v[0], v[1], v[2], v[3], rest);
+      if (count != 6 || !(word == "on" || word == "off"))
+        $fatal(1, "ovastep_core_model: bad record: %s", line);
+      index = (word == "on") ? 1 : 0;
+      source_re[index] = v[0];
+      source_im[index] = v[1];
+      zout_re[index] = v[2];
+      zout_im[index] = v[3];
+      mark(1 + index, line);
+    end else if (keyword == "wire") begin
+      count = $sscanf(line, "%s %f %f %s", keyword, v[0], v[1], rest);
+      if (count != 3 || v[0] < 0.0 || v[1] < 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
+      c_mid = v[0];
+      c_out = v[1];
+      mark(3, line);
+    end else if (keyword == "section") begin
+      count = $sscanf(line, "%s %d %s %f %f %f %f %f %f %f %f %s", keyword, step, word,
+                      v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], rest);
+      index = bit_of_step(step);
+      if (count != 11 || index < 0 || !(word == "ref" || word == "att"))
+        $fatal(1, "ovastep_core_model: bad record: %s", line);
+      for (int k = 0; k < 8; k++) section[index][word == "att"][k] = v[k];
+      mark(4 + 2 * index + (word == "att"), line);
+    end else if (keyword == "bias") begin
+      count = $sscanf(line, "%s %f %f %s", keyword, v[0], v[1], rest);
+      if (count != 3 || v[0] <= 0.0 || v[1] <= 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
+      bias_tau_ns = v[0];
+      bias_off_tau_ns = v[1];
+      mark(12, line);
+    end else if (keyword == "switch") begin
+      count = $sscanf(line, "%s %d %f %s", keyword, step, v[0], rest);
+      index = bit_of_step(step);
+      if (count != 3 || index < 0 || v[0] <= 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
+      switch_tau_ns[index] = v[0];
+      mark(13 + index, line);
+    end else $fatal(1, "ovastep_core_model: unknown record: %s", line);
+  endfunction
+
+  function automatic void check_complete(input string source);
+    for (int k = 0; k < RECORDS; k++)
+      if (!seen[k]) $fatal(1, "ovastep_core_model: %s lacks record %0d", source, k);
+  endfunction
+
+  // Defaults
+  // From the tt run of benches/model.tcl (signoff sim signoff/ovastep.toml model --corner tt),
+  // its model_params.txt rounded to six digits. The bench rewrites none of this.
+  function automatic void load_defaults();
+    parse("frequency 2.45e+09");
+    parse("source on -1.41653 0.561019 23.5465 -1.11181");
+    parse("source off 0.342982 -0.474341 81.0464 -86.2468");
+    parse("wire 4e-14 3e-14");
+    parse("section 8 ref 1.00066 0.00560219 2.30883 -0.00372765 0.000547369 0.00420927 1.00061 0.0078933");
+    parse("section 8 att 1.51922 0.0385633 51.5418 -11.7861 0.0237281 0.00697493 1.51791 0.0168972");
+    parse("section 2 ref 1.00047 0.0052546 2.35795 -0.00304069 0.000403204 0.00299362 1.00056 0.00205766");
+    parse("section 2 att 1.03841 0.0341917 13.2747 -0.634658 0.00567048 0.00394011 1.03676 -0.00509027");
+    parse("section 1 ref 1.0004 0.00468908 2.37105 -0.0023536 0.000366997 0.00266671 1.00054 0.00182018");
+    parse("section 1 att 1.01169 0.0166651 6.73667 -0.125059 0.00352312 0.0036555 1.01218 -0.000209059");
+    parse("section 4 ref 1.00066 0.00348493 2.39045 -0.0130687 0.00051127 0.00241893 1.00064 -0.0015669");
+    parse("section 4 att 1.13017 0.0341619 26.1418 -2.88005 0.0101681 0.00314956 1.12288 -0.0268198");
+    parse("bias 10.5314 6.44305");
+    parse("switch 8 6.79688");
+    parse("switch 2 6.79688");
+    parse("switch 1 6.79688");
+    parse("switch 4 6.79688");
+  endfunction
+
+  function automatic void load_file(input string path);
+    int handle;
+    string line;
+
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "ovastep_core_model: cannot open %s", path);
+    while ($fgets(line, handle) != 0) parse(line);
+    $fclose(handle);
+    check_complete(path);
+  endfunction
+
+  // Complex helpers on re/im pairs
+  task automatic cmul(input real ar, ai, br, bi, output real cr, ci);
+    cr = ar * br - ai * bi;
+    ci = ar * bi + ai * br;
+  endtask
+
+  task automatic cdiv(input real ar, ai, br, bi, output real cr, ci);
+    real denominator;
+    denominator = br * br + bi * bi;
+    cr = (ar * br + ai * bi) / denominator;
+    ci = (ai * br - ar * bi) / denominator;
+  endtask
+
+  // Chain state: the product so far and the next matrix, {A, B, C, D} as re/im pairs
+  real product [8];
+  real next [8];
+
+  task automatic multiply();
+    real r [8];
+    real pr, pi, qr, qi;
+    for (int row = 0; row < 2; row++)
+      for (int column = 0; column < 2; column++) begin
+        cmul(product[4*row], product[4*row+1], next[2*column], next[2*column+1], pr, pi);
+        cmul(product[4*row+2], product[4*row+3], next[4+2*column], next[4+2*column+1], qr, qi);
+        r[4*row+2*column] = pr + qr;
+        r[4*row+2*column+1] = pi + qi;
+      end
+    for (int e = 0; e < 8; e++) product[e] = r[e];
+  endtask
+
+  task automatic shunt_next(input real susceptance);
+    for (int e = 0; e < 8; e++) next[e] = 0.0;
+    next[0] = 1.0;
+    next[5] = susceptance;
+    next[6] = 1.0;
+  endtask
+
+  // State
+  real bias_share;
+  real bias_from;
+  realtime bias_edge;
+  logic bias_state;
+  real matrix_from [4][8];
+  realtime switch_edge [4];
+  logic [3:0] b_state;
+  logic known;
+
+  // Matrix of bit k's section at time now into next, moving from matrix_from to its new state
+  task automatic section_now(input int k, output real weight);
+    weight = known ? $exp(-($realtime - switch_edge[k]) / switch_tau_ns[k]) : 0.0;
+    for (int e = 0; e < 8; e++)
+      next[e] = section[k][b_state[k]][e] + weight * (matrix_from[k][e] - section[k][b_state[k]][e]);
+  endtask
+
+  // Share of the awake bias at time now
+  function automatic real bias_now();
+    real elapsed;
+    elapsed = $realtime - bias_edge;
+    if (bias_state) return 1.0 - (1.0 - bias_from) * $exp(-elapsed / bias_tau_ns);
+    return bias_from * $exp(-elapsed / bias_off_tau_ns);
+  endfunction
+
+  task automatic evaluate(output real db, output bit settled);
+    real weight, omega, voc_r, voc_i, zs_r, zs_i;
+    real nr, ni, zin_r, zin_i, v1_r, v1_i, v2_r, v2_i;
+
+    settled = 1'b1;
+    bias_share = bias_now();
+    if (bias_state ? (bias_share < 1.0 - SETTLED) : (bias_share > SETTLED)) settled = 1'b0;
+
+    // Source
+    voc_r = source_re[0] + bias_share * (source_re[1] - source_re[0]);
+    voc_i = source_im[0] + bias_share * (source_im[1] - source_im[0]);
+    zs_r = zout_re[0] + bias_share * (zout_re[1] - zout_re[0]);
+    zs_i = zout_im[0] + bias_share * (zout_im[1] - zout_im[0]);
+
+    // Wire, sections, wire
+    omega = 2.0 * PI * frequency;
+    shunt_next(omega * c_mid);
+    for (int e = 0; e < 8; e++) product[e] = next[e];
+    for (int n = 0; n < 4; n++) begin
+      section_now(order(n), weight);
+      if (weight > SETTLED) settled = 1'b0;
+      multiply();
+    end
+    shunt_next(omega * c_out);
+    multiply();
+
+    // Zin = (A RL + B) / (C RL + D), V1 = Voc Zin / (Zin + Zs), V2 = V1 / (A + B / RL)
+    cdiv(product[0] * LOAD_OHM + product[2], product[1] * LOAD_OHM + product[3],
+         product[4] * LOAD_OHM + product[6], product[5] * LOAD_OHM + product[7], zin_r, zin_i);
+    cmul(voc_r, voc_i, zin_r, zin_i, nr, ni);
+    cdiv(nr, ni, zin_r + zs_r, zin_i + zs_i, v1_r, v1_i);
+    cdiv(v1_r, v1_i, product[0] + product[2] / LOAD_OHM, product[1] + product[3] / LOAD_OHM,
+         v2_r, v2_i);
+    db = 20.0 * $log10(2.0 * $sqrt(v2_r * v2_r + v2_i * v2_i));
+  endtask
+
+  // Inputs
+  initial begin
+    bias_state = 1'b0;
+    bias_from = 0.0;
+    bias_edge = 0.0;
+    known = 1'b0;
+    b_state = 4'b1111;
+    for (int k = 0; k < 4; k++) switch_edge[k] = 0.0;
+  end
+
+  event changed;
+
+  always @(bias_en) begin
+    if (bias_en === 1'b1 || bias_en === 1'b0) begin
+      bias_from = bias_now();
+      bias_edge = $realtime;
+      bias_state = bias_en;
+    end
+    -> changed;
+  end
+
+  always @(b) begin
+    real weight;
+    if (!$isunknown(b)) begin
+      for (int k = 0; k < 4; k++)
+        if (!known || b[k] != b_state[k]) begin
+          section_now(k, weight);
+          for (int e = 0; e < 8; e++) matrix_from[k][e] = next[e];
+          switch_edge[k] = known ? $realtime : -1.0e12;
+        end
+      b_state = b;
+      known = 1'b1;
+    end
+    -> changed;
+  end
+
+  // Parameters at time 0, then the output, stepped while anything moves
+  initial begin
+    string path;
+    real db;
+    bit settled;
+
+    if ($value$plusargs("model_params=%s", path)) load_file(path);
+    else begin
+      load_defaults();
+      check_complete("the defaults");
+    end
+
+    forever begin
+      if ($isunknown(b) || $isunknown(bias_en)) begin
+        gain_db = $bitstoreal(64'h7ff8000000000000);
+        @(changed);
+      end else begin
+        evaluate(db, settled);
+        gain_db = db;
+        if (settled) @(changed);
+        else begin
+          fork
+            #(STEP_NS);
+            @(changed);
+          join_any
+          disable fork;
+        end
+      end
+    end
+  end
+
+endmodule
+
+// Whole macro for its wake-up timing: the sequencing rules as behaviour around the RF core.
+// BIAS_EN follows EN at once, B holds 1111 for N_HOLD edges after EN and then takes D,
+// setting added attenuation bits one edge before it clears others. On EN falling B returns
+// to 1111 and BIAS_EN drops one edge later. Reset is asynchronous and released after two edges.
+module ovastep_model #(
+  parameter int N_HOLD = 4
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  input  logic [3:0] d,
+  output logic       bias_en,
+  output logic [3:0] b,
+  output real        gain_db
+);
+
+  int release_edges;
+  int held_edges;
+  logic awake;
+  logic bias_hold;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_edges <= 0;
+      held_edges <= 0;
+      awake <= 1'b0;
+      bias_hold <= 1'b0;
+      b <= 4'b1111;
+    end else if (release_edges < 2) begin
+      release_edges <= release_edges + 1;
+    end else begin
+      awake <= en;
+      bias_hold <= en || awake;
+      if (!en) begin
+        held_edges <= 0;
+        b <= 4'b1111;
+      end else if (held_edges < N_HOLD) begin
+        held_edges <= held_edges + 1;
+        b <= 4'b1111;
+      end else if ((d & ~b) != 4'b0000) begin
+        b <= b | d;
+      end else begin
+        b <= d;
+      end
+    end
+  end
+
+  assign bias_en = en || bias_hold;
+
+  ovastep_core_model core (.bias_en(bias_en), .b(b), .gain_db(gain_db));
+
+endmodule
