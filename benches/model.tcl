@@ -87,8 +87,8 @@ proc bit_sources {tag state} {
 
 # Blocks at 2.45 GHz
 # The driver with its bias, awake and asleep, from a 50 ohm source with the input wire estimate
-# and into 50 ohm: once driven, once with a current into its output. The attenuator in state 0
-# and with one bit set, driven from each end in turn.
+# and into 50 ohm: once driven, once with a current into its output. The attenuator with no bit,
+# one bit and two bits set, driven from each end in turn.
 set deck [deck_head "driver and attenuator at 2.45 GHz"]
 set saves {}
 foreach awake {1 0} {
@@ -107,7 +107,8 @@ foreach awake {1 0} {
         lappend saves v(out_$tag)
     }
 }
-foreach state {0 1 2 4 8} {
+set attenuator_states {0 1 2 4 8 3 5 6 9 10 12}
+foreach state $attenuator_states {
     foreach direction {f r} {
         set tag a${state}$direction
         lappend deck {*}[bit_sources $tag $state] \
@@ -173,20 +174,34 @@ proc boundaries {plot tag direction} {
     return $ports
 }
 
-set sections [dict create]
-foreach {step bit} $bits {
-    set index [lsearch $order $step]
-    foreach set {0 1} {
-        set state [expr {$set ? (1 << $bit) : 0}]
-        set forward [boundaries $blocks a${state}f f]
-        set reverse [boundaries $blocks a${state}r r]
+# Sections in every measured state, then each in its own two states with the change that each
+# other set section makes to it through their shared ground return
+set measured [dict create]
+foreach state $attenuator_states {
+    set forward [boundaries $blocks a${state}f f]
+    set reverse [boundaries $blocks a${state}r r]
+    foreach step $order {
+        set index [lsearch $order $step]
         if {[catch {
             twoport::abcd {*}[lindex $forward $index] {*}[lindex $forward $index+1] \
                 {*}[lindex $reverse $index] {*}[lindex $reverse $index+1]
         } matrix]} {
-            fail "$step dB section: $matrix"
+            fail "$step dB section in state $state: $matrix"
         }
-        dict set sections $step $set $matrix
+        dict set measured $state $step $matrix
+    }
+}
+set sections [dict create]
+set coupling [dict create]
+foreach {step bit} $bits {
+    foreach set {0 1} {
+        set own [expr {$set << $bit}]
+        dict set sections $step $set [dict get $measured $own $step]
+        foreach {other other_bit} $bits {
+            if {$other == $step} continue
+            dict set coupling $step $set $other [twoport::matrix_sub \
+                [dict get $measured [expr {$own | (1 << $other_bit)}] $step] [dict get $measured $own $step]]
+        }
     }
 }
 
@@ -258,6 +273,14 @@ lappend lines "wire $c_mid $c_out"
 foreach step $order {
     foreach set {0 1} name {ref att} {
         lappend lines "section $step $name [join [join [dict get $sections $step $set]]]"
+    }
+}
+foreach step $order {
+    foreach set {0 1} name {ref att} {
+        foreach other $order {
+            if {$other == $step} continue
+            lappend lines "coupling $step $name $other [join [join [dict get $coupling $step $set $other]]]"
+        }
     }
 }
 lappend lines [format "bias %.6g %.6g" [expr {$tau*1e9}] [expr {$tau_off*1e9}]]

@@ -2,7 +2,7 @@
 
 namespace eval twoport {
     namespace export add sub mul div magnitude abcd thevenin spice_number \
-        cut_resistor shunt_capacitance settle_time
+        matrix_sub expanded cut_resistor shunt_capacitance settle_time
 }
 
 proc twoport::check {value} {
@@ -59,6 +59,14 @@ proc twoport::abcd {v1a i1a v2a i2a v1b i1b v2b i2b} {
     set c [div [sub [mul $i1a $i2b] [mul $i1b $i2a]] $determinant]
     set d [div [sub [mul $i1b $v2a] [mul $i1a $v2b]] $determinant]
     return [list $a $b $c $d]
+}
+
+# Difference of two matrices, entry by entry
+proc twoport::matrix_sub {a b} {
+    if {[llength $a] != 4 || [llength $b] != 4} {
+        error "twoport: a matrix has four entries"
+    }
+    return [lmap x $a y $b {sub $x $y}]
 }
 
 # Open-circuit voltage and output impedance of a port loaded by load ohms: vloaded with the

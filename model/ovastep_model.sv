@@ -5,10 +5,11 @@
 // RF core at 2.45 GHz between 50 ohm ports. The driver is a Thevenin source (open-circuit
 // voltage per volt of source EMF, complex output impedance) and each attenuator section a
 // two-port ABCD matrix in its reference and its attenuating state. The bits select one matrix
-// per section, the four are chained in their drawn order (8, 2, 1 and 4 dB from the driver)
-// between the wire estimates, and S21 = 2 V(load) / EMF. The bias start-up scales the source
-// from its asleep value to its awake one, and a changed bit moves its section's matrix with
-// the gate's time constant.
+// per section, to which every other set section adds its first-order change through the
+// shared ground return. The four are chained in their drawn order (8, 2, 1 and 4 dB from the
+// driver) between the wire estimates, and S21 = 2 V(load) / EMF. The bias start-up scales the
+// source from its asleep value to its awake one, and a changed bit moves the matrices with its
+// gates' time constant.
 module ovastep_core_model (
   input  logic       bias_en,
   input  logic [3:0] b,
@@ -26,6 +27,7 @@ module ovastep_core_model (
   real zout_re [2], zout_im [2];
   real c_mid, c_out;
   real section [4][2][8];
+  real coupling [4][2][4][8];
   real bias_tau_ns, bias_off_tau_ns;
   real switch_tau_ns [4];
 
@@ -40,7 +42,7 @@ module ovastep_core_model (
   endfunction
 
   // Records seen in the parameter file, one flag each
-  localparam int RECORDS = 17;
+  localparam int RECORDS = 41;
   bit seen [RECORDS];
 
   function automatic int bit_of_step(input int step);
@@ -61,7 +63,7 @@ module ovastep_core_model (
   // One record of the parameter file
   function automatic void parse(input string line);
     string keyword, word, rest;
-    int count, step, index;
+    int count, step, other, index, other_index;
     real v [10];
 
     count = $sscanf(line, "%s", keyword);
@@ -96,6 +98,16 @@ module ovastep_core_model (
         $fatal(1, "ovastep_core_model: bad record: %s", line);
       for (int k = 0; k < 8; k++) section[index][word == "att"][k] = v[k];
       mark(4 + 2 * index + (word == "att"), line);
+    end else if (keyword == "coupling") begin
+      count = $sscanf(line, "%s %d %s %d %f %f %f %f %f %f %f %f %s", keyword, step, word, other,
+                      v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], rest);
+      index = bit_of_step(step);
+      other_index = bit_of_step(other);
+      if (count != 12 || index < 0 || other_index < 0 || other_index == index ||
+          !(word == "ref" || word == "att"))
+        $fatal(1, "ovastep_core_model: bad record: %s", line);
+      for (int k = 0; k < 8; k++) coupling[index][word == "att"][other_index][k] = v[k];
+      mark(17 + 8 * index + 4 * (word == "att") + other_index, line);
     end else if (keyword == "bias") begin
       count = $sscanf(line, "%s %f %f %s", keyword, v[0], v[1], rest);
       if (count != 3 || v[0] <= 0.0 || v[1] <= 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
@@ -111,27 +123,86 @@ module ovastep_core_model (
     end else $fatal(1, "ovastep_core_model: unknown record: %s", line);
   endfunction
 
+  // A section has no coupling record of its own
   function automatic void check_complete(input string source);
     for (int k = 0; k < RECORDS; k++)
-      if (!seen[k]) $fatal(1, "ovastep_core_model: %s lacks record %0d", source, k);
+      if (!seen[k] && !(k >= 17 && (k - 17) / 8 == (k - 17) % 4))
+        $fatal(1, "ovastep_core_model: %s lacks record %0d", source, k);
   endfunction
 
   // Defaults
-  // From the tt run of benches/model.tcl (signoff sim signoff/ovastep.toml model --corner tt),
-  // its model_params.txt rounded to six digits. The bench rewrites none of this.
+  // Pasted from model_params.txt of the model bench's tt run (signoff sim
+  // signoff/ovastep.toml model --corner tt), rounded to six digits. Nothing regenerates them,
+  // so they must be pasted again when a block changes.
   function automatic void load_defaults();
     parse("frequency 2.45e+09");
     parse("source on -1.41653 0.561019 23.5465 -1.11181");
     parse("source off 0.342982 -0.474341 81.0464 -86.2468");
     parse("wire 4e-14 3e-14");
-    parse("section 8 ref 1.00066 0.00560219 2.30883 -0.00372765 0.000547369 0.00420927 1.00061 0.0078933");
-    parse("section 8 att 1.51922 0.0385633 51.5418 -11.7861 0.0237281 0.00697493 1.51791 0.0168972");
-    parse("section 2 ref 1.00047 0.0052546 2.35795 -0.00304069 0.000403204 0.00299362 1.00056 0.00205766");
-    parse("section 2 att 1.03841 0.0341917 13.2747 -0.634658 0.00567048 0.00394011 1.03676 -0.00509027");
-    parse("section 1 ref 1.0004 0.00468908 2.37105 -0.0023536 0.000366997 0.00266671 1.00054 0.00182018");
-    parse("section 1 att 1.01169 0.0166651 6.73667 -0.125059 0.00352312 0.0036555 1.01218 -0.000209059");
-    parse("section 4 ref 1.00066 0.00348493 2.39045 -0.0130687 0.00051127 0.00241893 1.00064 -0.0015669");
-    parse("section 4 att 1.13017 0.0341619 26.1418 -2.88005 0.0101681 0.00314956 1.12288 -0.0268198");
+    parse({"section 8 ref 1.00066 0.00560219 2.30883 -0.00372765 ",
+           "0.000547369 0.00420927 1.00061 0.0078933"});
+    parse({"section 8 att 1.51922 0.0385633 51.5418 -11.7861 ",
+           "0.0237281 0.00697493 1.51791 0.0168972"});
+    parse({"section 2 ref 1.00047 0.0052546 2.35795 -0.00304069 ",
+           "0.000403204 0.00299362 1.00056 0.00205766"});
+    parse({"section 2 att 1.03841 0.0341917 13.2747 -0.634658 ",
+           "0.00567048 0.00394011 1.03676 -0.00509027"});
+    parse({"section 1 ref 1.0004 0.00468908 2.37105 -0.0023536 ",
+           "0.000366997 0.00266671 1.00054 0.00182018"});
+    parse({"section 1 att 1.01169 0.0166651 6.73667 -0.125059 ",
+           "0.00352312 0.0036555 1.01218 -0.000209059"});
+    parse({"section 4 ref 1.00066 0.00348493 2.39045 -0.0130687 ",
+           "0.00051127 0.00241893 1.00064 -0.0015669"});
+    parse({"section 4 att 1.13017 0.0341619 26.1418 -2.88005 ",
+           "0.0101681 0.00314956 1.12288 -0.0268198"});
+    parse({"coupling 8 ref 2 7.57467e-05 -2.29802e-05 0.00166548 0.0431822 ",
+           "3.30756e-05 -1.02776e-05 0.000542817 0.0187244"});
+    parse({"coupling 8 ref 1 6.1644e-07 -1.51527e-06 -3.96537e-06 9.0839e-06 ",
+           "4.32255e-07 -1.04498e-06 -2.7761e-06 6.25844e-06"});
+    parse({"coupling 8 ref 4 9.01098e-07 -4.55377e-06 -5.07647e-06 7.24208e-05 ",
+           "6.4171e-07 -3.14428e-06 -3.80507e-06 5.00941e-05"});
+    parse({"coupling 8 att 2 -0.000814848 -0.00127083 0.269357 0.959481 ",
+           "-3.4457e-05 -4.978e-05 0.00119388 0.0286536"});
+    parse({"coupling 8 att 1 -0.00155801 -0.000620782 -0.00113657 -0.00525157 ",
+           "-5.23616e-05 -3.8419e-05 -9.55824e-05 -0.000374041"});
+    parse({"coupling 8 att 4 -0.00441343 -0.000626935 0.0717596 0.00140366 ",
+           "-0.000156991 -6.18296e-05 0.00263272 0.000682096"});
+    parse({"coupling 2 ref 8 1.52473e-07 -1.58338e-06 -3.64504e-06 -2.66397e-05 ",
+           "1.40286e-07 -1.62625e-06 -3.98391e-06 -2.71768e-05"});
+    parse({"coupling 2 ref 1 5.12918e-05 6.74e-05 0.000337882 0.0178395 ",
+           "2.17449e-05 2.84392e-05 0.000117715 0.00757117"});
+    parse({"coupling 2 ref 4 1.53447e-07 -1.25279e-06 -2.85745e-07 1.7773e-05 ",
+           "1.33384e-07 -1.21875e-06 -6.06855e-08 1.70846e-05"});
+    parse({"coupling 2 att 8 -0.000433257 -0.000197886 -0.0117431 -0.0027713 ",
+           "-8.10596e-05 -4.08383e-05 -0.00220655 -0.000612193"});
+    parse({"coupling 2 att 1 0.00020581 0.000291507 0.00690772 0.10062 ",
+           "5.71464e-06 1.58562e-05 0.000234378 0.00789594"});
+    parse({"coupling 2 att 4 -0.000318156 -0.000145684 0.00474167 0.00160716 ",
+           "-5.45632e-05 -2.75041e-05 0.000802941 0.000306996"});
+    parse({"coupling 1 ref 8 1.39606e-07 -8.6304e-07 -1.43159e-06 -1.63562e-05 ",
+           "9.85627e-08 -7.7308e-07 -1.7718e-06 -1.45538e-05"});
+    parse({"coupling 1 ref 2 8.78805e-08 -3.36452e-07 8.4558e-07 -3.3752e-06 ",
+           "6.97714e-08 -3.1017e-07 6.60055e-07 -3.08517e-06"});
+    parse({"coupling 1 ref 4 0.000114146 -0.000372555 0.00719779 0.0973466 ",
+           "4.86272e-05 -0.000157527 0.0029219 0.0410924"});
+    parse({"coupling 1 att 8 -0.000164562 -0.000120566 -0.00408209 -0.00176708 ",
+           "-4.59223e-05 -3.4307e-05 -0.00114471 -0.000507687"});
+    parse({"coupling 1 att 2 -5.77638e-05 -5.21186e-05 -0.00083678 -0.000700391 ",
+           "-1.67141e-05 -1.53281e-05 -0.000240356 -0.00020436"});
+    parse({"coupling 1 att 4 0.000139273 -0.00115498 0.0273176 0.276575 ",
+           "2.11677e-07 -0.000188148 0.00364329 0.0417867"});
+    parse({"coupling 4 ref 8 8.33473e-07 -3.97775e-06 -5.0623e-06 -8.40616e-05 ",
+           "7.75891e-07 -3.7174e-06 -4.75632e-06 -7.84254e-05"});
+    parse({"coupling 4 ref 2 4.68961e-07 -1.60122e-06 4.95196e-06 -1.96993e-05 ",
+           "4.27289e-07 -1.4586e-06 4.54547e-06 -1.80621e-05"});
+    parse({"coupling 4 ref 1 5.71174e-07 -1.46383e-06 3.5777e-06 -8.63585e-06 ",
+           "5.11948e-07 -1.31518e-06 3.2022e-06 -7.70332e-06"});
+    parse({"coupling 4 att 8 -0.00210791 -0.000708155 -0.0789789 -0.00963902 ",
+           "-0.000181429 -8.03456e-05 -0.00693141 -0.00150971"});
+    parse({"coupling 4 att 2 -0.000790836 -0.00036719 -0.0253283 -0.00798407 ",
+           "-6.46462e-05 -3.77231e-05 -0.00210633 -0.000888366"});
+    parse({"coupling 4 att 1 -0.000675323 -0.000375275 -0.0169397 -0.00529612 ",
+           "-5.37143e-05 -3.58834e-05 -0.00136526 -0.000439286"});
     parse("bias 10.5314 6.44305");
     parse("switch 8 6.79688");
     parse("switch 2 6.79688");
@@ -194,14 +265,24 @@ module ovastep_core_model (
   logic bias_state;
   real matrix_from [4][8];
   realtime switch_edge [4];
+  real blend_tau_ns [4];
   logic [3:0] b_state;
   logic known;
 
+  // Settled matrix of bit k's section for the bits in b_state, into next
+  task automatic section_settled(input int k);
+    for (int e = 0; e < 8; e++) begin
+      next[e] = section[k][b_state[k]][e];
+      for (int j = 0; j < 4; j++)
+        if (j != k && b_state[j]) next[e] += coupling[k][b_state[k]][j][e];
+    end
+  endtask
+
   // Matrix of bit k's section at time now into next, moving from matrix_from to its new state
   task automatic section_now(input int k, output real weight);
-    weight = known ? $exp(-($realtime - switch_edge[k]) / switch_tau_ns[k]) : 0.0;
-    for (int e = 0; e < 8; e++)
-      next[e] = section[k][b_state[k]][e] + weight * (matrix_from[k][e] - section[k][b_state[k]][e]);
+    section_settled(k);
+    weight = known ? $exp(-($realtime - switch_edge[k]) / blend_tau_ns[k]) : 0.0;
+    for (int e = 0; e < 8; e++) next[e] += weight * (matrix_from[k][e] - next[e]);
   endtask
 
   // Share of the awake bias at time now
@@ -255,7 +336,10 @@ module ovastep_core_model (
     bias_edge = 0.0;
     known = 1'b0;
     b_state = 4'b1111;
-    for (int k = 0; k < 4; k++) switch_edge[k] = 0.0;
+    for (int k = 0; k < 4; k++) begin
+      switch_edge[k] = 0.0;
+      blend_tau_ns[k] = 1.0;
+    end
   end
 
   event changed;
@@ -269,14 +353,21 @@ module ovastep_core_model (
     -> changed;
   end
 
+  // Every section moves when a bit changes, its own or one coupled to it, with the slowest
+  // changed bit's gates
   always @(b) begin
     real weight;
+    real tau;
     if (!$isunknown(b)) begin
-      for (int k = 0; k < 4; k++)
-        if (!known || b[k] != b_state[k]) begin
+      tau = 0.0;
+      for (int j = 0; j < 4; j++)
+        if (b[j] != b_state[j] && switch_tau_ns[j] > tau) tau = switch_tau_ns[j];
+      if (!known || tau > 0.0)
+        for (int k = 0; k < 4; k++) begin
           section_now(k, weight);
           for (int e = 0; e < 8; e++) matrix_from[k][e] = next[e];
           switch_edge[k] = known ? $realtime : -1.0e12;
+          blend_tau_ns[k] = known ? tau : 1.0;
         end
       b_state = b;
       known = 1'b1;
