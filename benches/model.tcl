@@ -147,28 +147,16 @@ foreach awake {1 0} {
 }
 
 # Sections in both states
-proc port_currents {plot tag direction} {
-    set source {1.0 0.0}
-    set vin [phasor $plot v(in_$tag)]
-    set vout [phasor $plot v(out_$tag)]
-    if {$direction eq "f"} {
-        set iin [twoport::div [twoport::sub $source $vin] {50.0 0.0}]
-        set iout [twoport::div $vout {50.0 0.0}]
-    } else {
-        set iin [twoport::div $vin {-50.0 0.0}]
-        set iout [twoport::div [twoport::sub $vout $source] {50.0 0.0}]
-    }
-    return [list $vin $iin $vout $iout]
-}
-
 proc boundaries {plot tag direction} {
     global cuts cut_ohms
-    lassign [port_currents $plot $tag $direction] vin iin vout iout
+    set vin [phasor $plot v(in_$tag)]
+    set vout [phasor $plot v(out_$tag)]
+    lassign [twoport::port_currents $direction {1.0 0.0} $vin $vout 50.0] iin iout
     set ports [list [list $vin $iin]]
     foreach {node tap} $cuts {
         set v [phasor $plot v(xatt_$tag.$node)]
-        set drop [twoport::sub $v [phasor $plot v(xatt_$tag.$tap)]]
-        lappend ports [list $v [twoport::div $drop [list [dict get $cut_ohms $node] 0.0]]]
+        set current [twoport::wire_current $v [phasor $plot v(xatt_$tag.$tap)] [dict get $cut_ohms $node]]
+        lappend ports [list $v $current]
     }
     lappend ports [list $vout $iout]
     return $ports
@@ -178,8 +166,8 @@ proc boundaries {plot tag direction} {
 # other set section makes to it through their shared ground return
 set measured [dict create]
 foreach state $attenuator_states {
-    set forward [boundaries $blocks a${state}f f]
-    set reverse [boundaries $blocks a${state}r r]
+    set forward [boundaries $blocks a${state}f forward]
+    set reverse [boundaries $blocks a${state}r reverse]
     foreach step $order {
         set index [lsearch $order $step]
         if {[catch {
@@ -299,18 +287,7 @@ if {[catch {exec iverilog -g2012 -o $vvp $model_path $states_path 2>@1} message]
 if {[catch {exec vvp -n $vvp +model_params=$params 2>@1} output]} {
     fail "vvp: $output"
 }
-set model_db [dict create]
-foreach line [split $output \n] {
-    if {[regexp {^state (\d+) gain_db (\S+)$} $line -> state value]} {
-        if {![string is double -strict $value] || [dict exists $model_db $state]} {
-            fail "model printed '$line'"
-        }
-        dict set model_db $state $value
-    }
-}
-for {set state 0} {$state < 16} {incr state} {
-    if {![dict exists $model_db $state]} { fail "model printed no gain for state $state:\n$output" }
-}
+if {[catch {twoport::model_gains $output 16} model_db]} { fail $model_db }
 
 # Whole core at 2.45 GHz, all 16 states
 set deck [deck_head "whole core at 2.45 GHz"]
@@ -328,24 +305,14 @@ lappend deck ".control" "set num_threads=1" "save $saves" "ac lin 1 $frequency $
 set core [raw::plot [run_deck core $deck] AC*]
 
 # Attenuation against state 0
-set core_db [dict create]
+set core_db {}
 for {set state 0} {$state < 16} {incr state} {
     set gain [expr {2*[twoport::magnitude [phasor $core v(rfout_s$state)]]}]
     if {$gain <= 0} { fail "core gain is zero in state $state" }
-    dict set core_db $state [expr {20*log10($gain)}]
+    lappend core_db [expr {20*log10($gain)}]
 }
-set worst 0.0
-set worst_state 0
-for {set state 1} {$state < 16} {incr state} {
-    set model_step [expr {[dict get $model_db 0] - [dict get $model_db $state]}]
-    set core_step [expr {[dict get $core_db 0] - [dict get $core_db $state]}]
-    set error [expr {abs($model_step - $core_step)}]
-    if {$error > $worst} {
-        set worst $error
-        set worst_state $state
-    }
-}
-puts [format "gain0_model_db = %.4f" [dict get $model_db 0]]
-puts [format "gain0_core_db = %.4f" [dict get $core_db 0]]
+lassign [twoport::worst_step_error $model_db $core_db] worst worst_state
+puts [format "gain0_model_db = %.4f" [lindex $model_db 0]]
+puts [format "gain0_core_db = %.4f" [lindex $core_db 0]]
 puts [format "err_state = %d" $worst_state]
 puts [format "err_db = %.4f" $worst]

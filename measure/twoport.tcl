@@ -2,7 +2,7 @@
 
 namespace eval twoport {
     namespace export add sub mul div magnitude abcd thevenin spice_number \
-        matrix_sub expanded cut_resistor shunt_capacitance settle_time
+        matrix_sub port_currents model_gains worst_step_error wire_current expanded cut_resistor shunt_capacitance settle_time
 }
 
 proc twoport::check {value} {
@@ -67,6 +67,34 @@ proc twoport::matrix_sub {a b} {
         error "twoport: a matrix has four entries"
     }
     return [lmap x $a y $b {sub $x $y}]
+}
+
+# Currents into port 1 and out of port 2 of a two-port between load-ohm terminations, driven
+# from port 1 (forward) or port 2 (reverse) by source through its load-ohm resistor
+proc twoport::port_currents {direction source vin vout load} {
+    set resistance [list [expr {double($load)}] 0.0]
+    switch -- $direction {
+        forward {
+            set iin [div [sub $source $vin] $resistance]
+            set iout [div $vout $resistance]
+        }
+        reverse {
+            set iin [div [sub {0.0 0.0} $vin] $resistance]
+            set iout [div [sub $vout $source] $resistance]
+        }
+        default {
+            error "twoport: direction must be forward or reverse, not '$direction'"
+        }
+    }
+    return [list $iin $iout]
+}
+
+# Current from node to tap through a wire resistor of ohms
+proc twoport::wire_current {node tap ohms} {
+    if {![string is double -strict $ohms] || $ohms <= 0} {
+        error "twoport: wire resistance '$ohms' is not positive"
+    }
+    return [div [sub $node $tap] [list [expr {double($ohms)}] 0.0]]
 }
 
 # Open-circuit voltage and output impedance of a port loaded by load ohms: vloaded with the
@@ -215,4 +243,47 @@ proc twoport::settle_time {times values start stop tolerance} {
         return 0.0
     }
     return [expr {$entered - $start}]
+}
+
+# Gains by state from the model bench's "state N gain_db X" lines, every state once
+proc twoport::model_gains {text count} {
+    set gains [dict create]
+    foreach line [split $text \n] {
+        if {![string match "state *" $line]} {
+            continue
+        }
+        if {![regexp {^state (\d+) gain_db (\S+)$} $line -> state value] ||
+                ![string is double -strict $value] || $value != $value} {
+            error "twoport: unparsed model line '$line'"
+        }
+        if {[dict exists $gains $state] || $state >= $count} {
+            error "twoport: model line '$line' repeats a state or is out of range"
+        }
+        dict set gains $state $value
+    }
+    for {set state 0} {$state < $count} {incr state} {
+        if {![dict exists $gains $state]} {
+            error "twoport: the model printed no gain for state $state"
+        }
+    }
+    return [lmap state [lsort -integer [dict keys $gains]] {dict get $gains $state}]
+}
+
+# Worst difference of attenuation against state 0 between two lists of gains, and its state
+proc twoport::worst_step_error {first second} {
+    if {[llength $first] != [llength $second] || [llength $first] < 2} {
+        error "twoport: gains for [llength $first] and [llength $second] states"
+    }
+    set worst 0.0
+    set worst_state 0
+    for {set state 1} {$state < [llength $first]} {incr state} {
+        set step_first [expr {[lindex $first 0] - [lindex $first $state]}]
+        set step_second [expr {[lindex $second 0] - [lindex $second $state]}]
+        set error [expr {abs($step_first - $step_second)}]
+        if {$error > $worst} {
+            set worst $error
+            set worst_state $state
+        }
+    }
+    return [list $worst $worst_state]
 }

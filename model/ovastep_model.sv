@@ -18,8 +18,8 @@ module ovastep_core_model (
 
   localparam real PI = 3.14159265358979;
   localparam real LOAD_OHM = 50.0;
-  localparam real STEP_NS = 0.25;
-  localparam real SETTLED = 1e-9;
+  localparam real STEP_NS = 2.0;
+  localparam real SETTLED = 1e-6;
 
   // Parameters
   real frequency;
@@ -266,6 +266,8 @@ module ovastep_core_model (
   real matrix_from [4][8];
   realtime switch_edge [4];
   real blend_tau_ns [4];
+  bit chain_settled;
+  real zin_r, zin_i, transfer_r, transfer_i;
   logic [3:0] b_state;
   logic known;
 
@@ -282,24 +284,28 @@ module ovastep_core_model (
   task automatic section_now(input int k, output real weight);
     section_settled(k);
     weight = known ? $exp(-($realtime - switch_edge[k]) / blend_tau_ns[k]) : 0.0;
+    if (weight < SETTLED) weight = 0.0;
     for (int e = 0; e < 8; e++) next[e] += weight * (matrix_from[k][e] - next[e]);
   endtask
 
   // Share of the awake bias at time now
   function automatic real bias_now();
-    real elapsed;
+    real elapsed, share;
     elapsed = $realtime - bias_edge;
-    if (bias_state) return 1.0 - (1.0 - bias_from) * $exp(-elapsed / bias_tau_ns);
-    return bias_from * $exp(-elapsed / bias_off_tau_ns);
+    share = bias_state ? 1.0 - (1.0 - bias_from) * $exp(-elapsed / bias_tau_ns)
+                       : bias_from * $exp(-elapsed / bias_off_tau_ns);
+    if (share > 1.0 - SETTLED) share = 1.0;
+    if (share < SETTLED) share = 0.0;
+    return share;
   endfunction
 
   task automatic evaluate(output real db, output bit settled);
     real weight, omega, voc_r, voc_i, zs_r, zs_i;
-    real nr, ni, zin_r, zin_i, v1_r, v1_i, v2_r, v2_i;
+    real nr, ni, v1_r, v1_i, v2_r, v2_i;
 
     settled = 1'b1;
     bias_share = bias_now();
-    if (bias_state ? (bias_share < 1.0 - SETTLED) : (bias_share > SETTLED)) settled = 1'b0;
+    if (bias_share != (bias_state ? 1.0 : 0.0)) settled = 1'b0;
 
     // Source
     voc_r = source_re[0] + bias_share * (source_re[1] - source_re[0]);
@@ -307,30 +313,38 @@ module ovastep_core_model (
     zs_r = zout_re[0] + bias_share * (zout_re[1] - zout_re[0]);
     zs_i = zout_im[0] + bias_share * (zout_im[1] - zout_im[0]);
 
-    // Wire, sections, wire
-    omega = 2.0 * PI * frequency;
-    shunt_next(omega * c_mid);
-    for (int e = 0; e < 8; e++) product[e] = next[e];
-    for (int n = 0; n < 4; n++) begin
-      section_now(order(n), weight);
-      if (weight > SETTLED) settled = 1'b0;
+    // Wire, sections, wire, kept while the switches are settled
+    if (!chain_settled) begin
+      chain_settled = 1'b1;
+      omega = 2.0 * PI * frequency;
+      shunt_next(omega * c_mid);
+      for (int e = 0; e < 8; e++) product[e] = next[e];
+      for (int n = 0; n < 4; n++) begin
+        section_now(order(n), weight);
+        if (weight > 0.0) chain_settled = 1'b0;
+        multiply();
+      end
+      shunt_next(omega * c_out);
       multiply();
-    end
-    shunt_next(omega * c_out);
-    multiply();
 
-    // Zin = (A RL + B) / (C RL + D), V1 = Voc Zin / (Zin + Zs), V2 = V1 / (A + B / RL)
-    cdiv(product[0] * LOAD_OHM + product[2], product[1] * LOAD_OHM + product[3],
-         product[4] * LOAD_OHM + product[6], product[5] * LOAD_OHM + product[7], zin_r, zin_i);
+      // Zin = (A RL + B) / (C RL + D), V2 / V1 = 1 / (A + B / RL)
+      cdiv(product[0] * LOAD_OHM + product[2], product[1] * LOAD_OHM + product[3],
+           product[4] * LOAD_OHM + product[6], product[5] * LOAD_OHM + product[7], zin_r, zin_i);
+      cdiv(1.0, 0.0, product[0] + product[2] / LOAD_OHM, product[1] + product[3] / LOAD_OHM,
+           transfer_r, transfer_i);
+    end
+    if (!chain_settled) settled = 1'b0;
+
+    // V1 = Voc Zin / (Zin + Zs)
     cmul(voc_r, voc_i, zin_r, zin_i, nr, ni);
     cdiv(nr, ni, zin_r + zs_r, zin_i + zs_i, v1_r, v1_i);
-    cdiv(v1_r, v1_i, product[0] + product[2] / LOAD_OHM, product[1] + product[3] / LOAD_OHM,
-         v2_r, v2_i);
+    cmul(v1_r, v1_i, transfer_r, transfer_i, v2_r, v2_i);
     db = 20.0 * $log10(2.0 * $sqrt(v2_r * v2_r + v2_i * v2_i));
   endtask
 
   // Inputs
   initial begin
+    chain_settled = 1'b0;
     bias_state = 1'b0;
     bias_from = 0.0;
     bias_edge = 0.0;
@@ -371,6 +385,7 @@ module ovastep_core_model (
         end
       b_state = b;
       known = 1'b1;
+      chain_settled = 1'b0;
     end
     -> changed;
   end
