@@ -312,6 +312,9 @@ for {set state 0} {$state < 16} {incr state} {
     lappend core_db [expr {20*log10($gain)}]
 }
 lassign [twoport::worst_step_error $model_db $core_db] worst worst_state
+set attenuator [expr {[regexp -line {^\.include\s+"?([^"\s]+)} [slurp $env(SIGNOFF_NETLIST)] -> path] ? $path : "?"}]
+set attenuator [string map [list "$root/" ""] $attenuator]
+puts "model against the whole core with the extracted attenuator ($attenuator), schematic driver and bias"
 puts [format "gain0_model_db = %.4f" [lindex $model_db 0]]
 puts [format "gain0_core_db = %.4f" [lindex $core_db 0]]
 puts [format "err_state = %d" $worst_state]

@@ -1,0 +1,121 @@
+# Real-number model
+
+model/ovastep_model.sv holds two modules. `ovastep_core_model` gives the RF core's S21 at
+2.45 GHz between 50 ohm ports for a code B, following the bias start-up and the switches'
+settling. `ovastep_model` puts the sequencing rules of the macro around it, written as
+behaviour and not taken from rtl/ovastep_seq.sv. Both compile with `iverilog -g2012` and pass
+Verilator's lint.
+
+## Ports
+
+| Module | Port | Direction | Meaning |
+|---|---|---|---|
+| ovastep_core_model | bias_en | input | bias and driver enable |
+| | b[3:0] | input | switch bits, b[3] the 8 dB section |
+| | gain_db | output real | S21 in dB, NaN while bias_en or b is unknown |
+| ovastep_model | clk, rst_n, en, d[3:0] | input | as CLK, RST_N, EN and D of the macro |
+| | bias_en, b[3:0] | output | as BIAS_EN and B of the sequencer |
+| | gain_db | output real | the core model's gain |
+
+`ovastep_model` has the parameter N_HOLD (default 4), as the RTL. The core model reads its
+parameters at time 0 from the file named by `+model_params=PATH`. Without it, it uses
+defaults pasted from the tt run of the model bench.
+
+## Equations
+
+The driver with its bias is a Thevenin source. Its open-circuit voltage Voc (per volt of the
+50 ohm source's EMF) and output impedance Zs are complex. Each attenuator section is an ABCD
+matrix at 2.45 GHz in its reference state and in its attenuating state. The code selects one
+matrix per section, and the model chains them in the drawn order from the driver (8, 2, 1
+and 4 dB) between the two wire estimates of the top level (Cw_drv and Cw_rfout), each a
+shunt matrix [1 0; jwC 1]:
+
+    T = S(Cmid) T8 T2 T1 T4 S(Cout)
+    Zin = (A RL + B) / (C RL + D)
+    V1 = Voc Zin / (Zin + Zs)
+    S21 = 2 V1 / (A + B / RL),  RL = 50 ohm
+
+All arithmetic is on real and imaginary parts. The input wire estimate (Cw_rfin) sits between
+the 50 ohm source and the driver, so it is in the driver's run and in Voc and Zs.
+
+The sections are not quite independent, because their shunt arms return to VSS through a
+shared ladder of straps and trunks (atten-wiring.md). An arm's current lifts the ground of
+the other sections, so a section's matrix moves a little with the state of the others. The
+model adds, for each other section that is set, the change that section makes to it:
+
+    Tk = Tk(own state) + sum over set j of [Tk(own state, j set) - Tk(own state)]
+
+This is the first-order term of that coupling. States with three or four bits set are
+predicted from it, none is copied.
+
+The bias start-up is an exponential in the share x of the awake bias, x = 1 - exp(-t/tau_on)
+after bias_en rises and x = exp(-t/tau_off) after it falls, each starting from the share at
+the edge. Voc and Zs move linearly with x between their asleep and awake values. A changed bit
+moves every section's matrix from where it was towards its new value as exp(-t/tau_switch)
+of the slowest changed bit, because the coupling terms move too. The output is stepped every
+2 ns while anything moves and held once everything has settled to 1e-6.
+
+## Parameters
+
+The model bench (benches/model.tcl, bench `model` in signoff/ovastep.toml) takes every
+parameter from block runs at the corner it is run at, through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so the attenuator is the flat extraction build/layout/atten_sim.spice and
+the driver and bias are their schematics.
+
+| Record | Meaning | Run |
+|---|---|---|
+| source on, source off | Voc and Zs, awake and asleep | driver with its bias from 50 ohm with Cw_rfin, into 50 ohm, once driven and once with 1 A into its output (AC, 2.45 GHz) |
+| wire | Cw_drv and Cw_rfout | read from ovastep_core in spice/ovastep.spice |
+| section | each section's ABCD in both states | attenuator in state 0 and with each single bit set, between 50 ohm ports, driven from each end (AC) |
+| coupling | change of each section's ABCD with each other section set | attenuator with each pair of bits set, driven from each end (AC) |
+| bias | tau_on from the 2% settling of the bias supply current, tau_off from its fall to 10% | bias loaded by the driver, EN through 1k, up at 5 ns and down at 205 ns (transient, 400 ns) |
+| switch | each section's gate time constant from the later 2% settling of its series and first shunt gate, both edges | attenuator with B through 1k in the same transient |
+
+A section's port voltages are those at IN, n1, n2, n3 and OUT. Its port currents are the
+terminations' at IN and OUT, and between sections the current through the wire resistor
+from n1, n2 or n3 into the next section (RWIRE19, RWIRE30 and RWIRE41), read as the voltage
+across it over its value in the netlist. With the forward and reverse runs the matrix
+follows from [V1 V1'; I1 I1'] = T [V2 V2'; I2 I2']. The bench stops when a resistor, a
+vector or a file it needs is missing, and the model stops on a missing, repeated, short or
+unknown record (tests/measure/twoport.test).
+
+The bench then runs the model in Icarus for all 16 states (benches/model_states.sv), runs
+ovastep_core from spice/ovastep.spice in all 16 states at 2.45 GHz, and prints err_db, the
+worst difference of any state's attenuation against state 0. One corner takes about 30 s.
+
+## Results
+
+`signoff sim signoff/ovastep.toml model --corner CORNER --out build/model_CORNER`, model
+against the whole core with the extracted attenuator and the schematic driver and bias:
+
+| Corner | err_db | Worst state | Gain in state 0, model and core | Zs awake | tau_on, tau_off | tau_switch (8 dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.014 dB | 15 | 4.734, 4.730 dB | 23.5 - j1.1 ohm | 10.5, 6.4 ns | 6.8 ns |
+| ss_cold | 0.016 dB | 15 | 4.624, 4.624 dB | 33.0 - j2.6 ohm | 17.4, 12.2 ns | 7.2 ns |
+| ss_hot | 0.014 dB | 15 | 4.981, 4.981 dB | 31.0 - j2.5 ohm | 15.3, 8.3 ns | 7.6 ns |
+| ff_hot | 0.020 dB | 15 | 3.036, 3.036 dB | 17.1 - j1.4 ohm | 7.2, 4.0 ns | 6.3 ns |
+
+The specification allows 0.2 dB and the plan budgets 0.1 dB. Against 50 ohm, the awake Zs
+above is a reflection of -6.2 dB at ff_hot and -8.9 dB at tt.
+
+With the planted fault tests/faults/top_bits_swapped.patch (B2 and B3 swapped where
+ovastep_core connects the attenuator) the tt run read 4.08 dB in state 9.
+
+## Problems met
+
+The first version chained only the single-bit matrices. It read 0.130 dB at tt, 0.088 dB at
+ss_cold and 0.189 dB at ff_hot, always worst in state 15, so it met the specification's limit
+but not the budget. At ff_hot, the same chain against the attenuator alone between 50 ohm ports
+(all 16 states simulated once outside the bench) erred by 0.198 dB in state 15. With the
+seven trunk resistors set to 1 uohm in a copy of the netlist, that error fell to 0.069 dB.
+The rest was not traced further. A likely path is the wiring capacitance from each rail node
+to the next section's gate and body nets, which the cut at the wire resistor leaves with the
+section before. The coupling terms above take in whatever the path, and the same check then
+read 0.020 dB.
+
+The first model also printed each state's gain one state late. Its output process woke on
+the same change of B as the process that stores B, and ran first. The input processes now
+store the new state and then trigger an event on which the output process waits.
+
+Icarus 13 takes no unpacked array as a task or function port and no unpacked array
+parameter, so the matrices are module arrays and the section order is a function.
