@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 
 SECTIONS := atten_1db atten_2db atten_4db atten_8db
 LEAVES := $(SECTIONS) gatedrv driver bias
-BENCHES := sparam compress settle wake wake_late current stab start func headroom
+BENCHES := sparam compress settle wake wake_late current stab start func headroom model
 ATTEN_BENCHES := attsp attp1db
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -177,9 +177,9 @@ Rows R1 to S4 keep the results of the first circuit's CI run.
    * - V9
      - A scalar step per bit cannot follow the attenuator's input reflection against the driver's output impedance
      - breaks model (0.2 dB)
-     - Each section as a two-port in both states, the driver as a source with a complex output impedance
-     - model.err_db (not built yet)
-     - Open: the model is not built yet (listed)
+     - Each section as a two-port in both states, the driver as a source with a complex output impedance. The sections also change each other through their shared ground return, so each adds a first-order term for every other set section (doc/notes/model.md)
+     - model.err_db at every corner; [[fault]] top_bits_swapped on model
+     - Met in single runs of the model bench: model.err_db 0.020 dB worst (ff_hot), on the extracted attenuator and the schematic driver; the swapped bits read 4.08 dB at tt
    * - V10
      - CI took 24.6 minutes with wake at 17 and func at 14.5 minutes a corner, and more runs are coming
      - misses the 30-minute aim
