@@ -260,16 +260,16 @@ module ovastep_core_model (
 
   // State
   real bias_share;
-  real bias_from;
-  realtime bias_edge;
-  logic bias_state;
+  real bias_from = 0.0;
+  realtime bias_edge = 0.0;
+  logic bias_state = 1'b0;
   real matrix_from [4][8];
   realtime switch_edge [4];
   real blend_tau_ns [4];
-  bit chain_settled;
+  bit chain_settled = 1'b0;
   real zin_r, zin_i, transfer_r, transfer_i;
-  logic [3:0] b_state;
-  logic known;
+  logic [3:0] b_state = 4'b1111;
+  logic known = 1'b0;
 
   // Settled matrix of bit k's section for the bits in b_state, into next
   task automatic section_settled(input int k);
@@ -342,51 +342,46 @@ module ovastep_core_model (
     db = 20.0 * $log10(2.0 * $sqrt(v2_r * v2_r + v2_i * v2_i));
   endtask
 
-  // Inputs
-  initial begin
-    chain_settled = 1'b0;
-    bias_state = 1'b0;
-    bias_from = 0.0;
-    bias_edge = 0.0;
-    known = 1'b0;
-    b_state = 4'b1111;
-    for (int k = 0; k < 4; k++) begin
-      switch_edge[k] = 0.0;
-      blend_tau_ns[k] = 1.0;
-    end
-  end
-
   event changed;
 
-  always @(bias_en) begin
-    if (bias_en === 1'b1 || bias_en === 1'b0) begin
+  task automatic take_bias();
+    if ((bias_en === 1'b1 || bias_en === 1'b0) && bias_en !== bias_state) begin
       bias_from = bias_now();
       bias_edge = $realtime;
       bias_state = bias_en;
     end
-    -> changed;
-  end
+  endtask
 
   // Every section moves when a bit changes, its own or one coupled to it, with the slowest
   // changed bit's gates
-  always @(b) begin
+  task automatic take_b();
     real weight;
     real tau;
     if (!$isunknown(b)) begin
       tau = 0.0;
       for (int j = 0; j < 4; j++)
         if (b[j] != b_state[j] && switch_tau_ns[j] > tau) tau = switch_tau_ns[j];
-      if (!known || tau > 0.0)
+      if (!known || tau > 0.0) begin
         for (int k = 0; k < 4; k++) begin
           section_now(k, weight);
           for (int e = 0; e < 8; e++) matrix_from[k][e] = next[e];
           switch_edge[k] = known ? $realtime : -1.0e12;
           blend_tau_ns[k] = known ? tau : 1.0;
         end
+        chain_settled = 1'b0;
+      end
       b_state = b;
       known = 1'b1;
-      chain_settled = 1'b0;
     end
+  endtask
+
+  always @(bias_en) begin
+    take_bias();
+    -> changed;
+  end
+
+  always @(b) begin
+    take_b();
     -> changed;
   end
 
@@ -401,6 +396,10 @@ module ovastep_core_model (
       load_defaults();
       check_complete("the defaults");
     end
+
+    // Inputs that were set before time 0 raise no event
+    take_bias();
+    take_b();
 
     forever begin
       if ($isunknown(b) || $isunknown(bias_en)) begin

@@ -353,6 +353,33 @@ test twoport-6.8 {without a file the compiled-in tt defaults give 4.73 dB in sta
     list [format %.2f $first] [expr {abs($first - $last - 15) < 0.3}]
 } -result {4.73 1}
 
+test twoport-6.9 {in time: pads with bias taus 10 and 5 ns and switch tau 5 ns} -body {
+    global project_dir cases_dir
+    set params [scratch_path model_params.txt]
+    set channel [open $params w]
+    puts $channel [join [pad_params] \n]
+    close $channel
+    set vvp [scratch_path wake.vvp]
+    exec iverilog -g2012 -o $vvp [file join $project_dir model ovastep_model.sv] \
+        [file join $cases_dir model_wake_tb.sv]
+    set values [dict create]
+    foreach line [split [exec vvp -n $vvp +model_params=$params 2>@1] \n] {
+        if {[regexp {^(\w+) (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    # asleep Voc 0.01, so -40 dB; 10 ns into the start-up Voc = 0.01 + 0.99 (1 - 1/e)
+    set expected_bias [expr {20 * log10(0.01 + 0.99 * (1 - exp(-1)))}]
+    # 5.5 ns into the fall the last step, at 4 ns, holds Voc = 0.01 + 0.99 exp(-4/5) with 8 dB
+    set expected_fall [expr {20 * log10(0.01 + 0.99 * exp(-0.8)) - 8}]
+    list [format %.3f [dict get $values asleep]] \
+        [expr {abs([dict get $values bias_10ns] - $expected_bias) < 1e-4}] \
+        [format %.3f [dict get $values awake]] \
+        [format %.3f [dict get $values switch_0ns]] \
+        [expr {[dict get $values switch_10ns] < -0.5 && [dict get $values switch_10ns] > -7.5}] \
+        [format %.3f [dict get $values switched]] \
+        [expr {abs([dict get $values fall_5ns] - $expected_fall) < 1e-4}] \
+        [dict get $values unknown]
+} -result {-40.000 1 0.000 0.000 1 -8.000 1 nan}
+
 # Sequencing of ovastep_model against rtl/ovastep_seq.sv
 proc sequencing {hold} {
     global project_dir cases_dir

@@ -117,5 +117,9 @@ The first model also printed each state's gain one state late. Its output proces
 the same change of B as the process that stores B, and ran first. The input processes now
 store the new state and then trigger an event on which the output process waits.
 
+Inputs given a value in their declaration, before time 0, raise no event, so the core model
+kept its initial B = 1111 and bias off until they first changed. It now takes both inputs once
+after reading its parameters (tests/cases/model_wake_tb.sv).
+
 Icarus 13 takes no unpacked array as a task or function port and no unpacked array
 parameter, so the matrices are module arrays and the section order is a function.
