@@ -79,6 +79,10 @@ follows from [V1 V1'; I1 I1'] = T [V2 V2'; I2 I2']. The bench stops when a resis
 vector or a file it needs is missing, and the model stops on a missing, repeated, short or
 unknown record (tests/measure/twoport.test).
 
+The cuts need the flat extraction's wire resistors. On the hierarchical schematic of the
+attenuator (`-D atten_netlist=build/netlist/atten.spice` or `--schematic`) the bench stops at
+the first missing resistor, and no model figure is made there.
+
 The bench then runs the model in Icarus for all 16 states (benches/model_states.sv), runs
 ovastep_core from spice/ovastep.spice in all 16 states at 2.45 GHz, and prints err_db, the
 worst difference of any state's attenuation against state 0. One corner takes about 30 s.
@@ -99,7 +103,7 @@ The specification allows 0.2 dB and the plan budgets 0.1 dB. Against 50 ohm, the
 above is a reflection of -6.2 dB at ff_hot and -8.9 dB at tt.
 
 With the planted fault tests/faults/top_bits_swapped.patch (B2 and B3 swapped where
-ovastep_core connects the attenuator) the tt run read 4.08 dB in state 9.
+ovastep_core connects the attenuator) the tt run read 4.08 dB in state 9 and the ff_hot run 4.06 dB in state 11.
 
 ## Problems met
 
