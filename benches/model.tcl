@@ -291,13 +291,13 @@ if {[catch {twoport::model_gains $output 16} model_db]} { fail $model_db }
 
 # Whole core at 2.45 GHz, all 16 states
 set deck [deck_head "whole core at 2.45 GHz"]
-lappend deck ".include $top_path" "Ren high en 1k"
+lappend deck ".include $top_path"
 set saves {}
 for {set state 0} {$state < 16} {incr state} {
     set tag s$state
-    lappend deck {*}[bit_sources $tag $state] \
+    lappend deck {*}[bit_sources $tag $state] "Ren_$tag high en_$tag 1k" \
         "Vs_$tag src_$tag 0 dc 0 ac 1" "Rs_$tag src_$tag rfin_$tag 50" "Rl_$tag rfout_$tag 0 50" \
-        "Xcore_$tag rfin_$tag rfout_$tag en b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 ovastep_core"
+        "Xcore_$tag rfin_$tag rfout_$tag en_$tag b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 ovastep_core"
     lappend saves v(rfout_$tag)
 }
 lappend deck ".control" "set num_threads=1" "save $saves" "ac lin 1 $frequency $frequency" \

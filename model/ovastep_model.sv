@@ -2,14 +2,11 @@
 
 `timescale 1ns / 1ps
 
-// RF core at 2.45 GHz between 50 ohm ports. The driver is a Thevenin source (open-circuit
-// voltage per volt of source EMF, complex output impedance) and each attenuator section a
-// two-port ABCD matrix in its reference and its attenuating state. The bits select one matrix
-// per section, to which every other set section adds its first-order change through the
-// shared ground return. The four are chained in their drawn order (8, 2, 1 and 4 dB from the
-// driver) between the wire estimates, and S21 = 2 V(load) / EMF. The bias start-up scales the
-// source from its asleep value to its awake one, and a changed bit moves the matrices with its
-// gates' time constant.
+// S21 of the RF core at 2.45 GHz between 50 ohm ports. The driver is a Thevenin source and
+// each attenuator section an ABCD matrix in either state, plus a first-order term for every
+// other set section that shares its ground return, chained in the drawn order (8, 2, 1, 4 dB).
+// The bias start-up moves the source from its asleep to its awake value, and a changed bit
+// moves the matrices with its gates' time constant.
 module ovastep_core_model (
   input  logic       bias_en,
   input  logic [3:0] b,
