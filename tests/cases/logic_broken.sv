@@ -1,0 +1,3 @@
+// Model file that does not compile
+module ovastep_core_model (input logic bias_en
+endmodule

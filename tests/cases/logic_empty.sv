@@ -1,0 +1,1 @@
+// Model file with no modules

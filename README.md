@@ -149,7 +149,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
 | scripts/ | synthesis, the sequencer's SPICE writer, netlist collection, results table, the attenuator's LVS and extracted netlists |
-| benches/ | ngspice decks, the stability bench and the post scripts |
+| benches/ | ngspice decks, the stability bench, the post scripts, and the sequencer's Icarus bench and reset test (benches/logic.tcl, benches/logic/) |
 | measure/ | raw-file reader, envelope, compression, loop gain and edge measurements |
 | tests/ | tcltest tests of measure/, with their ngspice decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | ovastep.toml (the whole macro), atten.toml (the drawn attenuator), the locked limits and the pending list |

@@ -47,7 +47,8 @@ two edges it needs. While RST_N is low every flop is held by its asynchronous re
 gate stays closed, so a macro kept in reset with CLK running sleeps like an idle one.
 
 The update rule is fixed in the RTL. The one-step update that the logic bench must catch is
-a patch applied to a copy, never a parameter of the product.
+a patch applied to a copy (tests/faults/seq_one_step.patch), never a parameter of the product.
+The bench itself is described in logic-bench.md.
 
 ## Implementation
 

@@ -1,0 +1,119 @@
+# Logic bench and reset test
+
+The sequencer's RTL (rtl/ovastep_seq.sv with its clock gate) is checked in Icarus by two
+testbenches. benches/logic/logic_bench.sv drives it at 32 MHz, feeds its BIAS_EN and B into
+the core model (ovastep_core_model), and runs the behavioural macro model (ovastep_model) beside
+it on the same inputs. benches/logic/logic_reset.sv runs the RTL alone through reset. Both are
+compiled and run by benches/logic.tcl, which is the `logic` bench of signoff/ovastep.toml:
+
+```
+signoff sim signoff/ovastep.toml logic --out build/logic_run
+```
+
+It prints two figures, judged at tt only because no transistor corner bears on the RTL.
+
+| Figure | Row | Meaning |
+|---|---|---|
+| logic.failures | logic_bench | failed checks of the bench |
+| logic.unknown_outputs | logic_reset | outputs (BIAS_EN, B3 to B0) that were unknown at any sample point after reset |
+
+The model is read from model/ovastep_model.sv with its compiled-in tt parameters. When that
+file is missing, or iverilog or vvp fails, writes to stderr or ends without its closing line,
+the script stops with an error and prints no figure.
+
+## Bench sequence
+
+EN and D are launched 1 ns after a rising edge of CLK, except for the wakes with the early
+phase, where EN arrives 2 ns before an edge. The bench goes through these steps in order:
+
+1. RST_N falls from unknown and is held for 20 edges with CLK running, then is released.
+2. Idle for 32 edges with D changing at every edge.
+3. Six wakes, alternating the two EN phases (codes 0, 0, 15, 5, 10 and 7), each followed by EN falling.
+4. Every ordered pair of distinct codes (240 changes), waiting 1 us after each.
+5. D changing again at the first edge of an update (8 to 7 then 1, 1 to 6 then 8, 5 to 10 then 5, 2 to 1 then 0).
+6. 200 random codes, one at every edge (fixed seed).
+7. EN falling with CLK stopped after the second edge, 3 us stopped while D changes, then a restart and a wake.
+8. RST_N asserted 10 ns after the first edge of the update from 0001 to 0110, with EN high, held for 8 edges and released.
+
+## Checks
+
+Each check is counted in its group. The bench prints a line for every failure, then a
+summary line for each group (`check code_step ran 453 failed 0`) and a closing line. The
+counting in measure/logic.tcl adds one failure for a group that is missing or ran no check,
+and one for every line that the bench did not print itself (a message from the model or
+from vvp). Garbled or truncated output is an error.
+
+| Group | What must hold |
+|---|---|
+| wake_bias | BIAS_EN is high 0.1 ns after EN rises |
+| hold_code | B = 1111 after each of the first N_HOLD = 4 rising edges after EN |
+| hold_count | exactly N_HOLD gated clock edges in the hold |
+| wake_load | B = D and BIAS_EN high after the fifth rising edge after EN |
+| code_step | if D adds bits, B = B or D at the first edge and B = D at the second, otherwise B = D at the first |
+| one_direction | no change of B sets and clears bits at the same time |
+| update_change | the exact sequence of B when D changes during an update, such as 1000, 1111, 0001 |
+| random_codes | B at every edge follows the update rule with a random D at every edge |
+| en_fall | B = 1111 with BIAS_EN high at the first edge after EN falls, BIAS_EN low at the second |
+| clock_stop | B = 1111, BIAS_EN low and no gated edge while CLK is stopped, and a wake after it restarts |
+| gate_idle | no gated edge in idle with CLK running, B = 1111 and BIAS_EN low |
+| gate_reset | no gated edge while RST_N is low, exactly two (the synchroniser's) after the release |
+| reset_update | B = 1111 at once when RST_N falls, held through reset, and D loaded at the seventh edge after the release |
+| gain_code | settled gain below code 0 is within 0.6 dB (the specification's accuracy) of the code in dB |
+| gain_settled | the gain moved less than 0.01 dB in the last 100 ns of each 1 us wait while awake |
+| gain_overshoot | from each change of EN or D until settled, the gain never exceeds the higher of the gains before and after by more than 0.1 dB |
+| model_match | B and BIAS_EN equal the macro model's at a quarter period after every rising edge |
+
+The seventh edge in reset_update comes from the two synchroniser edges ahead of the hold.
+The model comparison is off from the assertion of RST_N until the sequencer is idle again,
+because the release latency depends on the phase of RST_N against the synchroniser, and
+the reset checks above pin the RTL's own.
+
+The 0.1 dB margin in gain_overshoot allows for switches that are still turning on from the
+previous edge when the next edge turns another off. In a run with a stand-in core whose
+switches turn on with an 8 ns time constant and off with 1 ns, the change from 8 to 7 through
+1111 rose 0.051 dB above its final gain, and with the fault below the worst change rose
+4.46 dB above the higher gain.
+
+The gain checks need the gain settled, so the waits are 1 us long. A change that only moves
+through B without settling (the random codes, the reset) is judged by the rules on B alone.
+
+## Reset test
+
+The reset test starts with every register unknown, as Icarus does, and RST_N unknown. RST_N
+falls at 5 ns with CLK stopped, so the first sample shows the asynchronous reset alone. Every
+output is then sampled with `$isunknown` at 14 points: reset held with CLK running, each of
+the two edges of the release, idle, EN rising, the hold, the loaded code, an update, a second
+reset asserted in that update with EN high, its release, the reloaded code, EN falling and
+idle at the end. An output counts once however many points show it unknown, and an output
+missing at a point counts as unknown.
+
+## Planted fault
+
+tests/faults/seq_one_step.patch makes B take D at once, dropping the rule that sets added
+bits first. It is the [[fault]] seq_one_step, which spec:logic_bench must catch.
+
+## Results
+
+These runs used a stand-in for model/ovastep_model.sv that is not kept in the repository
+(first-order bias and switch settling in the core, the sequencing rules written afresh in
+the macro model), because the project's model was not yet in place.
+
+| Run | failures | unknown_outputs |
+|---|---|---|
+| `signoff sim signoff/ovastep.toml logic --out build/logic_run` | 0 | 0 |
+| fault seq_one_step in `signoff run --only faults` on a configuration with the logic bench alone | 597 | |
+
+With the fault, code_step, one_direction, update_change, random_codes, reset_update and
+model_match fail. gain_overshoot does not, because the stand-in's switches all settle with one
+time constant, so a one-step change moves the gain monotonically. The reset test was also run
+by hand on a copy of the RTL without the reset value of B, and found all four bits unknown.
+
+## Problems met
+
+Icarus pads a conditional of two string literals to the wider one, so `"known"` came out
+with two leading spaces and the counting rejected the line. The reset test now assigns it to
+a string variable first.
+
+A module without a `timescale` takes the one in force where it is compiled. The script
+compiles the benches first so that a model file without its own directive runs in
+nanoseconds and not in seconds.
