@@ -90,15 +90,11 @@ module logic_bench;
   end
 
   // Edge by edge against the behavioural model
-  // The comparison is off from the assertion of RST_N until the next idle, because the
-  // release latency depends on the phase of RST_N against the synchroniser.
-  bit compare_model = 0;
   always @(posedge clk) begin
     #(PERIOD / 4);
-    if (compare_model)
-      expect_that(MODEL_MATCH, model_b === b && model_bias_en === bias_en,
-                  $sformatf("RTL B = %b BIAS_EN = %b, model B = %b BIAS_EN = %b",
-                            b, bias_en, model_b, model_bias_en));
+    expect_that(MODEL_MATCH, model_b === b && model_bias_en === bias_en,
+                $sformatf("RTL B = %b BIAS_EN = %b, model B = %b BIAS_EN = %b",
+                          b, bias_en, model_b, model_bias_en));
   end
 
   // Highest gain in a window
@@ -277,7 +273,6 @@ module logic_bench;
     repeat (20) edge_after();
     expect_that(GATE_RESET, gated_edges - gated_before == 2,
                 $sformatf("%0d gated edges in 20 edges after reset release", gated_edges - gated_before));
-    compare_model = 1;
     idle_check(32);
 
     // Wake at both EN phases
@@ -352,7 +347,6 @@ module logic_bench;
     edge_after();
     expect_that(RESET_UPDATE, b === 4'b0111, $sformatf("B = %b at the first edge of 0001 to 0110", b));
     #10.0;
-    compare_model = 0;
     rst_n = 1'b0;
     #0.1;
     expect_that(RESET_UPDATE, b === 4'b1111 && bias_en === 1'b1,
@@ -372,7 +366,6 @@ module logic_bench;
                 $sformatf("B = %b at edge %0d after release, D = 0110", b, N_HOLD + 3));
     settle(g_before_reset, 1, 4'd6);
     sleep(0);
-    compare_model = 1;
     idle_check(16);
 
     for (int group = 0; group < GROUPS; group++)

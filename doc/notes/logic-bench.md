@@ -64,9 +64,7 @@ from vvp). Garbled or truncated output is an error.
 | model_match | B and BIAS_EN equal the macro model's at a quarter period after every rising edge |
 
 The seventh edge in reset_update comes from the two synchroniser edges ahead of the hold.
-The model comparison is off from the assertion of RST_N until the sequencer is idle again,
-because the release latency depends on the phase of RST_N against the synchroniser, and
-the reset checks above pin the RTL's own.
+The model comparison runs from the first edge to the end, through both resets.
 
 The 0.1 dB margin in gain_overshoot allows for switches that are still turning on from the
 previous edge when the next edge turns another off. In a run with a stand-in core whose
@@ -94,19 +92,19 @@ bits first. It is the [[fault]] seq_one_step, which spec:logic_bench must catch.
 
 ## Results
 
-These runs used a stand-in for model/ovastep_model.sv that is not kept in the repository
-(first-order bias and switch settling in the core, the sequencing rules written afresh in
-the macro model), because the project's model was not yet in place.
+The runs below used the first version of model/ovastep_model.sv, with its compiled-in tt
+parameters.
 
 | Run | failures | unknown_outputs |
 |---|---|---|
 | `signoff sim signoff/ovastep.toml logic --out build/logic_run` | 0 | 0 |
 | fault seq_one_step in `signoff run --only faults` on a configuration with the logic bench alone | 597 | |
 
-With the fault, code_step, one_direction, update_change, random_codes, reset_update and
-model_match fail. gain_overshoot does not, because the stand-in's switches all settle with one
-time constant, so a one-step change moves the gain monotonically. The reset test was also run
-by hand on a copy of the RTL without the reset value of B, and found all four bits unknown.
+With the fault, code_step (120), one_direction (204), update_change (5), random_codes (77),
+reset_update (1) and model_match (190) fail. gain_overshoot does not, because the model's
+four switches settle with one time constant (6.8 ns), so the sections of a change in one step
+move together. The reset test was also run by hand on a copy of the RTL without the reset
+value of B, and found all four bits unknown.
 
 ## Problems met
 
