@@ -1,18 +1,19 @@
 Design review
 =============
 
-The architecture was reviewed before any design work by reviewers who saw only the
-requirements and the architecture, and who worked concrete cases through it by hand. Each
-fault they could show is listed below with its fix and the run that covers it. Cases S1 to S4
-came from a second reading of the same architecture and are handled the same way. Cases V1
-to V11 came from the review of the first circuit (its netlists, benches, measurement code
-and a clean-clone CI run) and are the items of the second round of work.
+The architecture was reviewed by reading, before any design work. The reviewers saw only the
+requirements and the architecture, and worked concrete cases through it by hand. Each fault
+they could show is listed below with its fix and the run that covers it. Cases S1 to S4 came
+from a second reading of the same architecture and are handled the same way. Cases V1 to V11
+came from the review of the first circuit (its netlists, benches, measurement code and a
+clean-clone CI run) and are the items of the second round of work.
 
 Results are from ``signoff run`` on signoff/ovastep.toml and signoff/atten.toml in one
 clean-clone CI run (``make test``) at tt, ss_cold, ss_hot and ff_hot, unless a row says
-otherwise. The whole macro is simulated with schematic leaves and the kit cells extracted from
-their layouts; the attenuator is drawn and judged on its extraction in signoff/atten.toml.
-Rows R1 to S4 keep the results of the first circuit's CI run.
+otherwise. The whole macro simulates the attenuator as its extraction with the pad heads, the
+well diodes and the wiring resistance (build/layout/atten_sim.spice), the driver and bias as
+schematics, and the kit cells extracted from their layouts. Rows R1 to S4 keep the results of
+the first circuit's CI run where they say so.
 
 .. list-table::
    :header-rows: 1
