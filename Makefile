@@ -1,6 +1,8 @@
 # ovastep build, datasheet benches and sign-off
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export TMPDIR := /tmp
 
@@ -62,13 +64,16 @@ build/layout/atten_sim.spice: build/extracted/atten.spice scripts/extracted.tcl
 build/layout/atten_heads.spice: build/extracted/atten.spice scripts/extracted.tcl
 	tclsh scripts/extracted.tcl -nowells $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
 
-# sequencer: Yosys to sky130_fd_sc_hd, then a SPICE view with wire estimates
+# sequencer: Yosys to sky130_fd_sc_hd, then the stock OpenROAD flow, whose routed netlist
+# and wire capacitance make the SPICE view; the flow's checks are read by the flow bench
+FLOW_FILES := $(wildcard flow/*) scripts/flow.tcl scripts/flow_checks.tcl scripts/flow_spice.tcl measure/flow.tcl
+
 build/seq/ovastep_seq.v: rtl/ovastep_seq.sv rtl/ovastep_clkgate.sv scripts/synth.tcl
 	@mkdir -p build/seq
 	yosys -q -l build/seq/synth.log -c scripts/synth.tcl -- $@
 
-$(SEQ): build/seq/ovastep_seq.v scripts/seq_spice.tcl
-	tclsh scripts/seq_spice.tcl $< $@
+$(SEQ): build/seq/ovastep_seq.v $(FLOW_FILES)
+	tclsh scripts/flow.tcl
 
 # datasheet benches at typical, one thread each
 datasheet: views layout
@@ -100,7 +105,7 @@ crossings: views layout
 	  echo "netlists that signoff/ovastep.toml names: the attenuator is its extraction with the pad"; \
 	  echo "heads, the well diodes and the wiring resistance (build/layout/atten_sim.spice, through the"; \
 	  echo "netlist key, so the Netlist column says schematic), the driver and bias are schematics and"; \
-	  echo "the sequencer is its synthesised netlist of kit cells. Corners are in crossings/crossings.toml. A bench that gave no figure is named"; \
+	  echo "the sequencer is its routed netlist of kit cells. Corners are in crossings/crossings.toml. A bench that gave no figure is named"; \
 	  echo "under the table."; echo; \
 	  tclsh scripts/results.tcl $(foreach r,$(CROSS_RUNS),build/crossings/$(r)/spec/values.csv) 2>&1; } > doc/crossings.md
 

@@ -126,13 +126,14 @@ synchroniser.
 
 ## Build and test
 
-The tools are those of the chip image: ngspice, xschem, Yosys, Magic, netgen, KLayout, tclsh with
-tcllib, and the sky130A PDK under `$PDK_ROOT`. Sign-off needs `signoff`, the project's
+The tools are those of the chip image: ngspice, xschem, Yosys, Magic, netgen, KLayout, OpenROAD
+with OpenROAD-flow-scripts under `$FLOW_HOME`, tclsh with tcllib, and the sky130A PDK under
+`$PDK_ROOT`. Sign-off needs `signoff`, the project's
 sign-off tool. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`.
 
 ```
-make          # netlists, synthesis and the datasheet benches at typical, with a results table
+make          # netlists, synthesis, the sequencer's flow and the datasheet benches at typical, with a results table
 make layout   # the attenuator drawn in Magic, its LVS netlist and its two simulated netlists
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
 make test     # measurement tests, then signoff run on each configuration in signoff/
@@ -148,9 +149,10 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | layout/ | atten.tcl, the Magic script that draws the attenuator with its gate drivers |
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
-| scripts/ | synthesis, the sequencer's SPICE writer, netlist collection, results table, the attenuator's LVS and extracted netlists |
+| flow/ | the sequencer's configuration, constraints and hook for the stock OpenROAD flow |
+| scripts/ | synthesis, the sequencer's flow run, checks and SPICE view, netlist collection, results table, the attenuator's LVS and extracted netlists |
 | benches/ | ngspice decks, the stability bench and the post scripts |
-| measure/ | raw-file reader, envelope, compression, loop gain and edge measurements |
+| measure/ | raw-file reader, envelope, compression, loop gain and edge measurements, the flow's report reader |
 | tests/ | tcltest tests of measure/, with their ngspice decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | ovastep.toml (the whole macro), atten.toml (the drawn attenuator), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |

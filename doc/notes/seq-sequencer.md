@@ -58,19 +58,20 @@ kit cell apart from the clock gate.
 
 ```
 yosys -c scripts/synth.tcl -- build/seq/ovastep_seq.v
-tclsh scripts/seq_spice.tcl build/seq/ovastep_seq.v build/seq/ovastep_seq.spice
+tclsh scripts/flow.tcl
 ```
 
-The SPICE view is `.subckt ovastep_seq CLK RST_N EN D0 D1 D2 D3 BIAS_EN B0 B1 B2 B3 VDDD VSS`.
-It instantiates the kit cells by name with their pin order from the kit's SPICE library,
-ties VPWR and VPB to VDDD and VGND and VNB to VSS, and adds one wire capacitor to VSS on
-every net: 1 fF plus 0.5 fF for each cell input on the net. The deck must include the kit
-cells itself.
+The synthesised netlist is placed and routed by the stock OpenROAD flow, and the SPICE view
+`build/seq/ovastep_seq.spice` is written from the routed netlist and its extracted wire
+capacitance (seq-flow.md). The view is
+`.subckt ovastep_seq CLK RST_N EN D0 D1 D2 D3 BIAS_EN B0 B1 B2 B3 VDDD VSS`, with VPWR and
+VPB on VDDD and VGND and VNB on VSS. The deck must include the kit cells itself.
 
-The design maps to 45 cells: 7 dfrtp_1, 4 dfstp_1, 1 dlclkp_1, 5 buf_4, 1 conb_1 (the
-synchroniser's constant) and 27 gates (a211o_1, a21oi_1, clkinv_1, nand2_1, nand2b_1,
+Synthesis maps the design to 45 cells: 7 dfrtp_1, 4 dfstp_1, 1 dlclkp_1, 5 buf_4, 1 conb_1
+(the synchroniser's constant) and 27 gates (a211o_1, a21oi_1, clkinv_1, nand2_1, nand2b_1,
 nand3_1, nand3b_1, nand4b_1, nor2_1, nor2b_1, nor3b_1, nor4_1, o2111ai_1, o21ai_0, or2_0,
-or4_1). Every one of them is a [[cell]] with parasitics = "c" in signoff/ovastep.toml, so a
+or4_1). The flow adds its clock tree behind the gate and hold buffers (seq-flow.md). Every
+cell of the routed view is a [[cell]] with parasitics = "c" in signoff/ovastep.toml, so a
 change in the mapping must be carried there.
 
 ## First-cut results
@@ -90,7 +91,8 @@ while reset was held, and the bench's own wake-up, code 7 to 8 and EN-fall check
 The RTL before the fix let every one of the 20 clock edges through while reset was held,
 at the start and in sleep alike.
 
-ngspice ran the SPICE view with the kit cells, 1 ns source edges through sky130_fd_sc_hd__buf_2
+ngspice ran the synthesised SPICE view (1 fF a net plus 0.5 fF a cell input, written by a
+script since replaced by the flow's view) with the kit cells, 1 ns source edges through sky130_fd_sc_hd__buf_2
 drivers on their own supply and a sky130_fd_sc_hd__inv_4 load on every output.
 
 | Corner | B loaded after EN (late, early phase) | Idle current, CLK running | Awake current |
