@@ -18,6 +18,10 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
+# Hold repair with plain buffers, as in synthesis
+# The delay cells' long-channel stages slowed the whole-macro transients about fivefold.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate* sky130_fd_sc_hd__clkdlybuf* sky130_fd_sc_hd__dlymetal*
+
 # Floorplan
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 10 10 70 70

@@ -1,0 +1,112 @@
+# Sequencer flow
+
+The synthesised sequencer (seq-sequencer.md) is placed and routed by the stock
+OpenROAD-flow-scripts flow for sky130hd, and the routed netlist with its extracted wire
+capacitance is the sequencer that every bench simulates. `make views` runs it through
+
+```
+tclsh scripts/flow.tcl
+```
+
+which calls the flow's own Makefile with flow/config.mk, WORK_HOME under build/flow/, and two
+cores. It then reads the routed database once more in OpenROAD (scripts/flow_checks.tcl) for
+the slack at each corner, the antenna check and a CDL netlist in the kit's SPICE pin order,
+and scripts/flow_spice.tcl writes build/seq/ovastep_seq.spice from that netlist and the
+flow's SPEF. A whole run takes about one minute. The flow bench (benches/flow.tcl) prints
+the figures from these reports, and a missing or garbled report fails it. Its violations
+figure adds the detailed router's last count and the antenna check's violating pins.
+
+## Floorplan and constraints
+
+| Item | Setting |
+|---|---|
+| Die | 80 by 80 um |
+| Core | 60 by 60 um at (10, 10), 698 um2 of cells, 20% used |
+| Placement density | 0.4 |
+| Clock | CLK, 31.25 ns (32 MHz), propagated after the tree is built |
+| Inputs | EN, D and RST_N at 10 ns (late) and 0.5 ns (early) after the CLK edge, driven by buf_2 |
+| Outputs | BIAS_EN and B with 5 ns (late) and 0 ns (early) after the edge, 20 fF each |
+| Derate | 0.95 early, 1.05 late |
+| Hold margin | 0.1 ns |
+| Cells not used | the platform's list, and the delay cells (dlygate, clkdlybuf, dlymetal) |
+
+The flow starts from the Yosys netlist (SYNTH_NETLIST_FILES), so the five buf_4 output
+buffers of scripts/synth.tcl are in it from the start. They are marked dont_touch and the
+flow does not buffer the ports (DONT_BUFFER_PORTS), because in the first run the flow dropped
+the buf_4 cells and drove the outputs with clkdlybuf4s15_1 delay cells instead.
+
+## Corners
+
+The flow loads both corners (CORNERS = slow fast) and repairs against both.
+
+| Corner | Liberty | Covers |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_100C_1v60 | VDDD 1.62 V, 85 C |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | VDDD 1.98 V, -40 C |
+
+The slow Liberty is 20 mV and 15 C beyond the slow end of the range. The fast one is the
+kit's fastest view, 30 mV short of 1.98 V.
+
+## What the flow inserted
+
+The routed sequencer has 67 cells with devices, against 45 after synthesis.
+
+| Cells | Where | Why |
+|---|---|---|
+| 3 clkbuf_8 | behind the clock gate, a root and two leaves for the 11 flops | clock tree |
+| 1 clkbuf_1 | on one leaf, output open | the tree builder's dummy load that balances the leaves |
+| 18 clkbuf_2 | RST_N (seven in series), EN (three), D0 to D3, and the D input of each B flop | hold repair at the fast corner |
+| 46 tapvpwrvgnd_1, 394 fill cells | rows | well taps and filler |
+
+The tree builder reported `Net "CLK" has 1 sinks. Skipping...`, so CLK goes from its pin to
+the dlclkp's CLK pin on one wire (4.4 fF) with nothing in between. scripts/flow_spice.tcl
+stops the build unless CLK reaches that pin and no other. The tree behind the gate toggles
+only while the gate is open. No antenna diode was needed.
+
+The tap and fill cells hold no device in the kit's SPICE library, so the view leaves them
+out (write_cdl drops the fill cells itself, and flow_spice.tcl drops every cell whose kit
+netlist is empty and lists them in the view's header). Every other cell is a [[cell]] with
+parasitics = "c" in signoff/ovastep.toml. Each net gets its total capacitance from the SPEF
+as one capacitor to VSS, coupling included, 162 fF over 73 nets. The synthesised view's
+estimate was 110 fF over 52 nets, with 1.5 fF on CLK.
+
+## Results
+
+From `tclsh scripts/flow.tcl` (OpenSTA on the routed layout with the flow's own extraction)
+and `signoff sim signoff/ovastep.toml flow --corner tt --out build/flow_bench`:
+
+| Figure | slow | fast | Row |
+|---|---|---|---|
+| Worst setup slack | 15.33 ns | 15.96 ns | flow_setup, at least 0 |
+| Worst hold slack | 0.137 ns | 0.098 ns | flow_hold, at least 0 |
+| Router DRC violations | 0 | | flow_violations, at most 0 |
+| Antenna violations | 0 | | flow_violations |
+
+The worst hold path is the reset synchroniser's second stage into the removal check of a
+flop's RESET_B at the fast corner.
+
+## Sleep current before and after
+
+SLEEP_CURRENT_TABLE
+
+## Problems met
+
+The first dont_touch mark was set before the power grid step. global_connect skips cells
+marked dont_touch, so the five output buffers had no VPWR, VGND, VPB or VNB in the routed
+database, and write_cdl gave their supply pins nets of their own. The supply check of
+scripts/flow_spice.tcl stopped the build on it. The mark is now set in POST_PDN_TCL, after
+global_connect has tied every cell.
+
+With the platform's cell list, hold repair used eight dlygate4sd3_1 delay cells on EN, D
+and RST_N. Their long-channel stages (l = 0.5 um) made the whole macro very slow to
+simulate. In `signoff sim signoff/ovastep.toml current --corner tt` three of the four runs
+had not finished after 60 minutes on the shared machine, and the 85 C run stopped at 31.4 ns
+with a timestep too small. Hand runs of that 85 C deck with ngspice, without signoff's
+.spiceinit, compared the views. The synthesised view ran to the end in under 16 minutes, the
+routed view had reached 66 ns after four and a half minutes, and a copy with the delay cells
+swapped for buf_4 (a diagnosis only) reached 120 ns in two minutes. The flow now leaves the
+delay cells out, as synthesis already did, and repairs hold with clkbuf_2.
+
+The OpenROAD release on this machine names corners as scenes: report_worst_slack takes no
+corner, so scripts/flow_checks.tcl reads each corner's worst slack from
+`report_checks -scenes CORNER -format slack_only`.
