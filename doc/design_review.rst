@@ -124,8 +124,8 @@ Rows R1 to S4 keep the results of the first circuit's CI run.
      - The current bench simulates the synthesised sequencer, not the routed one, whose clock tree may put a buffer ahead of the clock gates
      - risks powerdown_current
      - Simulate the flow's routed netlist in the current bench and keep clock-tree buffers off the path ahead of the gates
-     - the OpenROAD flow
-     - Not built yet, listed under flow in signoff/pending with this rule
+     - the flow bench; the build checks that CLK reaches the dlclkp alone
+     - Flow built (doc/notes/seq-flow.md, single runs, not CI): routed clean, setup slack 15.33 ns and hold slack 0.098 ns at the worst corner, no buffer on CLK. current, func, wake and wake_late include the routed view. The current bench stops on it with a timestep too small at 33 ns, open; func, wake and wake_late not run on it yet
    * - V1
      - VDDA at 1.98 V and VDDD at 1.62 V, ff, 85 C: B = 1111 in sleep holds the gate-driver inputs at the VDDD level, so their PMOS leak, 12.7 uA asleep
      - breaks powerdown_current in use

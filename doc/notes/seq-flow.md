@@ -2,7 +2,7 @@
 
 The synthesised sequencer (seq-sequencer.md) is placed and routed by the stock
 OpenROAD-flow-scripts flow for sky130hd, and the routed netlist with its extracted wire
-capacitance is the sequencer that every bench simulates. `make views` runs it through
+capacitance is the sequencer that the current, func, wake and wake_late benches simulate. `make views` runs it through
 
 ```
 tclsh scripts/flow.tcl
@@ -87,9 +87,39 @@ flop's RESET_B at the fast corner.
 
 ## Sleep current before and after
 
-SLEEP_CURRENT_TABLE
+The whole-macro current bench has not given a figure on the routed view yet (see the
+problem below), so the comparison is the sequencer alone. A hand deck (not kept) drove each
+view with CLK at 32 MHz, RST_N released at 63.5 ns and EN from 104.75 to 448.5 ns through
+buf_4 cells on their own supply, code 0, and 10 fF on each output. It ran at tt, 1.8 V and
+85 C under ngspice 45 with signoff's .spiceinit and with the kit cells as signoff extracted
+them (the cells.spice of build/flow_current). The averages are those of the current bench's
+windows.
+
+| View | VDDD current asleep, CLK running | VDDD current awake | B loaded | BIAS_EN up |
+|---|---|---|---|---|
+| synthesised, wire estimates | 0.481 uA | 10.8 uA | 261.2 ns | 105.2 ns |
+| routed, wires from the SPEF | 0.487 uA | 18.0 uA | 261.2 ns | 105.2 ns |
+
+Asleep the routed view draws 6 nA more. Awake, with its clock tree behind the gate and its
+hold buffers, it draws 7 uA more, and the timing of B and BIAS_EN is unchanged to 0.1 ns.
+
+For the whole macro on the synthesised view, a hand run of the current bench's 85 C deck
+(ngspice without signoff's .spiceinit, extracted attenuator) gave 1.06 uA asleep with CLK
+running, 0.59 uA with CLK stopped and 0.69 uA with RST_N held, and 14.5 mA awake. The last
+clean-clone CI run, on the schematic attenuator, gave 1.17 uA asleep at tt and 85 C.
 
 ## Problems met
+
+The current bench stops on the routed view. Under `signoff sim signoff/ovastep.toml current
+--corner tt --out build/flow_current`, the tt run ended at 33.07 ns and the 85 C run of the
+first attempt at 31.4 ns with "Timestep too small ... trouble with node ven#branch", while
+the inputs are static between clock edges. The same tt deck ran cleanly to 80 ns with the
+synthesised view. Cut to 45 ns and run by hand, the routed view stopped at the same 33.07 ns,
+and it ran past it with its wire capacitors left out or with every one under 1 fF raised to
+1 fF. Gear integration stopped at once. The routed view alone runs cleanly, so the cause is
+not found yet. It looks like a fragile step-size history of the whole macro rather than a
+fault of one net, and it is open. The func, wake and wake_late benches have not been run on
+the routed view yet.
 
 The first dont_touch mark was set before the power grid step. global_connect skips cells
 marked dont_touch, so the five output buffers had no VPWR, VGND, VPB or VNB in the routed
