@@ -116,8 +116,10 @@ first attempt at 31.4 ns with "Timestep too small ... trouble with node ven#bran
 the inputs are static between clock edges. The same tt deck ran cleanly to 80 ns with the
 synthesised view. Cut to 45 ns and run by hand, the routed view stopped at the same 33.07 ns,
 and it ran past it with its wire capacitors left out or with every one under 1 fF raised to
-1 fF. Gear integration stopped at once. The routed view alone runs cleanly, so the cause is
-not found yet. It looks like a fragile step-size history of the whole macro rather than a
+1 fF. Gear integration stopped at once. With 100 ohm in series with Ven alone it stopped at
+the same time on vrst#branch, and with 100 ohm in series with each of Vclk, Vclk_stop, Vrst
+and Ven it ran past 42 ns, where the run was cut. The routed view alone runs cleanly, so the
+cause is not found yet. It looks like a fragile step-size history of the whole macro rather than a
 fault of one net, and it is open. The func, wake and wake_late benches have not been run on
 the routed view yet.
 
