@@ -1,5 +1,4 @@
 # Routed sequencer at both corners: openroad -exit -no_init scripts/flow_checks.tcl
-# Reads RESULTS (the flow's results folder), SLOW_LIB, FAST_LIB, KIT_SPICE and CDL from the environment.
 
 foreach name {RESULTS SLOW_LIB FAST_LIB KIT_SPICE CDL} {
     if {![info exists ::env($name)]} {
