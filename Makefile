@@ -1,6 +1,8 @@
 # ovastep build, datasheet benches and sign-off
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export TMPDIR := /tmp
 
@@ -12,13 +14,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
 SEQ := build/seq/ovastep_seq.spice
+ROUTED := build/seq/ovastep_seq_routed.spice
 
 .PHONY: all views layout extracted datasheet plots test measure-test signoff crossings clean
 .DELETE_ON_ERROR:
 
 all: views datasheet
 
-views: $(NETLISTS) $(SEQ)
+views: $(NETLISTS) $(SEQ) $(ROUTED)
 
 # xschem leaves
 build/xschem/%.spice: xschem/%.sch
@@ -62,13 +65,20 @@ build/layout/atten_sim.spice: build/extracted/atten.spice scripts/extracted.tcl
 build/layout/atten_heads.spice: build/extracted/atten.spice scripts/extracted.tcl
 	tclsh scripts/extracted.tcl -nowells $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
 
-# sequencer: Yosys to sky130_fd_sc_hd, then a SPICE view with wire estimates
+# sequencer: Yosys to sky130_fd_sc_hd with a SPICE view and wire estimates for the benches,
+# and the stock OpenROAD flow, whose checks the flow bench reads and whose routed netlist and
+# wire capacitance make a second SPICE view, not simulated yet (doc/notes/seq-flow.md)
+FLOW_FILES := $(wildcard flow/*) scripts/flow.tcl scripts/flow_checks.tcl scripts/flow_spice.tcl measure/flow.tcl
+
 build/seq/ovastep_seq.v: rtl/ovastep_seq.sv rtl/ovastep_clkgate.sv scripts/synth.tcl
 	@mkdir -p build/seq
 	yosys -q -l build/seq/synth.log -c scripts/synth.tcl -- $@
 
 $(SEQ): build/seq/ovastep_seq.v scripts/seq_spice.tcl
 	tclsh scripts/seq_spice.tcl $< $@
+
+$(ROUTED): build/seq/ovastep_seq.v $(FLOW_FILES)
+	tclsh scripts/flow.tcl
 
 # datasheet benches at typical, one thread each
 datasheet: views layout

@@ -125,8 +125,8 @@ the first circuit's CI run where they say so.
      - The current bench simulates the synthesised sequencer, not the routed one, whose clock tree may put a buffer ahead of the clock gates
      - risks powerdown_current
      - Simulate the flow's routed netlist in the current bench and keep clock-tree buffers off the path ahead of the gates
-     - the OpenROAD flow
-     - Not built yet, listed under flow in signoff/pending with this rule
+     - the flow bench; the build checks that CLK reaches the dlclkp alone
+     - In part: the flow routes clean with setup slack 15.33 ns and hold slack 0.098 ns at the worst corner and no buffer on CLK (doc/notes/seq-flow.md, flow bench). The current bench stopped with a timestep too small at 33 ns on the routed view, so the benches still simulate the synthesised view (signoff/pending, flow)
    * - V1
      - VDDA at 1.98 V and VDDD at 1.62 V, ff, 85 C: B = 1111 in sleep holds the gate-driver inputs at the VDDD level, so their PMOS leak, 12.7 uA asleep
      - breaks powerdown_current in use
