@@ -24,6 +24,15 @@ instead of clamping it.
 
 ## Results
 
+The table below is from the last complete clean-clone CI run, made before the whole macro
+moved to the extracted attenuator with its wiring resistance and before the model, the logic
+bench and the OpenROAD flow went in. Since then only single `signoff sim` runs and an
+unfinished clean-clone run have been made: accuracy on the extracted attenuator reads 0.111,
+0.188, 0.141 and 0.476 dB at tt, ss_cold, ss_hot and ff_hot (doc/notes/atten-wiring.md),
+model.err_db 0.020 dB worst (doc/notes/model.md), logic failures and unknown outputs 0, and
+the flow routes clean with 15.33 ns setup and 0.098 ns hold slack (doc/notes/seq-flow.md).
+signoff/pending lists what is open, including the full CI run itself.
+
 The figures below come from one clean-clone run of `.ci/run` (`make test`), which runs
 `signoff run` on signoff/ovastep.toml (the whole macro) and signoff/atten.toml (the drawn
 attenuator) side by side. In the whole macro the attenuator, driver and bias are xschem
