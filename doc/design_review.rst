@@ -186,11 +186,11 @@ the first circuit's CI run where they say so.
      - misses the 30-minute aim
      - The configurations run side by side, wake is split into one deck a phase (wake and wake_late), and attp1db starts at +10 dBm
      - the CI run's time
-     - Met: asleep at ff_hot, 85 C, 3.10 uA with VDDD at 1.98 V and 2.98 uA at 1.62 V (was 12.7 uA); the VDDA share no longer depends on VDDD0
+     - Met before the extracted attenuator went in: 27 minutes on 8 cores. Not measured since, because no clean-clone run has finished (signoff/pending, ci_run)
    * - V11
      - The settling fault planted in the schematic no longer reaches the benches once they simulate the extracted layout
      - planted fault not caught
      - The slip is planted in layout/atten.tcl (8 dB gate resistors ten times too long), redrawn and re-extracted. The second circuit fault is the driver's RF ten times too narrow, caught by input_match
      - [[fault]] on settling; [[fault]] on input_match
-     - Met: asleep at ff_hot, 85 C, 3.10 uA with VDDD at 1.98 V and 2.98 uA at 1.62 V (was 12.7 uA); the VDDA share no longer depends on VDDD1
+     - Planted: the combined patch is caught by settling in a single run at tt; not yet through signoff's fault check in CI. input_match catches the driver fault (earlier CI run)
 
