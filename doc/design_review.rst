@@ -192,5 +192,5 @@ the first circuit's CI run where they say so.
      - planted fault not caught
      - The slip is planted in layout/atten.tcl (8 dB gate resistors ten times too long), redrawn and re-extracted. The second circuit fault is the driver's RF ten times too narrow, caught by input_match
      - [[fault]] on settling; [[fault]] on input_match
-     - Planted: the combined patch is caught by settling in a single run at tt; not yet through signoff's fault check in CI. input_match catches the driver fault (earlier CI run)
+     - Planted: the combined patch on layout and schematic redraws and re-extracts with the long resistors in the netlist; its settling run was stopped before it finished, so it is not yet shown caught. input_match caught the driver fault in the earlier CI run
 
