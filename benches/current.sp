@@ -65,7 +65,9 @@ Xc rfin_c rfout_c en_c clk rst_n_c d0 d1 d2 d3 vdda_c vddd_c 0 ovastep
 
 * Without a floor on breakpoint spacing the run stopped at a clock edge with a timestep
 * of 2.5e-23 s.
-.option minbreak=1e-13
+* Gear integration: at tt the trapezoidal rule took three times the Newton iterations on the
+* extracted well diodes and did not end in 60 minutes (doc/notes/bench-integration.md).
+.option minbreak=1e-13 method=gear
 .tran 10p 825n 0 0.5n
 .control
 set num_threads=1

@@ -49,7 +49,10 @@ Xref rfin_ref rfout_ref ref_en ref_b0 ref_b1 ref_b2 ref_b3 vdda 0 ovastep_core
 
 * Without a floor on breakpoint spacing the run stopped at a clock edge with a timestep
 * of 2.5e-23 s.
-.option minbreak=1e-13
+* noopiter: the operating point found by plain Newton iteration at tt put the 1 dB shunt bodies
+* near 0.64 V, and the run then took minutes to pull them back through their resistors
+* (doc/notes/bench-integration.md); gmin stepping finds the true one.
+.option minbreak=1e-13 noopiter
 .tran 5p {en_at+270n} 0 40p
 .control
 set num_threads=1

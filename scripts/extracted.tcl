@@ -7,7 +7,12 @@
 #   card's own r parameter (the card is the body alone).
 # - unless -nowells, each switch's well junctions as the kit's pw2dn and ps2dn diodes with the
 #   drawn areas and perimeters. They replace Magic's plate capacitance between the body, the
-#   deep n-well and the substrate, which would count the same junctions twice.
+#   deep n-well and the substrate, which would count the same junctions twice. The cards are
+#   written after the cell as ovastep_pw2dn and ovastep_ps2dn, read from the kit's
+#   models_diodes.spice under $PDK_ROOT with one change: the series resistance line is left
+#   out. The kit gives rs = 900e-12 scaled by an area in um2, about 1e-12 ohm behind an
+#   internal node, which no figure can feel and which made the transients crawl
+#   (doc/notes/bench-integration.md).
 # - unless -nowells, the series resistance of the RF rails and of each shunt arm's ground path
 #   (its rail, the VSS strap and the trunks) that layout/atten.tcl computes from the drawn
 #   geometry: each section's series switch and pad, and each arm's pad and MIM, move onto
@@ -37,6 +42,26 @@ proc base {net} {
 # Magic names a well net after its lower left corner: well_35_22_n8_285_dw is (35.22, -8.285)
 proc coordinate {value} {
     return [string map {. _ - n} [format %g $value]]
+}
+
+# the kit's well-diode card KIND (pw2dn or ps2dn) as ovastep_KIND, without its rs line
+proc diode_card {kind} {
+    if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set, so the kit's diode cards cannot be read" }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_diodes.spice]
+    set text [slurp $path]
+    set kit sky130_fd_pr__model__parasitic__diode_$kind
+    if {![regexp -indices "(?n)^\\.subckt\\s+$kit\\s" $text start]} { fail "no subckt $kit in $path" }
+    if {![regexp -indices "(?n)^\\.ends\\s+$kit\\s*$" $text end]} { fail "no end of $kit in $path" }
+    set card [string range $text [lindex $start 0] [lindex $end 1]]
+    set kept {}
+    set dropped 0
+    foreach line [split $card \n] {
+        if {[regexp {^\+\s*rs\s*=} $line]} { incr dropped; continue }
+        lappend kept $line
+    }
+    if {$dropped != 1} { fail "$kit in $path has $dropped rs lines, expected 1" }
+    set card [string map [list $kit ovastep_$kind diodeint d_$kind] [join $kept \n]]
+    return "* the kit's $kit from $path, its rs line left out\n$card"
 }
 
 set wells_too 1
@@ -112,8 +137,8 @@ foreach well $wells {
     set dn_pin [lindex [dict get $nets $dn] 0]
     set body_pin [lindex [dict get $nets $body] 0]
     set name [string toupper "${inst}_${dev}"]
-    lappend added "XDPW_$name $body_pin $dn_pin sky130_fd_pr__model__parasitic__diode_pw2dn area=$pwa perim=$pwp"
-    lappend added "XDDN_$name VSS $dn_pin sky130_fd_pr__model__parasitic__diode_ps2dn area=$psa perim=$psp"
+    lappend added "XDPW_$name $body_pin $dn_pin ovastep_pw2dn area=$pwa perim=$pwp"
+    lappend added "XDDN_$name VSS $dn_pin ovastep_ps2dn area=$psa perim=$psp"
     dict set well_nets $dn $body
 }
 
@@ -444,4 +469,8 @@ if {$wells_too} {
     }
 }
 puts $handle [join $out \n]
+if {$wells_too} {
+    puts $handle [diode_card pw2dn]
+    puts $handle [diode_card ps2dn]
+}
 close $handle

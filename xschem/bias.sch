@@ -113,11 +113,11 @@ C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
 T {8 x M1, 370 uA into the replica} 540 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M6
 L=0.15
-W=20
-nf=4
+W=25
+nf=5
 mult=1
-ad=2.9
-pd=21.16
+ad=4.35
+pd=31.74
 as=4.35
 ps=31.74
 nrd=0.0145 nrs=0.0145
@@ -128,16 +128,16 @@ C {lab_pin.sym} 620 -170 0 1 {name=l29 lab=VBP}
 C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=VBP}
 C {lab_pin.sym} 620 -230 0 1 {name=l31 lab=vdd_rep}
 C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=VDDA}
-T {MP/28, four of its 5 um fingers} 540 -150 0 0 0.22 0.22 {layer=4}
+T {MP/28, five of its 5 um fingers} 540 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MHR
 L=0.15
-W=48
-nf=3
+W=72
+nf=4
 mult=1
-ad=9.28
-pd=65.16
-as=9.28
-ps=65.16
+ad=10.44
+pd=73.16
+as=15.66
+ps=109.74
 nrd=0.006 nrs=0.006
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -146,7 +146,7 @@ C {lab_pin.sym} 620 -370 0 1 {name=l33 lab=vdd_rep}
 C {lab_pin.sym} 580 -400 0 0 {name=l34 lab=enb}
 C {lab_pin.sym} 620 -430 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 620 -400 0 1 {name=l36 lab=VDDA}
-T {three of the header's 16 um fingers, copies its drop} 540 -350 0 0 0.22 0.22 {layer=4}
+T {header/28 (72 um), copies its drop} 540 -350 0 0 0.22 0.22 {layer=4}
 T {Start-up} 1200 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MS1
 L=0.5

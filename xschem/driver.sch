@@ -14,13 +14,13 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
 T {Complementary shunt-feedback stage} 0 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN
 L=0.15
-W=220
-nf=44
+W=240
+nf=48
 mult=1
-ad=31.9
-pd=232.76
-as=33.35
-ps=243.34
+ad=34.8
+pd=253.92
+as=36.25
+ps=264.5
 nrd=0.0013 nrs=0.0013
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -29,16 +29,16 @@ C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=drain}
 C {lab_pin.sym} 180 0 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 220 30 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
-T {220 um in 5 um fingers. Its lower Vgs drops the drain, which gives MP margin at ss_hot} 140 50 0 0 0.22 0.22 {layer=4}
+T {240 um in 5 um fingers. Its lower Vgs and Vdsat give both devices margin at ff, 1.62 V, 85 C} 140 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
 L=0.15
-W=560
-nf=112
+W=700
+nf=140
 mult=1
-ad=81.2
-pd=592.48
-as=82.65
-ps=603.06
+ad=101.5
+pd=740.6
+as=102.95
+ps=751.18
 nrd=0.0005 nrs=0.0005
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -47,16 +47,16 @@ C {lab_pin.sym} 220 -170 0 1 {name=l12 lab=drain}
 C {lab_pin.sym} 180 -200 0 0 {name=l13 lab=pgate}
 C {lab_pin.sym} 220 -230 0 1 {name=l14 lab=vdd_sw}
 C {lab_pin.sym} 220 -200 0 1 {name=l15 lab=VDDA}
-T {mirror of M6 (x28), sets the stage current, wide for a low Vdsat at ss_hot} 140 -150 0 0 0.22 0.22 {layer=4}
+T {mirror of M6 (x28), sets the stage current, 700 um for a low Vdsat at ff, 1.62 V, 85 C} 140 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=MLS
 L=0.15
-W=66
+W=70
 nf=12
 mult=1
-ad=9.57
-pd=69.48
-as=11.165
-ps=81.06
+ad=10.15
+pd=73.48
+as=11.8417
+ps=85.7267
 nrd=0.0044 nrs=0.0044
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -65,7 +65,7 @@ C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
 C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=VBP}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
-T {1.0 mA through RF holds the drain 0.13 V below the NMOS gate, for PMOS headroom at 1.62 V. More shift costs NMOS headroom at ff_hot} 140 -400 0 0 0.22 0.22 {layer=4}
+T {70 um, 1.06 times the 66 um design that carried 1.0 mA; its current through RF holds the drain below the NMOS gate, for PMOS headroom at 1.62 V. More shift costs NMOS headroom at ff with high passives} 140 -400 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RF
 W=5.73
 L=1
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1320 -170 0 1 {name=l90 lab=vdd_sw}
 C {lab_pin.sym} 1280 -200 0 0 {name=l91 lab=en_b}
 C {lab_pin.sym} 1320 -230 0 1 {name=l92 lab=VDDA}
 C {lab_pin.sym} 1320 -200 0 1 {name=l93 lab=VDDA}
-T {1344 um in all, under 50 mV at ff_hot, split because the model bins stop at 1 mm} 1240 -150 0 0 0.22 0.22 {layer=4}
+T {2016 um in three pieces, because the model bins stop at 1 mm; the third piece gives MP about 10 mV at ff, 1.62 V} 1240 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1550 -200 0 0 {name=MH2
 L=0.15
 W=672
@@ -235,6 +235,23 @@ C {lab_pin.sym} 1570 -170 0 1 {name=l94 lab=vdd_sw}
 C {lab_pin.sym} 1530 -200 0 0 {name=l95 lab=en_b}
 C {lab_pin.sym} 1570 -230 0 1 {name=l96 lab=VDDA}
 C {lab_pin.sym} 1570 -200 0 1 {name=l97 lab=VDDA}
+C {sky130_fd_pr/pfet_01v8.sym} 1550 -500 0 0 {name=MH3
+L=0.15
+W=672
+nf=42
+mult=1
+ad=97.44
+pd=684.18
+as=102.08
+ps=716.76
+nrd=0.0004 nrs=0.0004
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1570 -470 0 1 {name=l994 lab=vdd_sw}
+C {lab_pin.sym} 1530 -500 0 0 {name=l995 lab=en_b}
+C {lab_pin.sym} 1570 -530 0 1 {name=l996 lab=VDDA}
+C {lab_pin.sym} 1570 -500 0 1 {name=l997 lab=VDDA}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MIP
 L=0.15
 W=4
@@ -252,7 +269,7 @@ C {lab_pin.sym} 1320 30 0 1 {name=l98 lab=en_b}
 C {lab_pin.sym} 1280 0 0 0 {name=l99 lab=EN}
 C {lab_pin.sym} 1320 -30 0 1 {name=l100 lab=VDDA}
 C {lab_pin.sym} 1320 0 0 1 {name=l101 lab=VDDA}
-T {drives the 1.6 pF header gate} 1240 50 0 0 0.22 0.22 {layer=4}
+T {drives the 2.4 pF header gate} 1240 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=MIN
 L=0.15
 W=2

@@ -47,8 +47,8 @@ proc lines_matching {text pattern} {
 test extracted-1.1 {every switch gets both diodes with its drawn figures} -body {
     lassign [run_extracted $case_netlist $case_drawn $case_top] code text
     list $code [lines_matching $text {^XDPW_}] [lines_matching $text {^XDDN_}] \
-        [lines_matching $text {^XDPW_XS2_MI2 xs2_bi2__w_1t\d+ well_50_5_51_715_dw sky130_fd_pr__model__parasitic__diode_pw2dn area=102.5 perim=40.2$}] \
-        [lines_matching $text {^XDDN_XS2_MI2 VSS well_50_5_51_715_dw sky130_fd_pr__model__parasitic__diode_ps2dn area=152.25 perim=50.1$}]
+        [lines_matching $text {^XDPW_XS2_MI2 xs2_bi2__w_1t\d+ well_50_5_51_715_dw ovastep_pw2dn area=102.5 perim=40.2$}] \
+        [lines_matching $text {^XDDN_XS2_MI2 VSS well_50_5_51_715_dw ovastep_ps2dn area=152.25 perim=50.1$}]
 } -result {0 20 20 1 1}
 
 test extracted-1.2 {heads in both orders of unequal counts, on the card's own r} -body {
@@ -203,5 +203,27 @@ test extracted-2.12 {an arm's ground not joined to VSS stops the run} -body {
     lassign [run_extracted $case_netlist $drawn $case_top -nowells] code text stderr
     list $code [string match "*ground network*" $stderr]
 } -result {1 1}
+
+test extracted-3.1 {the kit's well-diode cards follow the cell, each without its rs line} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top] code text
+    list $code [lines_matching $text {^\.subckt\s+ovastep_pw2dn\s}] [lines_matching $text {^\.subckt\s+ovastep_ps2dn\s}] \
+        [lines_matching $text {^\+\s*rs\s*=}] [lines_matching $text {^\+\s*cj\s*=}] \
+        [lines_matching $text {^\+\s*js\s*=}] [lines_matching $text {sky130_fd_pr__model__parasitic__diode_p[ws]2dn\s+area}]
+} -result {0 1 1 0 2 2 0}
+
+test extracted-3.2 {without the kit's diode file the run stops} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [scratch_path empty_pdk_root]
+    file mkdir $::env(PDK_ROOT)
+    set result [run_extracted $case_netlist $case_drawn $case_top]
+    set ::env(PDK_ROOT) $saved
+    lassign $result code text stderr
+    list $code [string match "*cannot read*models_diodes.spice*" $stderr]
+} -result {1 1}
+
+test extracted-3.3 {the netlist without wells carries no diode cards} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top -nowells] code text
+    list $code [lines_matching $text {ovastep_p[ws]2dn}]
+} -result {0 0}
 
 tcltest::cleanupTests

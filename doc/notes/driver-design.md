@@ -4,7 +4,7 @@ The driver is one complementary current-reuse common-source stage (MN and MP) wi
 res_high_po feedback resistor RF from `drain` to `gate`. The input resistance is
 (Rf + RL)/(1 + gm RL), so with RF at 130 ohm the input sits near 50 ohm with no coil. The NMOS gate takes its DC through RF. The PMOS gate (`pgate`) is AC
 coupled from `gate` by CP and biased from VBP through RPB, so MP is a 28:1 mirror of the
-replica M6 in the bias block and sets the stage current. MH1 and MH2 form the supply header.
+replica M6 in the bias block and sets the stage current. MH1 to MH3 form the supply header.
 They are switches only and the NMOS source sits directly on VSS, because a footer with the
 same drop would degenerate the NMOS, and the header alone already cuts the only DC path.
 The 11 pF bypass CD returns the PMOS signal current locally.
@@ -43,18 +43,22 @@ the header. With the 280 um MP the stack leaked 0.53 uA at ff_hot.
 
 | Device | Size | Reason |
 |---|---|---|
-| MN | 220/0.15 um, 44 fingers | gm for the match, and a drain low enough for MP at ss_hot |
-| MP | 560/0.15 um, 112 fingers | 28 times M6 in the bias, wide for a low Vdsat at ss_hot |
+| MN | 240/0.15 um, 48 fingers | gm for the match, a drain low enough for MP, and a low Vdsat at ff, 1.62 V, 85 C |
+| MP | 700/0.15 um, 140 fingers | 28 times M6 (25 um) in the bias, wide for a low Vdsat at ff, 1.62 V, 85 C |
 | RF | res_high_po 5.73 x 1.0 um, 130 ohm | input match, tracks RB over the res corners |
-| MLS | 66/0.15 um | 1.0 mA level shift through RF |
+| MLS | 70/0.15 um | level shift through RF (1.0 mA at tt with the earlier 66 um) |
 | CP, RPB | 1.8 pF, 1.8 kohm | one MIM piece, so wake-up stays short |
-| MH1, MH2 | 2 x 672/0.15 um | 31 mV drop at tt, 48 mV at ff_hot |
+| MH1, MH2, MH3 | 3 x 672/0.15 um | the third piece gives MP about 10 mV at ff, 1.62 V, 85 C; MHR in the bias is 72 um, 1/28 of it |
 | CIN, COUT | 14 x 30 x 30 um each | 0.15 dB or less each at 0.4 GHz at cap low |
 | CD | 6 x 30 x 30 um | header bypass |
 
 The header is split in two because the pfet model bins stop at a total width of about 1 mm.
 
 ## Results
+
+The table below is for the earlier sizes (MN 220 um, MP 560 um, MLS 66 um, two header
+pieces). The present sizes came from the headroom attempts at the crossings
+(driver-headroom-crossings.md), whose figures are there.
 
 Figures from `signoff sim signoff/ovastep.toml BENCH --corner CORNER --samples 0` on the
 schematic. The headroom, sparam, compress and stab benches see the driver with its bias
