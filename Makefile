@@ -13,7 +13,6 @@ ATTEN_BENCHES := attsp attp1db
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
-SEQ := build/seq/ovastep_seq.spice
 ROUTED := build/seq/ovastep_seq_routed.spice
 
 .PHONY: all views layout extracted datasheet plots test measure-test signoff crossings clean
@@ -21,7 +20,7 @@ ROUTED := build/seq/ovastep_seq_routed.spice
 
 all: views datasheet
 
-views: $(NETLISTS) $(SEQ) $(ROUTED)
+views: $(NETLISTS) $(ROUTED)
 
 # xschem leaves
 build/xschem/%.spice: xschem/%.sch
@@ -65,17 +64,14 @@ build/layout/atten_sim.spice: build/extracted/atten.spice scripts/extracted.tcl
 build/layout/atten_heads.spice: build/extracted/atten.spice scripts/extracted.tcl
 	tclsh scripts/extracted.tcl -nowells $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
 
-# sequencer: Yosys to sky130_fd_sc_hd with a SPICE view and wire estimates for the benches,
-# and the stock OpenROAD flow, whose checks the flow bench reads and whose routed netlist and
-# wire capacitance make a second SPICE view, not simulated yet (doc/notes/seq-flow.md)
+# sequencer: Yosys to sky130_fd_sc_hd, then the stock OpenROAD flow, whose checks the flow bench
+# reads and whose routed netlist and wire capacitance make the SPICE view that the benches
+# simulate (doc/notes/seq-flow.md)
 FLOW_FILES := $(wildcard flow/*) scripts/flow.tcl scripts/flow_checks.tcl scripts/flow_spice.tcl measure/flow.tcl
 
 build/seq/ovastep_seq.v: rtl/ovastep_seq.sv rtl/ovastep_clkgate.sv scripts/synth.tcl
 	@mkdir -p build/seq
 	yosys -q -l build/seq/synth.log -c scripts/synth.tcl -- $@
-
-$(SEQ): build/seq/ovastep_seq.v scripts/seq_spice.tcl
-	tclsh scripts/seq_spice.tcl $< $@
 
 $(ROUTED): build/seq/ovastep_seq.v $(FLOW_FILES)
 	tclsh scripts/flow.tcl
@@ -110,7 +106,7 @@ crossings: views layout
 	  echo "netlists that signoff/ovastep.toml names: the attenuator is its extraction with the pad"; \
 	  echo "heads, the well diodes and the wiring resistance (build/layout/atten_sim.spice, through the"; \
 	  echo "netlist key, so the Netlist column says schematic), the driver and bias are schematics and"; \
-	  echo "the sequencer is its synthesised netlist of kit cells. Corners are in crossings/crossings.toml. A bench that gave no figure is named"; \
+	  echo "the sequencer is its routed netlist of kit cells with the flow's wire capacitance. Corners are in crossings/crossings.toml. A bench that gave no figure is named"; \
 	  echo "under the table."; echo; \
 	  tclsh scripts/results.tcl $(foreach r,$(CROSS_RUNS),build/crossings/$(r)/spec/values.csv) 2>&1; } > doc/crossings.md
 

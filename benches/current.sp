@@ -1,6 +1,6 @@
 ovastep current: supply current awake in state 0 and asleep, clock running or stopped or reset held
 .include spice/ovastep.spice
-.include build/seq/ovastep_seq.spice
+.include build/seq/ovastep_seq_routed.spice
 
 * supplies of each macro apart, bench drivers apart
 * VDDD and every digital input follow vddd, which may sit above or below VDDA.

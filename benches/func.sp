@@ -1,6 +1,6 @@
 ovastep func: wake-up, codes 0 15 7 8 7 5 10 with one change during an update, EN fall
 .include spice/ovastep.spice
-.include build/seq/ovastep_seq.spice
+.include build/seq/ovastep_seq_routed.spice
 .param fc=2.45e9
 
 * supplies, bench drivers apart

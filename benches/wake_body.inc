@@ -1,6 +1,6 @@
 * wake bench body: the whole circuit woken at en_at, and the RF core started awake
 .include spice/ovastep.spice
-.include build/seq/ovastep_seq.spice
+.include build/seq/ovastep_seq_routed.spice
 .param fc=2.45e9
 
 * supplies, bench drivers apart

@@ -37,9 +37,7 @@ if {[catch {exec openroad -exit -no_init [file join $root scripts flow_checks.tc
     fail "the checks stopped, see $checks"
 }
 
-# SPICE view with the routed wire capacitance
-# The benches still simulate the synthesised view (build/seq/ovastep_seq.spice), because the
-# current bench stops on this one (doc/notes/seq-flow.md).
+# SPICE view with the routed wire capacitance, which the current, func and wake benches simulate
 set spice [file join $root build seq ovastep_seq_routed.spice]
 file mkdir [file dirname $spice]
 if {[catch {exec tclsh [file join $root scripts flow_spice.tcl] $spice $::env(CDL) \

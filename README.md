@@ -159,7 +159,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
 | flow/ | the sequencer's configuration, constraints and hook for the stock OpenROAD flow |
-| scripts/ | synthesis, the sequencer's SPICE writer, its flow run, checks and routed SPICE view, netlist collection, results and corner tables, the attenuator's LVS and extracted netlists |
+| scripts/ | synthesis, the sequencer's flow run, checks and routed SPICE view, netlist collection, results and corner tables, the attenuator's LVS and extracted netlists |
 | benches/ | ngspice decks, the stability and model benches, the post scripts, the sequencer's Icarus bench and reset test (benches/logic.tcl, benches/logic/), the flow bench |
 | model/ | ovastep_model.sv, the real-number model |
 | plots/ | the datasheet's plot decks and scripts (`make plots`) |

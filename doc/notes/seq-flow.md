@@ -2,9 +2,9 @@
 
 The synthesised sequencer (seq-sequencer.md) is placed and routed by the stock
 OpenROAD-flow-scripts flow for sky130hd. The routed netlist with its extracted wire
-capacitance is meant to replace the synthesised one in the current, func, wake and wake_late
-benches, but the current bench stops on it (below), so the benches still simulate the
-synthesised view with wire estimates. `make views` runs the flow through
+capacitance replaces the synthesised one in the current, func, wake and wake_late benches,
+and the hand-written writer of the synthesised view (scripts/seq_spice.tcl) is gone.
+`make views` runs the flow through
 
 ```
 tclsh scripts/flow.tcl
@@ -89,8 +89,8 @@ flop's RESET_B at the fast corner.
 
 ## Sleep current before and after
 
-The whole-macro current bench has not given a figure on the routed view yet (see the
-problem below), so the comparison is the sequencer alone. A hand deck (not kept) drove each
+Before the whole-macro current bench ran on the routed view (see the problem below), the
+comparison was made on the sequencer alone. A hand deck (not kept) drove each
 view with CLK at 32 MHz, RST_N released at 63.5 ns and EN from 104.75 to 448.5 ns through
 buf_4 cells on their own supply, code 0, and 10 fF on each output. It ran at tt, 1.8 V and
 85 C under ngspice 45 with signoff's .spiceinit and with the kit cells as signoff extracted
@@ -122,8 +122,15 @@ and it ran past it with its wire capacitors left out or with every one under 1 f
 the same time on vrst#branch, and with 100 ohm in series with each of Vclk, Vclk_stop, Vrst
 and Ven it ran past 42 ns, where the run was cut. The routed view alone runs cleanly, so the
 cause is not found yet. It looks like a fragile step-size history of the whole macro rather than a
-fault of one net, and it is open. The func, wake and wake_late benches have not been run on
-the routed view yet.
+fault of one net.
+
+It was the well-diode cards. Once scripts/extracted.tcl wrote them without their 1e-12 ohm
+rs and the current bench integrated with Gear (bench-integration.md), `signoff sim` of the
+current bench on the routed view ran at ff_hot to the end: 3.25 uA asleep at 85 C with VDDD
+at 1.98 V (3.23 uA on the synthesised view in the same conditions), 2.71 uA with CLK stopped
+and 2.95 uA with RST_N held. wake at tt read 0.0274 dB on the routed view (0.0287 dB on the
+synthesised one). The benches then moved to the routed view, and the CI run's figures are
+on it.
 
 The first dont_touch mark was set before the power grid step. global_connect skips cells
 marked dont_touch, so the five output buffers had no VPWR, VGND, VPB or VNB in the routed

@@ -62,11 +62,11 @@ yosys -c scripts/synth.tcl -- build/seq/ovastep_seq.v
 tclsh scripts/flow.tcl
 ```
 
-The benches simulate the synthesised netlist through `build/seq/ovastep_seq.spice`, which
-scripts/seq_spice.tcl writes with a wire estimate on each net. The same netlist is placed and
-routed by the stock OpenROAD flow, and `build/seq/ovastep_seq_routed.spice` is written from
-the routed netlist and its extracted wire capacitance (seq-flow.md). The current bench does
-not finish on the routed view yet, so it is not simulated. Either view is
+The synthesised netlist is placed and routed by the stock OpenROAD flow, and the benches
+simulate `build/seq/ovastep_seq_routed.spice`, written from the routed netlist and its
+extracted wire capacitance (seq-flow.md). Earlier the benches simulated the synthesised
+netlist with a wire estimate on each net, from a hand-written writer that is now gone. The
+view is
 `.subckt ovastep_seq CLK RST_N EN D0 D1 D2 D3 BIAS_EN B0 B1 B2 B3 VDDD VSS`, with VPWR and
 VPB on VDDD and VGND and VNB on VSS. The deck must include the kit cells itself.
 
