@@ -9,11 +9,11 @@ came from the review of the first circuit (its netlists, benches, measurement co
 clean-clone CI run) and are the items of the second round of work.
 
 Results are from ``signoff run`` on signoff/ovastep.toml and signoff/atten.toml in one
-clean-clone CI run (``make test``) at tt, ss_cold, ss_hot and ff_hot, unless a row says
-otherwise. The whole macro simulates the attenuator as its extraction with the pad heads, the
-well diodes and the wiring resistance (build/layout/atten_sim.spice), the driver and bias as
-schematics, and the kit cells extracted from their layouts. Rows R1 to S4 keep the results of
-the first circuit's CI run where they say so.
+clean-clone CI run (``make test``, 2026-12-23, commit 9e74e7d, SIGNOFF PASS on both) at tt,
+ss_cold, ss_hot and ff_hot, unless a row says otherwise. The whole macro simulates the
+attenuator as its extraction with the pad heads, the well diodes and the wiring resistance
+(build/layout/atten_sim.spice), the driver and bias as schematics, and the routed sequencer
+with the kit cells extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ the first circuit's CI run where they say so.
      - breaks powerdown_current
      - In sleep only the latch clock gate (dlclkp) sees CLK, enabled by EN or not idle. D is sampled only in the gated domain and the reset synchroniser sits behind the gate.
      - current.ipd_ua at every corner at 85 C
-     - Met: current.ipd_ua 1.12 uA at tt and 3.16 uA at ff_hot, 85 C
+     - Met: current.ipd_ua 1.17 uA at tt and 3.25 uA at ff_hot, 85 C
    * - R2
      - The kit's cell netlists carry no junction areas or wiring, so the clock share reads about 40% low, and a bench driver on VDDD adds about 1 uA
      - bench does not measure its row
@@ -42,121 +42,121 @@ the first circuit's CI run where they say so.
      - breaks powerdown_current and function
      - The gate enable is EN or not idle, with idle the reset state. Benches hold RST_N low for the first two cycles
      - current and func end asleep; logic bench
-     - Met in current and func, which end asleep; logic bench not built yet (listed)
+     - Met: current and func end asleep; logic.failures 0 and logic.unknown_outputs 0
    * - R4
      - The bias start-up sees zero current while EN is low and drives into the power-down switch, 20 to 45 uA at ff_hot
      - breaks powerdown_current
      - BIAS_EN low disables the start-up circuit and holds its sense node at VDDA
      - start.sleep_ua; current.ipd_ua
-     - Met: start.sleep_ua at most 0.095 uA (ff_hot); current.ipd_ua as R1
+     - Met: start.sleep_ua in the start bench; current.ipd_ua as R1
    * - R5
      - Settling measured against the run's own last sample passes a bias that never starts (a dead driver still passes about -7 dB through RF)
      - rows pass without measuring
      - References come from the same deck: the start bench compares with an awake bias whose current must exceed a 0.25 mA floor, and wake, func and settle compare with cores held in the final state. A flat-zero envelope fails the measurement
      - start, wake, func, settle; tests/measure
-     - In place: start settles in 26 to 67 ns against the awake reference; the flat-zero and truncated-file cases fail in tests/measure (71 passed, 0 failed)
+     - In place: start settles in 26 to 69 ns against the awake reference; the flat-zero and truncated-file cases fail in tests/measure (203 tests pass)
    * - R6
      - A code change during the OR step applies 1000 to 0111 in one step, about 1.7 dB of overshoot
      - risks function and the no-overshoot rule
      - One rule at every edge: if D has a bit that B lacks, B becomes B or D, else B becomes D
      - func with a change during an update; logic bench
-     - Met: func.overshoot_db at most 0.31 dB (ss_cold), func.err_db at most 0.40 dB; logic bench not built yet (listed)
+     - Met: func.err_db at most 0.48 dB (ff_hot); logic.failures 0, with a change during an update in the logic bench
    * - R7
      - A self-biased inverter under a current-source header has no headroom at ss_cold, and gm collapses
      - breaks gain, then input_match, op1db and function
      - Split gates: the PMOS gate is AC coupled and biased from a replica, the supply header is a switch only (31 mV at tt), and a level-shift current through RF keeps the drain below the NMOS gate
      - sparam.gain0_db at ss_cold; the driver's Vds margin
-     - Met: sparam.gain0_db 5.00 dB at ss_cold. The Vds margin (0.33 V MN, 0.20 V MP at ss_cold; 0.14 V MN at ff_hot, with 0.36 V peak at the output) comes from the driver's development deck, not from a committed bench
+     - Met: sparam.gain0_db 4.66 dB at ss_cold; the driver's Vds margin is the committed headroom bench, 0.126 V worst (ff_hot)
    * - R8
      - Series-switch Ron rises about 1.5 times from tt to ss_hot while the ports do not, so 8 ohm switches spread state 15 by 0.7 dB over corners
      - risks accuracy
      - Series switches of 1.71 ohm at tt (2.29 ohm at ss_hot, a ratio of 1.34), with a MIM across each Rp sized for the switch's 0.17 pF Coff
      - sparam.att_err_db at ss_hot and ss_cold
-     - Met: sparam.att_err_db 0.22 dB at ss_hot and 0.40 dB at ss_cold
+     - Met: accuracy 0.144 dB at ss_hot and 0.188 dB at ss_cold
    * - R9
      - The planted fault "R_g ten times too large" is caught only if the nominal R_g C_g exceeds 5 to 6.5 ns
      - planted fault not caught
      - The slip is the unit (meg for k); the 8 dB section's R_g C_g is 5.5 ns. The gate resistors are res_high_po set by length, so the patch scales the lengths
      - [[fault]] on settling
-     - Met: planted as tests/faults/atten_gate_long_schematic.patch and caught by settling in CI
+     - Superseded by V11: the slip moved into layout/atten.tcl once the benches simulated the extraction
    * - R10
      - Wake: 31 + 156 + 60 ns leaves 2.5 ns, and a counter behind a gate opened by registered EN loses another edge
      - risks wake and function
      - BIAS_EN rises with EN, the gate opens from EN itself, and B takes D at the fifth rising edge after EN
      - wake at both EN phases; logic bench
-     - Met: wake.err_db at most 0.035 dB (ff_hot), code loaded at the fifth edge (func, tt)
+     - Met: wake 0.027 dB and wake_late 0.029 dB worst
    * - R11
      - 20 pF coupling caps cost 0.42 dB as a pair at cap low, against a 0.3 dB share
      - eats gain margin
      - 14 pieces of 30 x 30 um MIM on each side, 25.5 pF (22.5 pF at cap low)
      - sparam.gain0_db at ff_hot
-     - Met: sparam.gain0_db 2.88 dB at ff_hot
+     - Met: gain 3.14 dB at ff_hot
    * - R12
      - An off shunt switch with a floating gate turns on near 2 Vth of swing, +6.4 dBm at ff_hot
      - stretch row (gates nothing)
      - Shunt arms are stacks of two body-floated devices, each with its own R_g and R_b
      - attp1db at every corner
-     - Not measured: within 1 dB up to +22 dBm at tt (0.74 dB), and the kit's well-diode cards stop the run above it
+     - Lower bound: no 1 dB compression up to +22 dBm at any corner (atten_p1db); above it the kit's well-diode cards stop the run
    * - R13
      - In band the loop gain is about 0.55, so a crossover search over 0.4 to 2.5 GHz finds nothing; the real crossover is near 100 MHz
      - row unmeasurable
      - stab sweeps 1 MHz to 20 GHz with the real caps and source in states 0 and 15 and takes the worst margin over all crossovers, 180 where there is none
      - stab.pm_deg
-     - Met: stab.pm_deg at least 130 deg (ss_cold), one crossover near 100 to 200 MHz
+     - Met: stability 135.5 deg worst (ss_cold)
    * - S1
      - A radio that stops CLK together with EN leaves BIAS_EN high, about 10 mA through sleep
      - breaks powerdown_current in use
      - CLK must give two more rising edges after the one that drops EN (README port table). The current bench stops a second macro's clock right after them, held by the row powerdown_clock_stopped
      - current.ipd_stop_ua at every corner at 85 C
-     - Met: current.ipd_stop_ua 2.61 uA at ff_hot, 85 C
+     - Met: powerdown_clock_stopped 2.71 uA at ff_hot, 85 C
    * - S2
      - Capacitance-only extraction drops the p-well to deep n-well junctions, about 0.7 pF on the RF path
      - risks accuracy, gain, S11 and settling on silicon
      - The extracted attenuator must keep the kit's well diodes with drawn areas and fail where one is missing
      - the drawn attenuator
-     - In part: scripts/extracted.tcl adds each switch's diodes with the drawn areas and stops where one is missing, but signoff/atten.toml simulates Magic's plates (tool row atten_well_diodes) and the whole macro is not yet on the netlist with the diodes (extracted_macro)
+     - Met in the whole macro: scripts/extracted.tcl adds each switch's pw2dn and ps2dn at their drawn areas and stops where a well is missing (tests/measure/extracted.test), and every bench of signoff/ovastep.toml simulates it. signoff/atten.toml simulates Magic's plates (tool row atten_well_diodes)
    * - S3
      - Capacitance-only extraction hides about 0.5 ohm of wiring in each series branch, 0.16 dB of relative error
      - risks accuracy
      - Extract resistance on the RF and shunt-ground paths, or add resistors from the drawn wires
      - the drawn attenuator
-     - Open: neither simulated netlist has the path resistance yet (signoff/pending, atten_wiring)
+     - Met: 53 wire resistors from the drawn geometry are in the whole macro's netlist; accuracy 0.507 dB worst (ff_hot)
    * - S4
      - The current bench simulates the synthesised sequencer, not the routed one, whose clock tree may put a buffer ahead of the clock gates
      - risks powerdown_current
      - Simulate the flow's routed netlist in the current bench and keep clock-tree buffers off the path ahead of the gates
      - the flow bench; the build checks that CLK reaches the dlclkp alone
-     - In part: the flow routes clean with setup slack 15.33 ns and hold slack 0.098 ns at the worst corner and no buffer on CLK (doc/notes/seq-flow.md, flow bench). The current bench stopped with a timestep too small at 33 ns on the routed view, so the benches still simulate the synthesised view (signoff/pending, flow)
+     - Met: the current, func and wake benches simulate the routed view; powerdown_current 3.25 uA worst (ff_hot), flow setup slack 15.33 ns and hold slack 0.098 ns, no buffer on CLK ahead of the gate
    * - V1
      - VDDA at 1.98 V and VDDD at 1.62 V, ff, 85 C: B = 1111 in sleep holds the gate-driver inputs at the VDDD level, so their PMOS leak, 12.7 uA asleep
      - breaks powerdown_current in use
      - B[3:0] and BIAS_EN pass the kit's low-to-high level shifters into VDDA. The current bench feeds VDDD and its input drivers from vddd, and the locked row holds at vddd 1.62 and 1.98 V at every corner
      - current.ipd_ua with vddd apart
-     - Met: asleep at ff_hot, 85 C, 3.10 uA with VDDD at 1.98 V and 2.98 uA at 1.62 V (was 12.7 uA); the VDDA share no longer depends on VDDD
+     - Met: powerdown_current 3.25 uA worst at ff_hot, 85 C over VDDD 1.62 and 1.98 V
    * - V2
      - Compression steps of 10 ns read OP1dB 0.34 dB high at ss_cold, because the driver's self-bias nodes lag each step
      - row reads high
      - 40 ns steps. Doubling them to 80 ns moves OP1dB by 0.034 dB at ss_cold (doc/notes/compress-step-length.md)
      - compress.op1db_dbm
-     - Met: OP1dB -1.52 dBm at ss_cold in CI
+     - Met: op1db -1.53 dBm at ss_cold
    * - V3
      - settle and wake read one carrier period at 60 and 250 ns, so a state that drifts out of band later passes
      - row can pass a failing circuit
      - envelope::worst_db takes the worst period from the instant to the next edge or the record's end. Its tests include an envelope that leaves the band after the instant and one excursion of each sign in both orders
      - settle, wake, wake_late; tests/measure
-     - Met: the tests of envelope::worst_db pass; settle 0.034 dB (ss_hot) and wake 0.039 dB (wake_late, ss_cold) worst in CI
+     - Met: the tests of envelope::worst_db pass; settling 0.0016 dB and wake_late 0.029 dB worst
    * - V4
      - The RTL had a parameter that turned off the rising-attenuation-first rule, a fault switch in the product
      - product holds a fault switch
      - The parameter is gone. The one-step update is to be a patch on a copy, with the logic bench
-     - logic_bench (not built yet)
-     - Parameter removed; the fault waits for the logic bench (listed)
+     - logic_bench with tests/faults/seq_one_step.patch
+     - Met: the parameter is gone; the one-step patch tests/faults/seq_one_step.patch is caught by logic_bench
    * - V5
      - Accuracy under mismatch at ss_cold: worst of 10 samples 0.535 dB against 0.6
      - margin of 0.065 dB before drawing
      - The pads set the spread (the kit's pad mismatch falls with the root of their area), so they were made larger, with narrow shunt stripes
      - accuracy_mismatch at tt and ss_cold
-     - Met on the schematic: worst of 10 samples at ss_cold 0.433 dB in CI (0.424 dB before the driver was resized for headroom). The extracted attenuator read 0.550 dB in one run (signoff/pending, extracted_macro)
+     - Met on the extracted attenuator: worst of 10 samples 0.233 dB at ss_cold and 0.167 dB at tt
    * - V6
      - The stretch row printed nothing, since the attenuator stays within 1 dB up to +22 dBm
      - stretch row unmeasured
@@ -168,29 +168,40 @@ the first circuit's CI run where they say so.
      - breaks powerdown_current in use
      - The gate enable is EN or (RST_N and not idle)
      - current.ipd_reset_ua (own row powerdown_reset_held)
-     - Met: current.ipd_reset_ua 2.68 uA at ff_hot, 85 C (single run)
+     - Met: powerdown_reset_held 2.95 uA at ff_hot, 85 C
    * - V8
      - The kit's res_generic_po card is the body alone. Each poly contact adds rcp1, which took the 1 dB pad from 5.8 to about 18 ohm
      - breaks accuracy on silicon while CI passes
      - Every pad is an array of stripes, each carrying r = rcp1/N at each head, with N from the kit generator's rule N(w) = floor((w + 0.01)/0.34), and sized with its heads (doc/notes/atten-pad-heads.md). The layout script counts the contacts it draws
      - accuracy at every corner
-     - Met on the schematic and in the drawn attenuator: accuracy 0.377 dB (ff_hot) worst in CI; the layout counts N(w) contacts on each of the 65 stripes
+     - Met on the drawn attenuator: accuracy 0.507 dB worst (ff_hot); the layout counts N(w) contacts on each of the 65 stripes
    * - V9
      - A scalar step per bit cannot follow the attenuator's input reflection against the driver's output impedance
      - breaks model (0.2 dB)
      - Each section as a two-port in both states, the driver as a source with a complex output impedance. The sections also change each other through their shared ground return, so each adds a first-order term for every other set section (doc/notes/model.md)
      - model.err_db at every corner; [[fault]] top_bits_swapped on model
-     - Met in single runs of the model bench: model.err_db 0.020 dB worst (ff_hot), on the extracted attenuator and the schematic driver; the swapped bits read 4.08 dB at tt
+     - Met: model 0.020 dB worst (ff_hot); the swapped-bits fault is caught by model
    * - V10
      - CI took 24.6 minutes with wake at 17 and func at 14.5 minutes a corner, and more runs are coming
      - misses the 30-minute aim
      - The configurations run side by side, wake is split into one deck a phase (wake and wake_late), and attp1db starts at +10 dBm
      - the CI run's time
-     - Met before the extracted attenuator went in: 27 minutes on 8 cores. Not measured since, because no clean-clone run has finished (signoff/pending, ci_run)
+     - Met: 20.7 minutes on 8 cores for the whole CI run
    * - V11
      - The settling fault planted in the schematic no longer reaches the benches once they simulate the extracted layout
      - planted fault not caught
      - The slip is planted in layout/atten.tcl (8 dB gate resistors ten times too long), redrawn and re-extracted. The second circuit fault is the driver's RF ten times too narrow, caught by input_match
      - [[fault]] on settling; [[fault]] on input_match
-     - Planted: the combined patch on layout and schematic redraws and re-extracts with the long resistors in the netlist; its settling run was stopped before it finished, so it is not yet shown caught. input_match caught the driver fault in the earlier CI run
-
+     - Caught: the layout slip by settling in signoff/ovastep.toml and by lvs in signoff/atten.toml; the driver's RF fault by input_match
+   * - V12
+     - At tt, current, func, wake and wake_late did not finish within their time-outs once the whole macro simulated the extracted well diodes (82-minute CI run)
+     - rows give no figure, CI fails
+     - The kit's pw2dn and ps2dn cards put about 1e-12 ohm of rs behind an internal node; scripts/extracted.tcl writes them from the kit without that line. func and wake take noopiter against a false operating point with the 1 dB shunt bodies at 0.64 V, and current integrates with Gear (doc/notes/bench-integration.md)
+     - every CI run; tests/measure/extracted.test
+     - Met: the whole CI run took 20.7 minutes; in single runs sparam at ff_hot moved by 0.0008 dB with the cards changed
+   * - V13
+     - Driver headroom at the crossings: 0.066 V at ff, 1.62 V, 85 C with low passives and 0.092 V at ff with high passives
+     - own row missed outside the locked corners
+     - MP 700 um with M6 25 um, MN 240 um, MLS 70 um, a third header piece (doc/notes/driver-headroom-crossings.md, five attempts)
+     - make crossings; driver_headroom at every corner
+     - Met at every crossing (0.101 V worst) and corner (0.126 V worst); accuracy at two crossings now misses by 0.0015 and 0.021 dB (signoff/pending, crossings)

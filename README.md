@@ -24,59 +24,61 @@ instead of clamping it.
 
 ## Results
 
-The table below is from the last complete clean-clone CI run, made before the whole macro
-moved to the extracted attenuator with its wiring resistance and before the model, the logic
-bench and the OpenROAD flow went in. Since then only single `signoff sim` runs and an
-unfinished clean-clone run have been made: accuracy on the extracted attenuator reads 0.111,
-0.188, 0.141 and 0.476 dB at tt, ss_cold, ss_hot and ff_hot (doc/notes/atten-wiring.md),
-model.err_db 0.020 dB worst (doc/notes/model.md), logic failures and unknown outputs 0, and
-the flow routes clean with 15.33 ns setup and 0.098 ns hold slack (doc/notes/seq-flow.md).
-signoff/pending lists what is open, including the full CI run itself.
+The figures below come from one clean-clone run of `.ci/run` (`make test`) on 2026-12-23, at
+commit 9e74e7d, which ran `signoff run` on signoff/ovastep.toml (the whole macro) and
+signoff/atten.toml (the drawn attenuator alone) side by side in 20.7 minutes on 8 cores. Both
+gave SIGNOFF PASS. The table is scripts/corner_table.tcl over that run's values.csv, the worst
+value of each row at each corner. In the whole macro the attenuator is its extraction with the
+pad heads, each switch's well diodes at their drawn areas and the wiring resistance
+(build/layout/atten_sim.spice), the driver and bias are xschem schematics, and the sequencer is
+its routed netlist from the stock OpenROAD flow with the flow's wire capacitance. Corners are
+tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ss_hot (1.62 V, 85 C) with high passives, and
+ff_hot (1.98 V, 85 C) with low passives; the power-down rows are at 85 C, with VDDD at 1.62 and
+1.98 V for powerdown_current.
 
-The figures below come from one clean-clone run of `.ci/run` (`make test`), which runs
-`signoff run` on signoff/ovastep.toml (the whole macro) and signoff/atten.toml (the drawn
-attenuator) side by side. In the whole macro the attenuator, driver and bias are xschem
-schematics with estimated wire loads and the kit's well diodes, and the sequencer and level
-shifters are sky130_fd_sc_hd cells extracted from their layouts with capacitance. The
-attenuator rows of signoff/atten.toml are simulated on its extracted layout. Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ss_hot (1.62 V, 85 C) with high passives, and
-ff_hot (1.98 V, 85 C) with low passives. The verdicts were SIGNOFF PASS for the drawn attenuator and SIGNOFF OPEN for the whole macro, with every open item
-in `signoff/pending`.
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| accuracy | at most 0.6 dB | 0.1334 | 0.1884 | 0.1439 | 0.5071 | extracted attenuator, schematic driver and bias |
+| accuracy_mismatch | at most 0.6 dB | 0.1666 | 0.2333 |  |  | extracted attenuator, schematic driver and bias |
+| gain | at least 0 dB | 4.867 | 4.664 | 5.104 | 3.137 | extracted attenuator, schematic driver and bias |
+| input_match | at most -8 dB | -10.66 | -11.41 | -11.72 | -9.951 | extracted attenuator, schematic driver and bias |
+| op1db | at least -2 dBm | 2.784 | -1.528 | 1.154 | 4.755 | extracted attenuator, schematic driver and bias |
+| settling | at most 0.2 dB | 0.0008 | 0.0016 | 0.001 | 0.0004 | extracted attenuator, schematic driver and bias |
+| wake | at most 0.5 dB | 0.0274 | 0.0047 | 0.0118 | 0.0244 | extracted attenuator, schematic driver and bias |
+| supply_current | at most 17 mA | 11.23 |  |  |  | extracted attenuator, schematic driver and bias |
+| powerdown_current | at most 5 uA | 1.171 | 1.02 | 1.02 | 3.247 | extracted attenuator, schematic driver and bias |
+| function_tt | at most 0.6 dB | 0.0976 |  |  |  | extracted attenuator, schematic driver and bias |
+| function | at most 0.6 dB | 0.0976 | 0.4143 | 0.1414 | 0.482 | extracted attenuator, schematic driver and bias |
+| stability | at least 45 deg | 143.2 | 135.5 | 141.1 | 141.4 | extracted attenuator, schematic driver and bias |
+| startup | at most 150 ns | 41.82 | 69.13 | 55.3 | 26.41 | extracted attenuator, schematic driver and bias |
+| model | at most 0.2 dB | 0.0178 | 0.0159 | 0.0139 | 0.0201 | model against the extracted attenuator |
+| logic_bench | at most 0  | 0 |  |  |  | RTL in Icarus |
+| logic_reset | at most 0  | 0 |  |  |  | RTL in Icarus |
+| flow_violations | at most 0  | 0 |  |  |  | OpenROAD, routed sequencer |
+| flow_setup | at least 0 ns | 15.33 |  |  |  | OpenROAD, routed sequencer |
+| flow_hold | at least 0 ns | 0.0979 |  |  |  | OpenROAD, routed sequencer |
+| powerdown_clock_stopped | at most 5 uA | 0.6572 | 0.5188 | 0.5188 | 2.709 | extracted attenuator, schematic driver and bias |
+| wake_late | at most 0.5 dB | 0.0241 | 0.0294 | 0.0255 | 0.0163 | extracted attenuator, schematic driver and bias |
+| driver_headroom | at least 0.1 V | 0.202 | 0.2357 | 0.1509 | 0.1257 | extracted attenuator, schematic driver and bias |
+| powerdown_reset_held | at most 5 uA | 0.7044 | 0.427 | 0.427 | 2.95 | extracted attenuator, schematic driver and bias |
+| atten_p1db | at least 12 dBm | 22 | 22 | 22 | 22 | extracted attenuator alone |
+| atten_accuracy | at most 0.6 dB | 0.4372 | 0.4369 | 0.1916 | 0.4789 | extracted attenuator alone |
+| atten_settling | at most 0.2 dB | 0.0012 | 0.002 | 0.0006 | 0.0006 | extracted attenuator alone |
 
-| Row | Limit | tt | Worst | Worst at |
-|---|---|---|---|---|
-| accuracy, every state against its code, 0.4 to 2.5 GHz | at most 0.6 dB | 0.148 dB | 0.377 dB | ff_hot |
-| accuracy_mismatch, 10 samples at tt and at ss_cold | at most 0.6 dB | 0.250 dB | 0.433 dB | ss_cold, sample 4 |
-| gain, S21 in state 0 | at least 0 dB | 5.12 dB | 3.33 dB | ff_hot |
-| input_match, S11 over all states | at most -8 dB | -11.4 dB | -10.7 dB | ff_hot |
-| op1db, state 0 at 2.45 GHz, 40 ns steps | at least -2 dBm | +2.88 dBm | -1.52 dBm | ss_cold |
-| settling, from 60 ns after the 8 dB edge to the next edge | at most 0.2 dB | 0.003 dB | 0.034 dB | ss_hot |
-| wake, from 250 ns after EN, EN just after a clock edge | at most 0.5 dB | 0.011 dB | 0.019 dB | ff_hot |
-| wake_late (own row), EN just before a clock edge | at most 0.5 dB | 0.019 dB | 0.039 dB | ss_cold |
-| supply_current, awake in state 0 | at most 17 mA | 10.9 mA | | tt only |
-| powerdown_current at 85 C, clock running, VDDD 1.62 and 1.98 V | at most 5 uA | 1.17 uA | 3.10 uA | ff_hot, VDDD 1.98 V |
-| powerdown_clock_stopped at 85 C (own row) | at most 5 uA | 0.65 uA | 2.57 uA | ff_hot |
-| powerdown_reset_held at 85 C (own row) | at most 5 uA | 0.68 uA | 2.68 uA | ff_hot |
-| function_tt and function, whole circuit with the sequencer | at most 0.6 dB | 0.135 dB | 0.350 dB | ff_hot |
-| stability, worst phase margin | at least 45 deg | 141 deg | 133 deg | ss_cold |
-| startup, bias within 2% | at most 150 ns | 41 ns | 68 ns | ss_cold |
-| driver_headroom (own row), least Vds - Vdsat at 0.36 V peak | at least 0.1 V | 0.187 V | 0.112 V | ss_hot |
-| atten_accuracy (own row, drawn attenuator alone) | at most 0.6 dB | 0.469 dB | 0.553 dB | ff_hot |
-| atten_settling (own row, drawn attenuator alone) | at most 0.2 dB | 0.001 dB | 0.002 dB | ss_cold |
-| atten_p1db (stretch, drawn attenuator alone) | at least +12 dBm | +22 dBm or more | +22 dBm or more | every corner |
+atten_p1db is a lower bound: the attenuator has not compressed by 1 dB at the bench's top step
+of +22 dBm at any corner (doc/notes/attp1db-well-junctions.md).
 
-The run took 27 minutes on 8 cores. The planted faults were caught: the driver's RF ten
-times too narrow by input_match, the 8 dB gate resistors ten times too long in the schematic
-by settling, the same slip in layout/atten.tcl by lvs, and the deep n-well left out under one
-switch by lvs.
+The five planted faults were caught in that run: the driver's RF ten times too narrow by
+input_match, the 8 dB gate resistors ten times too long in layout/atten.tcl (redrawn and
+re-extracted) by settling, the 4 dB and 8 dB code bits swapped in the top netlist by model,
+a new code applied in one step in the sequencer by logic_bench, and in signoff/atten.toml the
+same gate-resistor slip and the deep n-well left out under one switch by lvs.
 
-The stretch row is a lower bound. The attenuator has not compressed by 1 dB at the bench's
-top step of +22 dBm at any corner, and above it the kit's well-diode cards stop the run
-(doc/notes/attp1db-well-junctions.md), so the post prints that step with compressed = 0.
-The model, the logic bench and reset test, and the OpenROAD flow are not built yet, so their
-rows are open. At the crossings of the ranges outside the locked corners (doc/crossings.md)
-accuracy misses at fast process and 1.98 V with typical or high passives, and the driver's
-headroom misses by a few mV at two hot fast crossings (doc/notes/crossings-fast-high-supply.md).
+Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges
+(doc/crossings.md, doc/notes/crossings-fast-high-supply.md). The driver's headroom holds at
+every crossing, but accuracy misses at two crossings (0.621 dB at ff, 1.62 V, 85 C with low
+passives, and 0.6015 dB at ss with low passives) and function at one; they stand in
+signoff/pending with the datasheet's plots and the tool row for the well diodes.
 
 ### Drawn attenuator
 
@@ -85,32 +87,18 @@ layout/atten.tcl draws the attenuator with its gate drivers from the kit's devic
 an n-tap ring for the deep n-well, the shunt arms are mirrored about the series switch, and
 each pad is drawn as the schematic's stripes, every stripe with its own contact heads. It is
 clean in the KLayout deck and Magic's full rules and matches its schematic in LVS, with the
-well diodes and the capacitance estimates left out of the LVS netlist.
+well diodes left out of the LVS netlist. The script also computes the resistance of the RF
+rails and shunt grounds from the drawn metal and via cuts.
+
+![Attenuator layout, drawn by layout/atten.tcl; picture by plots/layout.py (KLayout) from build/layout/atten.gds](doc/plots/layout.png)
 
 scripts/extracted.tcl adds to signoff's capacitance extraction what Magic leaves out: the
-contact heads of each pad stripe (rcp1 over the counted contacts) and each switch's well
-diodes with their drawn areas. signoff/atten.toml simulates the extraction with the heads,
-and the wells as Magic's plate capacitance, because signoff requires its extracted netlist to
-match a schematic that cannot hold the well diodes. The netlist with the diodes made the
-whole macro's transients 2.7 times slower, which took CI past its time, so the whole macro
-still simulates the schematic attenuator (signoff/pending, extracted_macro). Single
-`signoff sim` runs of the sparam bench with the extracted netlist, heads and diodes included,
-gave:
-
-| Figure | Corner | Schematic (CI run) | Extracted (single run) |
-|---|---|---|---|
-| accuracy | tt | 0.148 dB | 0.277 dB |
-| accuracy | ss_cold | 0.335 dB | 0.428 dB |
-| accuracy | ss_hot | 0.249 dB | 0.275 dB |
-| accuracy | ff_hot | 0.377 dB | 0.250 dB |
-| gain | ss_cold | 4.96 dB | 5.01 dB |
-| gain | ff_hot | 3.33 dB | 3.41 dB |
-| input_match | ff_hot | -10.7 dB | -10.8 dB |
-
-The drawing costs accuracy at tt and ss_cold. Each series switch's finger strips and plates
-add about 100 fF between the RF nodes on either side, and each RF node between sections
-carries about 30 fF where the schematic estimated 15 fF. The series resistance of the RF and
-shunt-ground paths is not in either simulated netlist yet (signoff/pending, atten_wiring).
+contact heads of each pad stripe (rcp1 over the counted contacts), each switch's pw2dn and
+ps2dn well diodes with their drawn areas (the kit's cards, read from PDK_ROOT, with their
+1e-12 ohm series resistance left out, doc/notes/bench-integration.md), and the wiring
+resistance. signoff/atten.toml simulates the extraction with the heads and the wells as
+Magic's plate capacitance, because signoff requires its extracted netlist to match a
+schematic that cannot hold the well diodes (signoff/pending, atten_well_diodes).
 
 ## Ports
 
@@ -145,6 +133,7 @@ means that everything that failed stands in `signoff/pending`.
 make          # netlists, synthesis, the sequencer's flow and the datasheet benches at typical, with a results table
 make layout   # the attenuator drawn in Magic, its LVS netlist and its two simulated netlists
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
+make plots    # the datasheet's plots from tt and corner runs (outside CI; gnuplot and KLayout)
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
 
