@@ -65,6 +65,11 @@ ff_hot (1.98 V, 85 C) with low passives; the power-down rows are at 85 C, with V
 | atten_accuracy | at most 0.6 dB | 0.4372 | 0.4369 | 0.1916 | 0.4789 | extracted attenuator alone |
 | atten_settling | at most 0.2 dB | 0.0012 | 0.002 | 0.0006 | 0.0006 | extracted attenuator alone |
 
+`signoff run --release` on each configuration (made at commit 6cc7a3c, from the built tree
+rather than a clean clone) gave SIGNOFF PASS for both. signoff/pending still lists the tool
+row for the well diodes and the crossing misses below, which are the project's own rows and
+not judged by the release bars.
+
 atten_p1db is a lower bound: the attenuator has not compressed by 1 dB at the bench's top step
 of +22 dBm at any corner (doc/notes/attp1db-well-junctions.md).
 
