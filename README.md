@@ -73,7 +73,7 @@ not judged by the release bars.
 atten_p1db is a lower bound: the attenuator has not compressed by 1 dB at the bench's top step
 of +22 dBm at any corner (doc/notes/attp1db-well-junctions.md).
 
-The five planted faults were caught in that run: the driver's RF ten times too narrow by
+The six planted faults were caught in that run: the driver's RF ten times too narrow by
 input_match, the 8 dB gate resistors ten times too long in layout/atten.tcl (redrawn and
 re-extracted) by settling, the 4 dB and 8 dB code bits swapped in the top netlist by model,
 a new code applied in one step in the sequencer by logic_bench, and in signoff/atten.toml the
