@@ -87,7 +87,8 @@ datasheet: views layout
 	tclsh scripts/results.tcl $(BENCHES:%=build/signoff/ovastep.sim.%/spec/values.csv) \
 	  $(ATTEN_BENCHES:%=build/signoff/atten.sim.%/spec/values.csv)
 
-# each block's shortest bench at the crossings of the ranges, outside CI, four runs at a time;
+# each block's shortest bench at the crossings of the ranges, outside CI, four runs at a time
+# of two ngspice processes each (a current run holds about 1.8 GB);
 # func also where VDDA and VDDD are apart
 CROSS_CORNERS := ff_low_hot ff_high_cold ss_lowpass ff_highpass \
   ss_cold_vdda_low ss_cold_vdda_high ff_hot_vdda_low ff_hot_vdda_high
@@ -99,7 +100,7 @@ CROSS_RUNS := $(foreach c,$(CROSS_SPLIT),func.$(c)) \
 crossings: views layout
 	@rm -rf build/crossings
 	@for run in $(CROSS_RUNS); do echo "$$run" | tr . ' '; done | xargs -P 4 -L 1 sh -c \
-	  'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 > build/crossings.$$0.$$1.log 2>&1; true'
+	  'signoff sim crossings/crossings.toml $$0 -j 2 --corner $$1 --samples 0 --out build/crossings/$$0.$$1 > build/crossings.$$0.$$1.log 2>&1; true'
 	@{ echo "# Crossings"; echo; \
 	  echo "Written by \`make crossings\` (scripts/results.tcl over signoff's values.csv) for the benches"; \
 	  echo "$(CROSS_BENCHES) at every crossing corner and func where the supplies are apart, on the"; \

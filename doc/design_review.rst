@@ -204,4 +204,10 @@ with the kit cells extracted from their layouts.
      - own row missed outside the locked corners
      - MP 700 um with M6 25 um, MN 240 um, MLS 70 um, a third header piece (doc/notes/driver-headroom-crossings.md, five attempts)
      - make crossings; driver_headroom at every corner
-     - Met at every crossing (0.101 V worst) and corner (0.126 V worst); accuracy at two crossings now misses by 0.0015 and 0.021 dB (signoff/pending, crossings)
+     - Met at every crossing (0.101 V worst) and corner (0.126 V worst); accuracy at two crossings then missed by 0.0015 and 0.021 dB (closed by V14)
+   * - V14
+     - Accuracy at the low-passive crossings: 0.6015 dB at ss with low passives and 0.621 dB at ff, 1.62 V, 85 C with low passives; function 0.615 dB there
+     - own row missed outside the locked corners
+     - The driver's 15 to 32 ohm output turns the res corner's shift of the 8 dB pad's input resistance into gain error, and that pad's series arm carried 9% contact heads (rcp1 moves -58%/+47%). The 8 dB Rs is redrawn as 8 stripes of 4.10 x 33.94 um, 5.6% heads (doc/notes/atten-series-heads-crossings.md, five netlist variants and the drawn one)
+     - make crossings; accuracy, accuracy_mismatch and atten_accuracy at every corner
+     - Met at every crossing: accuracy 0.556 dB worst, function 0.553 dB; atten_accuracy at ff_hot rises from 0.479 to 0.5475 dB in single runs

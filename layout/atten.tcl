@@ -5,7 +5,7 @@
 # lengths, shunt pad (stripe w, l, stripes), shunt MIM side, shunt switch (nf w), its R_g R_b
 # R_dn lengths. Every pad stripe has its own two heads, as the schematic's r assumes.
 set sections {
-    atten_8db {rs {4.10 20.45 5} ms {52 10} ms_res {7.07 5.06 24.16}
+    atten_8db {rs {4.10 33.94 8} ms {52 10} ms_res {7.07 5.06 24.16}
                rp {1.67 12.77 5} cp 7.77 mp {12 10} mp_res {29.18 24.16 59.34}}
     atten_2db {rs {4.10 8.23 10} ms {52 10} ms_res {7.07 5.06 24.16}
                rp {0.65 9.02 3} cp 5.58 mp {4 10} mp_res {74.41 44.26 74.41}}
@@ -435,7 +435,11 @@ proc section_cell {name spec gd} {
             set xk [expr {$xrs + $xc}]
             via1 [expr {$xk - $rsw / 2.0 + 0.15}] [expr {$yh - 0.45}] [expr {$xk + $rsw / 2.0 - 0.15}] [expr {$yh + 0.45}]
         }
-        rect metal2 [expr {$rs_left + 0.12}] [expr {$yh - $s * 0.48}] [expr {$rs_right - 0.12}] [expr {$s * $rail_hi}]
+        # the plate reaches from the heads to the whole rail, whether the heads sit on the
+        # rail or beyond it
+        set plate_lo [expr {min($bh + 1.23 - 0.48, $rail_lo + 0.17)}]
+        set plate_hi [expr {max($bh + 1.23 - 0.48, $rail_hi)}]
+        rect metal2 [expr {$rs_left + 0.12}] [expr {$s * $plate_lo}] [expr {$rs_right - 0.12}] [expr {$s * $plate_hi}]
         via2 [expr {$rs_left + 0.15}] [expr {$s * ($rail_lo + 0.2)}] [expr {$rs_right - 0.15}] [expr {$s * ($rail_hi - 0.2)}]
         via2 [expr {-$hxs - 0.1}] [expr {$s * ($rail_lo + 0.2)}] [expr {$hxs + 0.1}] [expr {$s * ($plates - 0.2)}]
     }

@@ -14,9 +14,9 @@ T {Each deep n-well returns to VDDA through its own R_dn, so its junction to the
 T {sits in series with the p-well junction. Tied straight to VDDA, the wells added 0.18 dB} -400 -595 0 0 0.3 0.3 {}
 T {of reference loss at 2.5 GHz and tripled the worst state error.} -400 -570 0 0 0.3 0.3 {}
 T {series arm} -100 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS[4:0] W=4.10 L=20.45 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/12+rcp1/12\}"
+C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS[7:0] W=4.10 L=33.94 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/12+rcp1/12\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
-T {5 stripes 4.10 x 20.07 um, 12 contacts a head: body 47.84 + heads 4.84 ohm} 60 -402 0 0 0.25 0.25 {}
+T {8 stripes 4.10 x 33.94 um, 12 contacts a head: body 50.57 + heads 3.02 ohm; long stripes keep the heads to 5.6% of Rs} 60 -402 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 0 -370 0 0 {name=l8 lab=OUT}
 T {Rs 53.60 ohm, 8 dB plus the bypass loss, +0.26 dB to centre the corners with the wiring in} 60 -420 0 0 0.25 0.25 {}
@@ -207,10 +207,10 @@ C {capa.sym} 500 1080 0 0 {name=CWGB m=1 value=5f}
 C {lab_pin.sym} 500 1050 0 0 {name=l122 lab=GB}
 C {lab_pin.sym} 500 1110 0 0 {name=l123 lab=VSS}
 T {pads to substrate, 0.106 fF/um2 of poly, half at each end} -100 1200 0 0 0.3 0.3 {}
-C {capa.sym} 0 1280 0 0 {name=CRSIN m=1 value=26.5f}
+C {capa.sym} 0 1280 0 0 {name=CRSIN m=1 value=66.5f}
 C {lab_pin.sym} 0 1250 0 0 {name=lp1 lab=IN}
 C {lab_pin.sym} 0 1310 0 0 {name=lp2 lab=VSS}
-C {capa.sym} 100 1280 0 0 {name=CRSOUT m=1 value=26.5f}
+C {capa.sym} 100 1280 0 0 {name=CRSOUT m=1 value=66.5f}
 C {lab_pin.sym} 100 1250 0 0 {name=lp3 lab=OUT}
 C {lab_pin.sym} 100 1310 0 0 {name=lp4 lab=VSS}
 C {capa.sym} 200 1280 0 0 {name=CRPIIN m=1 value=7.6f}

@@ -80,15 +80,18 @@ a new code applied in one step in the sequencer by logic_bench, and in signoff/a
 same gate-resistor slip and the deep n-well left out under one switch by lvs.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges
-(doc/crossings.md, doc/notes/crossings-fast-high-supply.md). The driver's headroom holds at
-every crossing, but accuracy misses at two crossings (0.621 dB at ff, 1.62 V, 85 C with low
-passives, and 0.6015 dB at ss with low passives) and function at one; they stand in
-signoff/pending with the datasheet's plots and the tool row for the well diodes.
+(doc/crossings.md, doc/notes/crossings-fast-high-supply.md), all 32 runs to a figure. Every
+row holds at every crossing: accuracy 0.556 dB worst (ff, 1.62 V, 85 C with low passives),
+function 0.553 dB there, driver_headroom 0.101 V there, and at most 3.32 uA asleep. The
+accuracy at the low-passive crossings had missed by up to 0.021 dB until the 8 dB series pad
+was redrawn with fewer contact heads for its value
+(doc/notes/atten-series-heads-crossings.md). signoff/pending holds only the tool row for the
+well diodes.
 
 ### Drawn attenuator
 
 layout/atten.tcl draws the attenuator with its gate drivers from the kit's device generators,
-453.5 by 380.1 um. Each switch sits in its own deep n-well with a p-tap ring for the body and
+466.4 by 380.1 um. Each switch sits in its own deep n-well with a p-tap ring for the body and
 an n-tap ring for the deep n-well, the shunt arms are mirrored about the series switch, and
 each pad is drawn as the schematic's stripes, every stripe with its own contact heads. It is
 clean in the KLayout deck and Magic's full rules and matches its schematic in LVS, with the

@@ -132,8 +132,8 @@ bias as schematics. plots/curves.tcl turns the runs into tables and plots/curves
 
 ## Layout
 
-The attenuator with its gate drivers is drawn by layout/atten.tcl in Magic, 453.5 by 380.1 um
-(0.172 mm2). Its four sections sit side by side from IN on the left to OUT on the right, each
+The attenuator with its gate drivers is drawn by layout/atten.tcl in Magic, 466.4 by 380.1 um
+(0.177 mm2). Its four sections sit side by side from IN on the left to OUT on the right, each
 with its series switch on the RF rail, its shunt arms mirrored above and below, its gate,
 body and well resistors in columns on the left and its gate driver under them. VSS and VDDA
 run on metal5 trunks along the top and bottom edges.

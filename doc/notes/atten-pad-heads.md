@@ -78,6 +78,10 @@ carried in the schematic as half at each end of the pad.
 Body and heads are the whole pad (the stripes in parallel). Every pad's total at tt is the
 value that the sections were fitted to (atten-sections.md), so nothing else moved.
 
+The 8 dB Rs has since been redrawn as 8 stripes of 4.10 x 33.94 um (body 50.57 + heads 3.02
+ohm, heads 5.6%, 1254 um2, mismatch 0.36%, 66.5 fF a side) for the low-passive crossings;
+see atten-series-heads-crossings.md.
+
 ## Results
 
 sparam through `signoff sim`, schematic netlists with wire and pad estimates, whole circuit

@@ -42,7 +42,8 @@ out; the script writes the values in the netlist's header.
 | pads as centred before, no wires | 0.277 | 0.428 | 0.275 | 0.250 | 0.851 | 0.899 | 0.251 |
 | same pads, wires in | 0.246 | 0.156 | 0.173 | 0.613 | 0.308 | not run | not run |
 | pads tilted for the wires (first try) | 0.197 | 0.337 | 0.232 | 0.296 | 0.585 | 0.723 | 0.403 |
-| pads as drawn now | 0.111 | 0.188 | 0.141 | 0.476 | 0.411 | 0.561 | 0.583 |
+| pads as drawn then | 0.111 | 0.188 | 0.141 | 0.476 | 0.411 | 0.561 | 0.583 |
+| driver resized (driver-headroom-crossings.md), 8 dB Rs with fewer heads for its value (atten-series-heads-crossings.md) | 0.145 | 0.163 | 0.140 | 0.441 | 0.397 | 0.525 | 0.543 |
 
 The last three columns are crossing corners (crossings/crossings.toml) run with `--samples 0`;
 the mismatch samples are in the README. The wires lower the gain in state 0 by 0.48 dB at
@@ -60,7 +61,10 @@ arm's ground resistance was in the card r. The crossing ff_highpass read 0.723 d
 The two rows pull apart: with the driver as source, the attenuator must attenuate more than
 its code at fast process and low passives, because the driver's output is far from 50 ohm
 there (atten-corner-centring.md), while between 50 ohm ports every tilt shows as error. The
-pads as drawn now take back most of the tilt (1 and 2 dB sections as before, 4 dB +0.05 and
-8 dB +0.26 dB over the ideal pad): the attenuator alone reads 0.437, 0.437, 0.192 and 0.479
-dB at tt, ss_cold, ss_hot and ff_hot, and the whole core's worst is ff_hot at 0.476 dB. Both
-margins are thin, and the lasting fix is the driver's output match.
+pads as drawn then took back most of the tilt (1 and 2 dB sections as before, 4 dB +0.05 and
+8 dB +0.26 dB over the ideal pad): the attenuator alone read 0.437, 0.437, 0.192 and 0.479
+dB at tt, ss_cold, ss_hot and ff_hot, and the whole core's worst was ff_hot at 0.476 dB. Both
+margins are thin, and the lasting fix is the driver's output match. The last row of the table
+keeps those pads but for the 8 dB series pad, which has fewer heads for its value, with the
+driver resized for headroom in between (atten-series-heads-crossings.md): the attenuator
+alone then reads 0.437, 0.401, 0.190 and 0.5475 dB.
