@@ -1,6 +1,6 @@
 # Datasheet plots from the tables of plots/curves.tcl: gnuplot -e "data='DIR'; out='DIR'" plots/curves.gp
 
-set terminal pngcairo size 640,400 font ",9"
+set terminal pngcairo size 640,400 font ",9" noenhanced
 set grid
 set key outside right
 source_note = "make plots: signoff sim, extracted attenuator, schematic driver and bias"

@@ -140,4 +140,4 @@ run on metal5 trunks along the top and bottom edges.
 
 ![Attenuator layout](plots/layout.png)
 
-The driver, the bias and the sequencer are not drawn yet. The plots above were drawn by `make plots` (plots/curves.tcl and plots/curves.gp over `signoff sim` runs at tt and the corners; the layout by plots/layout.py in KLayout) on 2026-12-23 at commit 9e74e7d.
+The driver, the bias and the sequencer are not drawn yet. The plots above were drawn by `make plots` (plots/curves.tcl and plots/curves.gp over `signoff sim` runs at tt and the corners; the layout by plots/layout.py in KLayout) on 2026-12-23 at commit c2af620 (the legend set without gnuplot's enhanced text, so that corner names print as written).
