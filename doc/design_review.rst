@@ -9,7 +9,7 @@ came from the review of the first circuit (its netlists, benches, measurement co
 clean-clone CI run) and are the items of the second round of work.
 
 Results are from ``signoff run`` on signoff/ovastep.toml and signoff/atten.toml in one
-clean-clone CI run (``make test``, 2026-12-23, commit 9e74e7d, SIGNOFF PASS on both) at tt,
+clean-clone CI run (``make test``, 2026-12-23, commit f4c0d6b, SIGNOFF PASS on both) at tt,
 ss_cold, ss_hot and ff_hot, unless a row says otherwise. The whole macro simulates the
 attenuator as its extraction with the pad heads, the well diodes and the wiring resistance
 (build/layout/atten_sim.spice), the driver and bias as schematics, and the routed sequencer
@@ -60,19 +60,19 @@ with the kit cells extracted from their layouts.
      - risks function and the no-overshoot rule
      - One rule at every edge: if D has a bit that B lacks, B becomes B or D, else B becomes D
      - func with a change during an update; logic bench
-     - Met: func.err_db at most 0.48 dB (ff_hot); logic.failures 0, with a change during an update in the logic bench
+     - Met: func.err_db at most 0.42 dB (ff_hot); logic.failures 0, with a change during an update in the logic bench
    * - R7
      - A self-biased inverter under a current-source header has no headroom at ss_cold, and gm collapses
      - breaks gain, then input_match, op1db and function
      - Split gates: the PMOS gate is AC coupled and biased from a replica, the supply header is a switch only (31 mV at tt), and a level-shift current through RF keeps the drain below the NMOS gate
      - sparam.gain0_db at ss_cold; the driver's Vds margin
-     - Met: sparam.gain0_db 4.66 dB at ss_cold; the driver's Vds margin is the committed headroom bench, 0.126 V worst (ff_hot)
+     - Met: sparam.gain0_db 4.65 dB at ss_cold; the driver's Vds margin is the committed headroom bench, 0.126 V worst (ff_hot)
    * - R8
      - Series-switch Ron rises about 1.5 times from tt to ss_hot while the ports do not, so 8 ohm switches spread state 15 by 0.7 dB over corners
      - risks accuracy
      - Series switches of 1.71 ohm at tt (2.29 ohm at ss_hot, a ratio of 1.34), with a MIM across each Rp sized for the switch's 0.17 pF Coff
      - sparam.att_err_db at ss_hot and ss_cold
-     - Met: accuracy 0.144 dB at ss_hot and 0.188 dB at ss_cold
+     - Met: accuracy 0.140 dB at ss_hot and 0.163 dB at ss_cold
    * - R9
      - The planted fault "R_g ten times too large" is caught only if the nominal R_g C_g exceeds 5 to 6.5 ns
      - planted fault not caught
@@ -84,13 +84,13 @@ with the kit cells extracted from their layouts.
      - risks wake and function
      - BIAS_EN rises with EN, the gate opens from EN itself, and B takes D at the fifth rising edge after EN
      - wake at both EN phases; logic bench
-     - Met: wake 0.027 dB and wake_late 0.029 dB worst
+     - Met: wake 0.0275 dB and wake_late 0.0295 dB worst
    * - R11
      - 20 pF coupling caps cost 0.42 dB as a pair at cap low, against a 0.3 dB share
      - eats gain margin
      - 14 pieces of 30 x 30 um MIM on each side, 25.5 pF (22.5 pF at cap low)
      - sparam.gain0_db at ff_hot
-     - Met: gain 3.14 dB at ff_hot
+     - Met: gain 3.12 dB at ff_hot
    * - R12
      - An off shunt switch with a floating gate turns on near 2 Vth of swing, +6.4 dBm at ff_hot
      - stretch row (gates nothing)
@@ -102,7 +102,7 @@ with the kit cells extracted from their layouts.
      - row unmeasurable
      - stab sweeps 1 MHz to 20 GHz with the real caps and source in states 0 and 15 and takes the worst margin over all crossovers, 180 where there is none
      - stab.pm_deg
-     - Met: stability 135.5 deg worst (ss_cold)
+     - Met: stability 135.4 deg worst (ss_cold)
    * - S1
      - A radio that stops CLK together with EN leaves BIAS_EN high, about 10 mA through sleep
      - breaks powerdown_current in use
@@ -120,7 +120,7 @@ with the kit cells extracted from their layouts.
      - risks accuracy
      - Extract resistance on the RF and shunt-ground paths, or add resistors from the drawn wires
      - the drawn attenuator
-     - Met: 53 wire resistors from the drawn geometry are in the whole macro's netlist; accuracy 0.507 dB worst (ff_hot)
+     - Met: 53 wire resistors from the drawn geometry are in the whole macro's netlist; accuracy 0.441 dB worst (ff_hot)
    * - S4
      - The current bench simulates the synthesised sequencer, not the routed one, whose clock tree may put a buffer ahead of the clock gates
      - risks powerdown_current
@@ -138,13 +138,13 @@ with the kit cells extracted from their layouts.
      - row reads high
      - 40 ns steps. Doubling them to 80 ns moves OP1dB by 0.034 dB at ss_cold (doc/notes/compress-step-length.md)
      - compress.op1db_dbm
-     - Met: op1db -1.53 dBm at ss_cold
+     - Met: op1db -1.55 dBm at ss_cold
    * - V3
      - settle and wake read one carrier period at 60 and 250 ns, so a state that drifts out of band later passes
      - row can pass a failing circuit
      - envelope::worst_db takes the worst period from the instant to the next edge or the record's end. Its tests include an envelope that leaves the band after the instant and one excursion of each sign in both orders
      - settle, wake, wake_late; tests/measure
-     - Met: the tests of envelope::worst_db pass; settling 0.0016 dB and wake_late 0.029 dB worst
+     - Met: the tests of envelope::worst_db pass; settling 0.0016 dB and wake_late 0.0295 dB worst
    * - V4
      - The RTL had a parameter that turned off the rising-attenuation-first rule, a fault switch in the product
      - product holds a fault switch
@@ -156,7 +156,7 @@ with the kit cells extracted from their layouts.
      - margin of 0.065 dB before drawing
      - The pads set the spread (the kit's pad mismatch falls with the root of their area), so they were made larger, with narrow shunt stripes
      - accuracy_mismatch at tt and ss_cold
-     - Met on the extracted attenuator: worst of 10 samples 0.233 dB at ss_cold and 0.167 dB at tt
+     - Met on the extracted attenuator: worst of 10 samples 0.215 dB at ss_cold and 0.202 dB at tt
    * - V6
      - The stretch row printed nothing, since the attenuator stays within 1 dB up to +22 dBm
      - stretch row unmeasured
@@ -174,19 +174,19 @@ with the kit cells extracted from their layouts.
      - breaks accuracy on silicon while CI passes
      - Every pad is an array of stripes, each carrying r = rcp1/N at each head, with N from the kit generator's rule N(w) = floor((w + 0.01)/0.34), and sized with its heads (doc/notes/atten-pad-heads.md). The layout script counts the contacts it draws
      - accuracy at every corner
-     - Met on the drawn attenuator: accuracy 0.507 dB worst (ff_hot); the layout counts N(w) contacts on each of the 65 stripes
+     - Met on the drawn attenuator: accuracy 0.441 dB worst (ff_hot); the layout counts N(w) contacts on each of the 68 stripes
    * - V9
      - A scalar step per bit cannot follow the attenuator's input reflection against the driver's output impedance
      - breaks model (0.2 dB)
      - Each section as a two-port in both states, the driver as a source with a complex output impedance. The sections also change each other through their shared ground return, so each adds a first-order term for every other set section (doc/notes/model.md)
      - model.err_db at every corner; [[fault]] top_bits_swapped on model
-     - Met: model 0.020 dB worst (ff_hot); the swapped-bits fault is caught by model
+     - Met: model 0.021 dB worst (ff_hot); the swapped-bits fault is caught by model
    * - V10
      - CI took 24.6 minutes with wake at 17 and func at 14.5 minutes a corner, and more runs are coming
      - misses the 30-minute aim
      - The configurations run side by side, wake is split into one deck a phase (wake and wake_late), and attp1db starts at +10 dBm
      - the CI run's time
-     - Met: 20.7 minutes on 8 cores for the whole CI run
+     - Met: 23.8 minutes on 8 cores for the whole CI run
    * - V11
      - The settling fault planted in the schematic no longer reaches the benches once they simulate the extracted layout
      - planted fault not caught
@@ -198,7 +198,7 @@ with the kit cells extracted from their layouts.
      - rows give no figure, CI fails
      - The kit's pw2dn and ps2dn cards put about 1e-12 ohm of rs behind an internal node; scripts/extracted.tcl writes them from the kit without that line. func and wake take noopiter against a false operating point with the 1 dB shunt bodies at 0.64 V, and current integrates with Gear (doc/notes/bench-integration.md)
      - every CI run; tests/measure/extracted.test
-     - Met: the whole CI run took 20.7 minutes; in single runs sparam at ff_hot moved by 0.0008 dB with the cards changed
+     - Met: the whole CI run took 23.8 minutes; in single runs sparam at ff_hot moved by 0.0008 dB with the cards changed
    * - V13
      - Driver headroom at the crossings: 0.066 V at ff, 1.62 V, 85 C with low passives and 0.092 V at ff with high passives
      - own row missed outside the locked corners
@@ -210,4 +210,4 @@ with the kit cells extracted from their layouts.
      - own row missed outside the locked corners
      - The driver's 15 to 32 ohm output turns the res corner's shift of the 8 dB pad's input resistance into gain error, and that pad's series arm carried 9% contact heads (rcp1 moves -58%/+47%). The 8 dB Rs is redrawn as 8 stripes of 4.10 x 33.94 um, 5.6% heads (doc/notes/atten-series-heads-crossings.md, five netlist variants and the drawn one)
      - make crossings; accuracy, accuracy_mismatch and atten_accuracy at every corner
-     - Met at every crossing: accuracy 0.556 dB worst, function 0.553 dB; atten_accuracy at ff_hot rises from 0.479 to 0.5475 dB in single runs
+     - Met at every crossing: accuracy 0.556 dB worst, function 0.553 dB; atten_accuracy at ff_hot rises from 0.479 to 0.5475 dB (CI run)

@@ -25,8 +25,8 @@ instead of clamping it.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (`make test`) on 2026-12-23, at
-commit 9e74e7d, which ran `signoff run` on signoff/ovastep.toml (the whole macro) and
-signoff/atten.toml (the drawn attenuator alone) side by side in 20.7 minutes on 8 cores. Both
+commit f4c0d6b, which ran `signoff run` on signoff/ovastep.toml (the whole macro) and
+signoff/atten.toml (the drawn attenuator alone) side by side in 23.8 minutes on 8 cores. Both
 gave SIGNOFF PASS. The table is scripts/corner_table.tcl over that run's values.csv, the worst
 value of each row at each corner. In the whole macro the attenuator is its extraction with the
 pad heads, each switch's well diodes at their drawn areas and the wiring resistance
@@ -38,37 +38,37 @@ ff_hot (1.98 V, 85 C) with low passives; the power-down rows are at 85 C, with V
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| accuracy | at most 0.6 dB | 0.1334 | 0.1884 | 0.1439 | 0.5071 | extracted attenuator, schematic driver and bias |
-| accuracy_mismatch | at most 0.6 dB | 0.1666 | 0.2333 |  |  | extracted attenuator, schematic driver and bias |
-| gain | at least 0 dB | 4.867 | 4.664 | 5.104 | 3.137 | extracted attenuator, schematic driver and bias |
-| input_match | at most -8 dB | -10.66 | -11.41 | -11.72 | -9.951 | extracted attenuator, schematic driver and bias |
-| op1db | at least -2 dBm | 2.784 | -1.528 | 1.154 | 4.755 | extracted attenuator, schematic driver and bias |
+| accuracy | at most 0.6 dB | 0.1454 | 0.1633 | 0.1396 | 0.441 | extracted attenuator, schematic driver and bias |
+| accuracy_mismatch | at most 0.6 dB | 0.2015 | 0.2145 |  |  | extracted attenuator, schematic driver and bias |
+| gain | at least 0 dB | 4.85 | 4.646 | 5.085 | 3.121 | extracted attenuator, schematic driver and bias |
+| input_match | at most -8 dB | -10.68 | -11.42 | -11.74 | -9.959 | extracted attenuator, schematic driver and bias |
+| op1db | at least -2 dBm | 2.762 | -1.552 | 1.132 | 4.734 | extracted attenuator, schematic driver and bias |
 | settling | at most 0.2 dB | 0.0008 | 0.0016 | 0.001 | 0.0004 | extracted attenuator, schematic driver and bias |
-| wake | at most 0.5 dB | 0.0274 | 0.0047 | 0.0118 | 0.0244 | extracted attenuator, schematic driver and bias |
+| wake | at most 0.5 dB | 0.0275 | 0.0047 | 0.0119 | 0.0244 | extracted attenuator, schematic driver and bias |
 | supply_current | at most 17 mA | 11.23 |  |  |  | extracted attenuator, schematic driver and bias |
 | powerdown_current | at most 5 uA | 1.171 | 1.02 | 1.02 | 3.247 | extracted attenuator, schematic driver and bias |
-| function_tt | at most 0.6 dB | 0.0976 |  |  |  | extracted attenuator, schematic driver and bias |
-| function | at most 0.6 dB | 0.0976 | 0.4143 | 0.1414 | 0.482 | extracted attenuator, schematic driver and bias |
-| stability | at least 45 deg | 143.2 | 135.5 | 141.1 | 141.4 | extracted attenuator, schematic driver and bias |
+| function_tt | at most 0.6 dB | 0.1099 |  |  |  | extracted attenuator, schematic driver and bias |
+| function | at most 0.6 dB | 0.1099 | 0.4179 | 0.1372 | 0.4193 | extracted attenuator, schematic driver and bias |
+| stability | at least 45 deg | 143.2 | 135.4 | 141.1 | 141.5 | extracted attenuator, schematic driver and bias |
 | startup | at most 150 ns | 41.82 | 69.13 | 55.3 | 26.41 | extracted attenuator, schematic driver and bias |
-| model | at most 0.2 dB | 0.0178 | 0.0159 | 0.0139 | 0.0201 | model against the extracted attenuator |
+| model | at most 0.2 dB | 0.0182 | 0.0163 | 0.0142 | 0.0207 | model against the extracted attenuator |
 | logic_bench | at most 0  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0  | 0 |  |  |  | RTL in Icarus |
 | flow_violations | at most 0  | 0 |  |  |  | OpenROAD, routed sequencer |
 | flow_setup | at least 0 ns | 15.33 |  |  |  | OpenROAD, routed sequencer |
 | flow_hold | at least 0 ns | 0.0979 |  |  |  | OpenROAD, routed sequencer |
 | powerdown_clock_stopped | at most 5 uA | 0.6572 | 0.5188 | 0.5188 | 2.709 | extracted attenuator, schematic driver and bias |
-| wake_late | at most 0.5 dB | 0.0241 | 0.0294 | 0.0255 | 0.0163 | extracted attenuator, schematic driver and bias |
-| driver_headroom | at least 0.1 V | 0.202 | 0.2357 | 0.1509 | 0.1257 | extracted attenuator, schematic driver and bias |
+| wake_late | at most 0.5 dB | 0.0242 | 0.0295 | 0.0256 | 0.0164 | extracted attenuator, schematic driver and bias |
+| driver_headroom | at least 0.1 V | 0.202 | 0.2358 | 0.1509 | 0.1257 | extracted attenuator, schematic driver and bias |
 | powerdown_reset_held | at most 5 uA | 0.7044 | 0.427 | 0.427 | 2.95 | extracted attenuator, schematic driver and bias |
 | atten_p1db | at least 12 dBm | 22 | 22 | 22 | 22 | extracted attenuator alone |
-| atten_accuracy | at most 0.6 dB | 0.4372 | 0.4369 | 0.1916 | 0.4789 | extracted attenuator alone |
+| atten_accuracy | at most 0.6 dB | 0.4371 | 0.401 | 0.1902 | 0.5475 | extracted attenuator alone |
 | atten_settling | at most 0.2 dB | 0.0012 | 0.002 | 0.0006 | 0.0006 | extracted attenuator alone |
 
-`signoff run --release` on each configuration (made at commit 6cc7a3c, from the built tree
-rather than a clean clone) gave SIGNOFF PASS for both. signoff/pending still lists the tool
-row for the well diodes and the crossing misses below, which are the project's own rows and
-not judged by the release bars.
+`signoff run --release` on each configuration, run in the built tree of that same clean clone
+at commit f4c0d6b, gave SIGNOFF PASS for both. The clone has no ../shared, so its lock check
+read N/A there; `signoff lock` in the working tree gave LOCK PASS. signoff/pending lists only
+the tool row for the well diodes.
 
 atten_p1db is a lower bound: the attenuator has not compressed by 1 dB at the bench's top step
 of +22 dBm at any corner (doc/notes/attp1db-well-junctions.md).

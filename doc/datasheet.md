@@ -71,7 +71,7 @@ the reset synchroniser.
 
 ## Electrical characteristics
 
-Every figure below is from one clean-clone CI run (`.ci/run`, `make test`, 2026-12-23, commit 9e74e7d), which
+Every figure below is from one clean-clone CI run (`.ci/run`, `make test`, 2026-12-23, commit f4c0d6b), which
 ran `signoff run` on signoff/ovastep.toml and signoff/atten.toml; both gave SIGNOFF PASS. The table
 was written by scripts/corner_table.tcl from that run's values.csv files, the worst value of
 each row at each corner over its mismatch samples and extra points. Sources: the rows from
@@ -85,31 +85,31 @@ a lower bound (no 1 dB compression up to the bench's top step of +22 dBm).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| accuracy | at most 0.6 dB | 0.1334 | 0.1884 | 0.1439 | 0.5071 |
-| accuracy_mismatch | at most 0.6 dB | 0.1666 | 0.2333 |  |  |
-| gain | at least 0 dB | 4.867 | 4.664 | 5.104 | 3.137 |
-| input_match | at most -8 dB | -10.66 | -11.41 | -11.72 | -9.951 |
-| op1db | at least -2 dBm | 2.784 | -1.528 | 1.154 | 4.755 |
+| accuracy | at most 0.6 dB | 0.1454 | 0.1633 | 0.1396 | 0.441 |
+| accuracy_mismatch | at most 0.6 dB | 0.2015 | 0.2145 |  |  |
+| gain | at least 0 dB | 4.85 | 4.646 | 5.085 | 3.121 |
+| input_match | at most -8 dB | -10.68 | -11.42 | -11.74 | -9.959 |
+| op1db | at least -2 dBm | 2.762 | -1.552 | 1.132 | 4.734 |
 | settling | at most 0.2 dB | 0.0008 | 0.0016 | 0.001 | 0.0004 |
-| wake | at most 0.5 dB | 0.0274 | 0.0047 | 0.0118 | 0.0244 |
+| wake | at most 0.5 dB | 0.0275 | 0.0047 | 0.0119 | 0.0244 |
 | supply_current | at most 17 mA | 11.23 |  |  |  |
 | powerdown_current | at most 5 uA | 1.171 | 1.02 | 1.02 | 3.247 |
-| function_tt | at most 0.6 dB | 0.0976 |  |  |  |
-| function | at most 0.6 dB | 0.0976 | 0.4143 | 0.1414 | 0.482 |
-| stability | at least 45 deg | 143.2 | 135.5 | 141.1 | 141.4 |
+| function_tt | at most 0.6 dB | 0.1099 |  |  |  |
+| function | at most 0.6 dB | 0.1099 | 0.4179 | 0.1372 | 0.4193 |
+| stability | at least 45 deg | 143.2 | 135.4 | 141.1 | 141.5 |
 | startup | at most 150 ns | 41.82 | 69.13 | 55.3 | 26.41 |
-| model | at most 0.2 dB | 0.0178 | 0.0159 | 0.0139 | 0.0201 |
+| model | at most 0.2 dB | 0.0182 | 0.0163 | 0.0142 | 0.0207 |
 | logic_bench | at most 0  | 0 |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |
 | flow_setup | at least 0 ns | 15.33 |  |  |  |
 | flow_hold | at least 0 ns | 0.0979 |  |  |  |
 | powerdown_clock_stopped | at most 5 uA | 0.6572 | 0.5188 | 0.5188 | 2.709 |
-| wake_late | at most 0.5 dB | 0.0241 | 0.0294 | 0.0255 | 0.0163 |
-| driver_headroom | at least 0.1 V | 0.202 | 0.2357 | 0.1509 | 0.1257 |
+| wake_late | at most 0.5 dB | 0.0242 | 0.0295 | 0.0256 | 0.0164 |
+| driver_headroom | at least 0.1 V | 0.202 | 0.2358 | 0.1509 | 0.1257 |
 | powerdown_reset_held | at most 5 uA | 0.7044 | 0.427 | 0.427 | 2.95 |
 | atten_p1db | at least 12 dBm | 22 | 22 | 22 | 22 |
-| atten_accuracy | at most 0.6 dB | 0.4372 | 0.4369 | 0.1916 | 0.4789 |
+| atten_accuracy | at most 0.6 dB | 0.4371 | 0.401 | 0.1902 | 0.5475 |
 | atten_settling | at most 0.2 dB | 0.0012 | 0.002 | 0.0006 | 0.0006 |
 
 ## Curves
