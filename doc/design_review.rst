@@ -210,4 +210,4 @@ with the kit cells extracted from their layouts.
      - own row missed outside the locked corners
      - The driver's 15 to 32 ohm output turns the res corner's shift of the 8 dB pad's input resistance into gain error, and that pad's series arm carried 9% contact heads (rcp1 moves -58%/+47%). The 8 dB Rs is redrawn as 8 stripes of 4.10 x 33.94 um, 5.6% heads (doc/notes/atten-series-heads-crossings.md, five netlist variants and the drawn one)
      - make crossings; accuracy, accuracy_mismatch and atten_accuracy at every corner
-     - Met at every crossing: accuracy 0.556 dB worst, function 0.553 dB; atten_accuracy at ff_hot rises from 0.479 to 0.5475 dB (CI run)
+     - Met at every crossing (make crossings at c2af620, extracted attenuator, schematic driver and bias): accuracy 0.556 dB worst, function 0.553 dB; atten_accuracy at ff_hot rises from 0.479 to 0.5475 dB (CI run)

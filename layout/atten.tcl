@@ -437,8 +437,8 @@ proc section_cell {name spec gd} {
         }
         # the plate reaches from the heads to the whole rail, whether the heads sit on the
         # rail or beyond it
-        set plate_lo [expr {min($bh + 1.23 - 0.48, $rail_lo + 0.17)}]
-        set plate_hi [expr {max($bh + 1.23 - 0.48, $rail_hi)}]
+        set plate_lo [expr {min(abs($yh) - 0.48, $rail_lo + 0.17)}]
+        set plate_hi [expr {max(abs($yh) - 0.48, $rail_hi)}]
         rect metal2 [expr {$rs_left + 0.12}] [expr {$s * $plate_lo}] [expr {$rs_right - 0.12}] [expr {$s * $plate_hi}]
         via2 [expr {$rs_left + 0.15}] [expr {$s * ($rail_lo + 0.2)}] [expr {$rs_right - 0.15}] [expr {$s * ($rail_hi - 0.2)}]
         via2 [expr {-$hxs - 0.1}] [expr {$s * ($rail_lo + 0.2)}] [expr {$hxs + 0.1}] [expr {$s * ($plates - 0.2)}]

@@ -80,7 +80,8 @@ a new code applied in one step in the sequencer by logic_bench, and in signoff/a
 same gate-resistor slip and the deep n-well left out under one switch by lvs.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges
-(doc/crossings.md, doc/notes/crossings-fast-high-supply.md), all 32 runs to a figure. Every
+(doc/crossings.md, doc/notes/crossings-fast-high-supply.md), all 32 runs to a figure, on the
+extracted attenuator with the schematic driver and bias and the routed sequencer. Every
 row holds at every crossing: accuracy 0.556 dB worst (ff, 1.62 V, 85 C with low passives),
 function 0.553 dB there, driver_headroom 0.101 V there, and at most 3.32 uA asleep. The
 accuracy at the low-passive crossings had missed by up to 0.021 dB until the 8 dB series pad

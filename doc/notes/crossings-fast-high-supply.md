@@ -46,7 +46,8 @@ not repeated. Every current figure that was measured is under 3.4 uA asleep agai
 ## After the 8 dB series pad was redrawn
 
 The 8 dB series pad now has fewer heads for its value (atten-series-heads-crossings.md).
-`make crossings` then ran all 32 runs to a figure, four at a time with two ngspice processes
+`make crossings` (at c2af620; extracted attenuator, schematic driver and bias, routed
+sequencer) then ran all 32 runs to a figure, four at a time with two ngspice processes
 each (the target now passes `-j 2`, so no run was killed for memory):
 
 | Crossing | accuracy (dB) | function (dB) | driver_headroom (V) |
