@@ -98,8 +98,8 @@ foreach awake {1 0} {
         lappend deck "Ren_$tag $level en_$tag 1k" \
             "Vs_$tag src_$tag 0 dc 0 ac [expr {$kind eq "v" ? 1 : 0}]" \
             "Rs_$tag src_$tag in_$tag 50" "Cin_$tag in_$tag 0 $c_in" \
-            "Xbias_$tag en_$tag vbn_$tag vbp_$tag vdda 0 bias" \
-            "Xdrv_$tag in_$tag out_$tag vbn_$tag vbp_$tag en_$tag vdda 0 driver" \
+            "Xbias_$tag en_$tag ibias_$tag vdda 0 bias" \
+            "Xdrv_$tag in_$tag out_$tag ibias_$tag en_$tag vdda 0 driver" \
             "Rl_$tag out_$tag 0 50"
         if {$kind eq "i"} {
             lappend deck "Ii_$tag 0 out_$tag dc 0 ac 1"
@@ -194,16 +194,16 @@ foreach {step bit} $bits {
 }
 
 # Start-up
-# Bias current from its supply after EN rises and falls through 1k, loaded by the driver, and
+# Bias output current into the driver after EN rises and falls through 1k, loaded by the driver, and
 # each section's series and shunt gate after B rises and falls through 1k.
 set rise 5e-9
 set fall 205e-9
 set stop 400e-9
 set deck [deck_head "bias start-up and switch gates"]
 lappend deck "Ven en_src 0 pwl(0 0 $rise 0 [expr {$rise + 100e-12}] {vdd} $fall {vdd} [expr {$fall + 100e-12}] 0)" \
-    "Ren en_src en 1k" "Vm vdda bias_supply 0" \
-    "Xbias en vbn vbp bias_supply 0 bias" \
-    "Xdrv rfin rfout vbn vbp en vdda 0 driver" "Rs rfin 0 50" "Rl rfout 0 50" \
+    "Ren en_src en 1k" "Vm ibias_drv ibias 0" \
+    "Xbias en ibias vdda 0 bias" \
+    "Xdrv rfin rfout ibias_drv en vdda 0 driver" "Rs rfin 0 50" "Rl rfout 0 50" \
     "Rin_g in_g 0 50" "Rout_g out_g 0 50" \
     "Xatt_g in_g out_g b0_g b1_g b2_g b3_g vdda 0 atten"
 foreach bit {0 1 2 3} {

@@ -30,6 +30,7 @@ set vhigh = "$&vh"
 
 set att_err = 0
 set s11_worst = -200
+set s22_worst = -200
 set mu_worst = 1e9
 set gain0 = -200
 set refplot = none
@@ -66,6 +67,10 @@ foreach b0 0 1
   if s11 > $s11_worst
     set s11_worst = "$&s11"
   end
+  let s22 = vecmax(db(S_2_2))
+  if s22 > $s22_worst
+    set s22_worst = "$&s22"
+  end
 
   * Edwards-Sinsky stability factor
   let delta = S_1_1*S_2_2 - S_1_2*S_2_1
@@ -82,6 +87,7 @@ end
 echo "att_err_db = $att_err"
 echo "gain0_db = $gain0"
 echo "s11_db = $s11_worst"
+echo "s22_db = $s22_worst"
 echo "mu_min = $mu_worst"
 .endc
 .end

@@ -1,8 +1,8 @@
 # Collect xschem and hand-written netlists into one subcircuit file: tclsh scripts/leaf.tcl OUT IN...
 
 set ports {
-    driver {IN OUT VBN VBP EN VDDA VSS}
-    bias {EN VBN VBP VDDA VSS}
+    driver {IN OUT IBIAS EN VDDA VSS}
+    bias {EN IBIAS VDDA VSS}
     gatedrv {B G GB VDDA VSS}
     atten_1db {IN OUT G GB VDDA VSS}
     atten_2db {IN OUT G GB VDDA VSS}

@@ -2,16 +2,15 @@
 
 * RF core: bias, driver and attenuator, controls from BIAS_EN and B[3:0]
 .subckt ovastep_core RFIN RFOUT BIAS_EN B0 B1 B2 B3 VDDA VSS
-Xbias BIAS_EN vbn vbp VDDA VSS bias
-Xdriver RFIN drv_out vbn vbp BIAS_EN VDDA VSS driver
+Xbias BIAS_EN ibias VDDA VSS bias
+Xdriver RFIN drv_out ibias BIAS_EN VDDA VSS driver
 Xatten drv_out RFOUT B0 B1 B2 B3 VDDA VSS atten
 
 * wire estimates, routing between blocks
 Cw_rfin RFIN VSS 30f
 Cw_drv drv_out VSS 40f
 Cw_rfout RFOUT VSS 30f
-Cw_vbn vbn VSS 15f
-Cw_vbp vbp VSS 15f
+Cw_ibias ibias VSS 20f
 Cw_en BIAS_EN VSS 20f
 Cw_b0 B0 VSS 15f
 Cw_b1 B1 VSS 15f

@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=EN}
-C {opin.sym} -400 40 0 0 {name=p2 lab=VBN}
-C {opin.sym} -400 80 0 0 {name=p3 lab=VBP}
+C {opin.sym} -400 80 0 0 {name=p3 lab=IBIAS}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
 T {Constant-gm core} 0 -340 0 0 0.4 0.4 {}
@@ -23,8 +22,8 @@ nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=VBN}
-C {lab_pin.sym} -20 0 0 0 {name=l7 lab=VBN}
+C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=vbn}
+C {lab_pin.sym} -20 0 0 0 {name=l7 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l9 lab=VSS}
 T {long L keeps DIBL out of the gm loop} -60 50 0 0 0.22 0.22 {layer=4}
@@ -42,7 +41,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 1 {name=l10 lab=vbpc}
-C {lab_pin.sym} 230 0 0 0 {name=l11 lab=VBN}
+C {lab_pin.sym} 230 0 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 270 30 0 1 {name=l12 lab=nsrc}
 C {lab_pin.sym} 270 0 0 1 {name=l13 lab=VSS}
 T {K = 4} 190 50 0 0 0.22 0.22 {layer=4}
@@ -87,12 +86,12 @@ nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 -170 0 1 {name=l21 lab=VBN}
+C {lab_pin.sym} 20 -170 0 1 {name=l21 lab=vbn}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 20 -230 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 20 -200 0 1 {name=l24 lab=VDDA}
 T {equal to M3} -60 -150 0 0 0.22 0.22 {layer=4}
-T {Replica of the driver's PMOS and header} 600 -340 0 0 0.4 0.4 {}
+T {Output current to the driver's replica} 600 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M5
 L=1
 W=32
@@ -106,47 +105,11 @@ nrd=0.0091 nrs=0.0091
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=VBP}
-C {lab_pin.sym} 580 0 0 0 {name=l26 lab=VBN}
+C {lab_pin.sym} 620 -30 0 1 {name=l25 lab=IBIAS}
+C {lab_pin.sym} 580 0 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
-T {8 x M1, 370 uA into the replica} 540 50 0 0 0.22 0.22 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M6
-L=0.15
-W=25
-nf=5
-mult=1
-ad=4.35
-pd=31.74
-as=4.35
-ps=31.74
-nrd=0.0145 nrs=0.0145
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 620 -170 0 1 {name=l29 lab=VBP}
-C {lab_pin.sym} 580 -200 0 0 {name=l30 lab=VBP}
-C {lab_pin.sym} 620 -230 0 1 {name=l31 lab=vdd_rep}
-C {lab_pin.sym} 620 -200 0 1 {name=l32 lab=VDDA}
-T {MP/28, five of its 5 um fingers} 540 -150 0 0 0.22 0.22 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MHR
-L=0.15
-W=72
-nf=4
-mult=1
-ad=10.44
-pd=73.16
-as=15.66
-ps=109.74
-nrd=0.006 nrs=0.006
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 620 -370 0 1 {name=l33 lab=vdd_rep}
-C {lab_pin.sym} 580 -400 0 0 {name=l34 lab=enb}
-C {lab_pin.sym} 620 -430 0 1 {name=l35 lab=VDDA}
-C {lab_pin.sym} 620 -400 0 1 {name=l36 lab=VDDA}
-T {header/28 (72 um), copies its drop} 540 -350 0 0 0.22 0.22 {layer=4}
+T {8 x M1, 370 uA into the driver} 540 50 0 0 0.22 0.22 {layer=4}
 T {Start-up} 1200 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MS1
 L=0.5
@@ -215,11 +178,11 @@ nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1720 -170 0 1 {name=l49 lab=VBN}
+C {lab_pin.sym} 1720 -170 0 1 {name=l49 lab=vbn}
 C {lab_pin.sym} 1680 -200 0 0 {name=l50 lab=sense}
 C {lab_pin.sym} 1720 -230 0 1 {name=l51 lab=VDDA}
 C {lab_pin.sym} 1720 -200 0 1 {name=l52 lab=VDDA}
-T {kicks VBN while the core is off, off once sense rises} 1640 -150 0 0 0.22 0.22 {layer=4}
+T {kicks vbn while the core is off, off once sense rises} 1640 -150 0 0 0.22 0.22 {layer=4}
 T {Power-down} 1200 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 400 0 0 {name=MIP
 L=0.15
@@ -270,7 +233,7 @@ nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1470 370 0 1 {name=l61 lab=VBN}
+C {lab_pin.sym} 1470 370 0 1 {name=l61 lab=vbn}
 C {lab_pin.sym} 1430 400 0 0 {name=l62 lab=enb}
 C {lab_pin.sym} 1470 430 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 1470 400 0 1 {name=l64 lab=VSS}
@@ -293,21 +256,3 @@ C {lab_pin.sym} 1680 400 0 0 {name=l66 lab=EN}
 C {lab_pin.sym} 1720 370 0 1 {name=l67 lab=VDDA}
 C {lab_pin.sym} 1720 400 0 1 {name=l68 lab=VDDA}
 T {parks vbpc at VDDA} 1640 450 0 0 0.22 0.22 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 400 0 0 {name=MPD3
-L=0.15
-W=1
-nf=1
-mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 1970 430 0 1 {name=l69 lab=VBP}
-C {lab_pin.sym} 1930 400 0 0 {name=l70 lab=EN}
-C {lab_pin.sym} 1970 370 0 1 {name=l71 lab=VDDA}
-C {lab_pin.sym} 1970 400 0 1 {name=l72 lab=VDDA}
-T {parks VBP at VDDA} 1890 450 0 0 0.22 0.22 {layer=4}

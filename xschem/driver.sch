@@ -6,8 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=IN}
 C {opin.sym} -400 40 0 0 {name=p2 lab=OUT}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=VBN}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=VBP}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=IBIAS}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=EN}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
@@ -62,7 +61,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
-C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=VBP}
+C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=IBIAS}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
 T {70 um, 1.06 times the 66 um design that carried 1.0 mA; its current through RF holds the drain below the NMOS gate, for PMOS headroom at 1.62 V. More shift costs NMOS headroom at ff with high passives} 140 -400 0 0 0.22 0.22 {layer=4}
@@ -82,7 +81,7 @@ L=0.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 500 -330 0 0 {name=l23 lab=VBP}
+C {lab_pin.sym} 500 -330 0 0 {name=l23 lab=IBIAS}
 C {lab_pin.sym} 500 -270 0 0 {name=l24 lab=pgate}
 C {lab_pin.sym} 480 -300 0 0 {name=l25 lab=VSS}
 T {1.8 kohm, with CP a 50 MHz corner, fast enough for wake-up} 440 -250 0 0 0.22 0.22 {layer=4}
@@ -111,7 +110,7 @@ T {one piece, 1.8 pF against 0.6 pF of PMOS Cgs. Two pieces slowed bias start-up
 T {PMOS gate coupling} 800 -390 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CVB1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -130 0 0 {name=l32 lab=VDDA}
-C {lab_pin.sym} 800 -70 0 0 {name=l33 lab=VBP}
+C {lab_pin.sym} 800 -70 0 0 {name=l33 lab=IBIAS}
 T {AC ground for RPB, worth 0.16 dB of gain} 740 -50 0 0 0.22 0.22 {layer=4}
 T {Coupling caps in 30 x 30 um pieces (largest MIM the kit generates), bottom plate (c1) on the port side} 0 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -344,4 +343,59 @@ device="wire estimate"}
 C {lab_pin.sym} 2160 170 0 0 {name=l126 lab=OUT}
 C {lab_pin.sym} 2160 230 0 0 {name=l127 lab=VSS}
 T {Estimates until drawn: MIM bottom plate and routing on IN and OUT, routing elsewhere} 1600 280 0 0 0.25 0.25 {layer=4}
-T {VBN is not used inside the driver} -400 300 0 0 0.25 0.25 {layer=4}
+
+T {Replica of MP and its header} 1200 660 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=M6
+L=0.15
+W=25
+nf=5
+mult=1
+ad=4.35
+pd=31.74
+as=4.35
+ps=31.74
+nrd=0.0145 nrs=0.0145
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1320 930 0 1 {name=lb29 lab=IBIAS}
+C {lab_pin.sym} 1280 900 0 0 {name=lb30 lab=IBIAS}
+C {lab_pin.sym} 1320 870 0 1 {name=lb31 lab=vdd_rep}
+C {lab_pin.sym} 1320 900 0 1 {name=lb32 lab=VDDA}
+T {MP/28, five of its 5 um fingers} 1240 950 0 0 0.22 0.22 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MHR
+L=0.15
+W=72
+nf=4
+mult=1
+ad=10.44
+pd=73.16
+as=15.66
+ps=109.74
+nrd=0.006 nrs=0.006
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1320 730 0 1 {name=lb33 lab=vdd_rep}
+C {lab_pin.sym} 1280 700 0 0 {name=lb34 lab=en_b}
+C {lab_pin.sym} 1320 670 0 1 {name=lb35 lab=VDDA}
+C {lab_pin.sym} 1320 700 0 1 {name=lb36 lab=VDDA}
+T {header/28 (72 um), copies its drop} 1240 750 0 0 0.22 0.22 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 900 0 0 {name=MPD3
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 1 {name=lb69 lab=IBIAS}
+C {lab_pin.sym} 1580 900 0 0 {name=lb70 lab=EN}
+C {lab_pin.sym} 1620 870 0 1 {name=lb71 lab=VDDA}
+C {lab_pin.sym} 1620 900 0 1 {name=lb72 lab=VDDA}
+T {parks IBIAS at VDDA in sleep} 1540 950 0 0 0.22 0.22 {layer=4}
