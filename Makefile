@@ -39,7 +39,8 @@ build/netlist/atten.spice: $(SECTIONS:%=build/xschem/%.spice) build/xschem/gated
 # attenuator layout, and its schematic as LVS sees it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice build/layout/atten_heads.spice
+layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice build/layout/atten_heads.spice \
+  build/layout/bias.gds build/netlist/bias.spice build/netlist/driver.spice
 
 build/layout/atten.gds: layout/atten.tcl
 	@mkdir -p build/layout
@@ -63,6 +64,15 @@ build/layout/atten_sim.spice: build/extracted/atten.spice scripts/extracted.tcl
 
 build/layout/atten_heads.spice: build/extracted/atten.spice scripts/extracted.tcl
 	tclsh scripts/extracted.tcl -nowells $@ build/extracted/atten.spice build/layout/atten.drawn build/netlist/atten.spice
+
+# bias layout (signoff/bias.toml); its LVS reads build/netlist/bias.spice as it is, since the
+# bias schematic holds no well diodes or wire estimates, and its bench loads it with the
+# driver's schematic
+build/layout/bias.gds: layout/bias.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl > build/layout/bias.log 2>&1 < /dev/null
+	@test -s $@ || { tail -5 build/layout/bias.log; echo "magic wrote no $@"; exit 1; }
 
 # sequencer: Yosys to sky130_fd_sc_hd, then the stock OpenROAD flow, whose checks the flow bench
 # reads and whose routed netlist and wire capacitance make the SPICE view that the benches
@@ -122,6 +132,7 @@ plots: views layout
 	tclsh plots/curves.tcl build/plots build/plots/tables
 	gnuplot -e "data='build/plots/tables'; out='doc/plots'" plots/curves.gp
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r plots/layout.py -rd gds=build/layout/atten.gds -rd png=doc/plots/layout.png
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r plots/layout.py -rd gds=build/layout/bias.gds -rd png=doc/plots/bias_layout.png
 
 measure-test:
 	tclsh tests/run_measure.tcl

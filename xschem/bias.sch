@@ -32,10 +32,10 @@ L=1
 W=16
 nf=4
 mult=1
-ad=2.32
-pd=17.16
-as=3.48
-ps=25.74
+ad=4.64
+pd=34.32
+as=4.64
+ps=34.32
 nrd=0.0181 nrs=0.0181
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -44,7 +44,7 @@ C {lab_pin.sym} 270 -30 0 1 {name=l10 lab=vbpc}
 C {lab_pin.sym} 230 0 0 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 270 30 0 1 {name=l12 lab=nsrc}
 C {lab_pin.sym} 270 0 0 1 {name=l13 lab=VSS}
-T {K = 4} 190 50 0 0 0.22 0.22 {layer=4}
+T {K = 4, fingers split about M1} 190 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 270 150 0 0 {name=RB
 W=1.41
 L=11
@@ -58,12 +58,12 @@ T {2.9 kohm, 45 uA a branch at tt} 210 200 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 250 -200 0 0 {name=M3
 L=0.5
 W=10
-nf=1
+nf=2
 mult=1
 ad=2.9
-pd=20.58
+pd=21.16
 as=2.9
-ps=20.58
+ps=21.16
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -76,12 +76,12 @@ T {L = 0.5 for matching, wide for low Vsg at ss_cold} 190 -150 0 0 0.22 0.22 {la
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M4
 L=0.5
 W=10
-nf=1
+nf=2
 mult=1
 ad=2.9
-pd=20.58
+pd=21.16
 as=2.9
-ps=20.58
+ps=21.16
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -90,17 +90,17 @@ C {lab_pin.sym} 20 -170 0 1 {name=l21 lab=vbn}
 C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 20 -230 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 20 -200 0 1 {name=l24 lab=VDDA}
-T {equal to M3} -60 -150 0 0 0.22 0.22 {layer=4}
+T {equal to M3, fingers M4 M3 M3 M4} -60 -150 0 0 0.22 0.22 {layer=4}
 T {Output current to the driver's replica} 600 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M5
 L=1
 W=32
 nf=8
 mult=1
-ad=4.64
-pd=34.32
-as=5.8
-ps=42.9
+ad=9.28
+pd=68.64
+as=9.28
+ps=68.64
 nrd=0.0091 nrs=0.0091
 sa=0 sb=0 sd=0
 model=nfet_01v8

@@ -101,6 +101,17 @@ rails and shunt grounds from the drawn metal and via cuts.
 
 ![Attenuator layout, drawn by layout/atten.tcl; picture by plots/layout.py (KLayout) from build/layout/atten.gds](doc/plots/layout.png)
 
+### Drawn bias
+
+layout/bias.tcl draws the bias from the kit's device generators, 32.8 by 25.1 um. The
+constant-gm pair and the output copy M5 share one centroid in a row of equal fingers with a
+dummy at each end, M3 and M4 are interleaved, and RB is the middle stripe of three.
+signoff/bias.toml judges the drawn bias alone on its capacitance extraction, with the
+driver's schematic as its load (doc/notes/bias-layout.md). The whole macro still simulates
+the bias schematic.
+
+![Bias layout, drawn by layout/bias.tcl; picture by plots/layout.py (KLayout) from build/layout/bias.gds](doc/plots/bias_layout.png)
+
 scripts/extracted.tcl adds to signoff's capacitance extraction what Magic leaves out: the
 contact heads of each pad stripe (rcp1 over the counted contacts), each switch's pw2dn and
 ps2dn well diodes with their drawn areas (the kit's cards, read from PDK_ROOT, with their
@@ -140,7 +151,7 @@ means that everything that failed stands in `signoff/pending`.
 
 ```
 make          # netlists, synthesis, the sequencer's flow and the datasheet benches at typical, with a results table
-make layout   # the attenuator drawn in Magic, its LVS netlist and its two simulated netlists
+make layout   # the attenuator and the bias drawn in Magic, the attenuator's LVS netlist and its two simulated netlists
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
 make plots    # the datasheet's plots from tt and corner runs (outside CI; gnuplot and KLayout)
 make test     # measurement tests, then signoff run on each configuration in signoff/
@@ -153,7 +164,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: atten_1db to atten_8db, gatedrv, driver, bias |
-| layout/ | atten.tcl, the Magic script that draws the attenuator with its gate drivers |
+| layout/ | atten.tcl and bias.tcl, the Magic scripts that draw the attenuator with its gate drivers and the bias |
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
 | flow/ | the sequencer's configuration, constraints and hook for the stock OpenROAD flow |
@@ -163,6 +174,6 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | plots/ | the datasheet's plot decks and scripts (`make plots`) |
 | measure/ | raw-file reader, envelope, compression, loop gain, edge and two-port measurements, the logic bench's and the flow's report readers |
 | tests/ | tcltest tests of measure/, with their ngspice decks in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | ovastep.toml (the whole macro), atten.toml (the drawn attenuator), the locked limits and the pending list |
+| signoff/ | ovastep.toml (the whole macro), atten.toml (the drawn attenuator), bias.toml (the drawn bias), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
 | doc/ | design review table and design notes |
