@@ -12,7 +12,7 @@ C {iopin.sym} -400 200 0 0 {name=p6 lab=VDDA}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
 T {Complementary shunt-feedback stage} 0 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN
-L=0.15
+L=0.18
 W=240
 nf=48
 mult=1
@@ -28,9 +28,9 @@ C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=drain}
 C {lab_pin.sym} 180 0 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 220 30 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
-T {240 um in 5 um fingers. Its lower Vgs and Vdsat give both devices margin at ff, 1.62 V, 85 C} 140 50 0 0 0.22 0.22 {layer=4}
+T {240 um in 5 um fingers. L = 0.18 halves the output conductance of L = 0.15, for a better 50 ohm source at ff_hot} 140 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
-L=0.15
+L=0.18
 W=700
 nf=140
 mult=1
@@ -46,17 +46,17 @@ C {lab_pin.sym} 220 -170 0 1 {name=l12 lab=drain}
 C {lab_pin.sym} 180 -200 0 0 {name=l13 lab=pgate}
 C {lab_pin.sym} 220 -230 0 1 {name=l14 lab=vdd_sw}
 C {lab_pin.sym} 220 -200 0 1 {name=l15 lab=VDDA}
-T {mirror of M6 (x28), sets the stage current, 700 um for a low Vdsat at ff, 1.62 V, 85 C} 140 -150 0 0 0.22 0.22 {layer=4}
+T {mirror of M6 (x28), sets the stage current, 700 um for a low Vdsat at ss_hot, L as MN} 140 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=MLS
 L=0.15
-W=70
-nf=12
+W=36
+nf=6
 mult=1
-ad=10.15
-pd=73.48
-as=11.8417
-ps=85.7267
-nrd=0.0044 nrs=0.0044
+ad=5.22
+pd=37.74
+as=6.96
+ps=50.32
+nrd=0.0081 nrs=0.0081
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -64,17 +64,17 @@ C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
 C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=IBIAS}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
-T {70 um, 1.06 times the 66 um design that carried 1.0 mA; its current through RF holds the drain below the NMOS gate, for PMOS headroom at 1.62 V. More shift costs NMOS headroom at ff with high passives} 140 -400 0 0 0.22 0.22 {layer=4}
+T {36 um, about 0.5 mA through RF holds the drain near 0.1 V below the NMOS gate, for PMOS headroom at ss_hot. More shift costs NMOS headroom at ff_hot} 140 -400 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RF
 W=5.73
-L=1
+L=1.6
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 500 -130 0 0 {name=l20 lab=gate}
 C {lab_pin.sym} 500 -70 0 0 {name=l21 lab=drain}
 C {lab_pin.sym} 480 -100 0 0 {name=l22 lab=VSS}
-T {130 ohm for a 50 ohm input, res_high_po like RB so gm Rf holds over the res corners} 440 -50 0 0 0.22 0.22 {layer=4}
+T {about 190 ohm: Zout = ro || (Rf + 50)/(1 + gm 50) near 50 ohm while S11 holds at 2.5 GHz; res_high_po like RB so gm Rf holds over the res corners} 440 -50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=RPB
 W=0.35
 L=0.8
@@ -197,7 +197,19 @@ C {lab_pin.sym} 1560 430 0 0 {name=l87 lab=IN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 600 0 0 {name=COUT14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 570 0 0 {name=l88 lab=drain}
 C {lab_pin.sym} 1560 630 0 0 {name=l89 lab=OUT}
-T {14 x 1.82 pF each side, 25.5 pF at nominal and 22.5 pF at cap low} 0 470 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 600 0 0 {name=COUT15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 570 0 0 {name=lc15a lab=drain}
+C {lab_pin.sym} 1680 630 0 0 {name=lc15b lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=COUT16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 0 {name=lc16a lab=drain}
+C {lab_pin.sym} 1800 630 0 0 {name=lc16b lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 600 0 0 {name=COUT17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1920 570 0 0 {name=lc17a lab=drain}
+C {lab_pin.sym} 1920 630 0 0 {name=lc17b lab=OUT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 600 0 0 {name=COUT18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2040 570 0 0 {name=lc18a lab=drain}
+C {lab_pin.sym} 2040 630 0 0 {name=lc18b lab=OUT}
+T {1.82 pF pieces: 14 at the input (25.5 pF, 22.5 at cap low), 18 at the output, whose reactance sets S22 at 0.4 GHz} 0 470 0 0 0.25 0.25 {layer=4}
 T {Supply header and decoupling} 1200 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MH1
 L=0.15
@@ -346,7 +358,7 @@ T {Estimates until drawn: MIM bottom plate and routing on IN and OUT, routing el
 
 T {Replica of MP and its header} 1200 660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=M6
-L=0.15
+L=0.18
 W=25
 nf=5
 mult=1
@@ -362,7 +374,7 @@ C {lab_pin.sym} 1320 930 0 1 {name=lb29 lab=IBIAS}
 C {lab_pin.sym} 1280 900 0 0 {name=lb30 lab=IBIAS}
 C {lab_pin.sym} 1320 870 0 1 {name=lb31 lab=vdd_rep}
 C {lab_pin.sym} 1320 900 0 1 {name=lb32 lab=VDDA}
-T {MP/28, five of its 5 um fingers} 1240 950 0 0 0.22 0.22 {layer=4}
+T {MP/28, five of its 5 um fingers, same L} 1240 950 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 700 0 0 {name=MHR
 L=0.15
 W=72
