@@ -13,13 +13,13 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
 T {Complementary shunt-feedback stage} 0 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN
 L=0.18
-W=240
+W=264
 nf=48
 mult=1
-ad=34.8
-pd=253.92
-as=36.25
-ps=264.5
+ad=38.28
+pd=277.92
+as=39.875
+ps=289.5
 nrd=0.0013 nrs=0.0013
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -28,9 +28,9 @@ C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=drain}
 C {lab_pin.sym} 180 0 0 0 {name=l9 lab=gate}
 C {lab_pin.sym} 220 30 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l11 lab=VSS}
-T {240 um in 5 um fingers. L = 0.18 halves the output conductance of L = 0.15, for a better 50 ohm source at ff_hot} 140 50 0 0 0.22 0.22 {layer=4}
+T {264 um in 5.5 um fingers, L = 0.18 for a lower output conductance at ff_hot. Its Vgs sets the drain, and the width trades NMOS headroom at ff with high passives against PMOS headroom at ff, 1.62 V, 85 C} 140 50 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP
-L=0.18
+L=0.17
 W=700
 nf=140
 mult=1
@@ -46,17 +46,17 @@ C {lab_pin.sym} 220 -170 0 1 {name=l12 lab=drain}
 C {lab_pin.sym} 180 -200 0 0 {name=l13 lab=pgate}
 C {lab_pin.sym} 220 -230 0 1 {name=l14 lab=vdd_sw}
 C {lab_pin.sym} 220 -200 0 1 {name=l15 lab=VDDA}
-T {mirror of M6 (x28), sets the stage current, 700 um for a low Vdsat at ss_hot, L as MN} 140 -150 0 0 0.22 0.22 {layer=4}
+T {mirror of M6 (x28), sets the stage current; 700 um for a low Vdsat at ss_hot, L = 0.17 between the output conductance (S22 at ff_hot) and Vdsat (headroom at ff, 1.62 V, 85 C)} 140 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=MLS
-L=0.15
-W=36
+L=0.18
+W=90
 nf=6
 mult=1
-ad=5.22
-pd=37.74
-as=6.96
-ps=50.32
-nrd=0.0081 nrs=0.0081
+ad=13.05
+pd=91.74
+as=17.4
+ps=122.32
+nrd=0.0032 nrs=0.0032
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
 C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=IBIAS}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
-T {36 um, about 0.5 mA through RF holds the drain near 0.1 V below the NMOS gate, for PMOS headroom at ss_hot. More shift costs NMOS headroom at ff_hot} 140 -400 0 0 0.22 0.22 {layer=4}
+T {90 um, about 1 mA through RF holds the drain some 0.19 V below the NMOS gate, for PMOS headroom at 1.62 V. L = 0.18 against the replica L = 0.17 makes the current fall as RF rises over the res corners, so the shift holds} 140 -400 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RF
 W=5.73
 L=1.6
@@ -358,7 +358,7 @@ T {Estimates until drawn: MIM bottom plate and routing on IN and OUT, routing el
 
 T {Replica of MP and its header} 1200 660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=M6
-L=0.18
+L=0.17
 W=25
 nf=5
 mult=1
