@@ -28,6 +28,7 @@ set vhigh = "$&vh"
 
 set att_err = 0
 set s11_worst = -200
+set s22_worst = -200
 set loss0 = 0
 set refplot = none
 
@@ -63,6 +64,10 @@ foreach b0 0 1
   if s11 > $s11_worst
     set s11_worst = "$&s11"
   end
+  let s22 = vecmax(db(S_2_2))
+  if s22 > $s22_worst
+    set s22_worst = "$&s22"
+  end
 end
 end
 end
@@ -71,5 +76,6 @@ end
 echo "att_err_db = $att_err"
 echo "loss0_db = $loss0"
 echo "s11_db = $s11_worst"
+echo "s22_db = $s22_worst"
 .endc
 .end

@@ -5,14 +5,14 @@
 # lengths, shunt pad (stripe w, l, stripes), shunt MIM side, shunt switch (nf w), its R_g R_b
 # R_dn lengths. Every pad stripe has its own two heads, as the schematic's r assumes.
 set sections {
-    atten_8db {rs {4.10 33.94 8} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {1.67 12.77 5} cp 7.77 mp {12 10} mp_res {29.18 24.16 59.34}}
-    atten_2db {rs {4.10 8.23 10} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {0.65 9.02 3} cp 5.58 mp {4 10} mp_res {74.41 44.26 74.41}}
-    atten_1db {rs {4.10 4.44 14} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {0.65 10.46 2} cp 5.33 mp {4 6} mp_res {109.59 89.49 99.54}}
-    atten_4db {rs {4.10 15.04 8} ms {52 10} ms_res {7.07 5.06 24.16}
-               rp {0.99 11.81 4} cp 6.0 mp {7 10} mp_res {44.26 39.24 69.39}}
+    atten_8db {rs {4.10 11.30 3} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {1.67 9.71 4} cp 8.25 mp {10 10} mp_res {29.18 24.16 59.34}}
+    atten_2db {rs {4.10 3.29 5} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {0.65 5.26 2} cp 4.68 mp {4 10} mp_res {74.41 44.26 74.41}}
+    atten_1db {rs {7.30 1.80 5} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {0.65 7.81 2} cp 3.55 mp {2 6} mp_res {109.59 89.49 99.54}}
+    atten_4db {rs {4.10 6.38 4} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {0.99 7.67 3} cp 2.61 mp {7 10} mp_res {44.26 39.24 69.39}}
 }
 # gate driver stages in chain order: name, pfet w, nfet w
 set stages {IN {0.84 0.42} BUF {2 1} GB {6 3} MID {2 1} G {6 3}}

@@ -5,6 +5,9 @@
 # Two things Magic leaves out are added from the drawn figures:
 # - each res_generic_po stripe's contact heads, rcp1 over each head's contact count, as the
 #   card's own r parameter (the card is the body alone).
+# - each stripe's body over the substrate, half at each end, with the poly area and perimeter
+#   capacitance of Magic's own tech file. The tech leaves resistor bodies out of its parasitics
+#   on purpose, and neither the card nor the extraction has them otherwise.
 # - unless -nowells, each switch's well junctions as the kit's pw2dn and ps2dn diodes with the
 #   drawn areas and perimeters. They replace Magic's plate capacitance between the body, the
 #   deep n-well and the substrate, which would count the same junctions twice. The cards are
@@ -63,6 +66,19 @@ proc diode_card {kind} {
     set card [string map [list $kit ovastep_$kind diodeint d_$kind] [join $kept \n]]
     return "* the kit's $kit from $path, its rs line left out\n$card"
 }
+
+# poly over the substrate, aF/um2 and aF/um, from the nominal extraction style of Magic's tech
+proc poly_capacitance {} {
+    if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set, so Magic's tech file cannot be read" }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech]
+    set text [slurp $path]
+    if {![regexp {(?n)^\s*defaultareacap\s+\*poly\s+active\s+([\d.]+)\s*$} $text -> area]
+        || ![regexp {(?n)^\s*defaultperimeter\s+\*poly\s+active\s+([\d.]+)\s*$} $text -> perimeter]} {
+        fail "no poly area or perimeter capacitance in $path"
+    }
+    return [list $area $perimeter]
+}
+lassign [poly_capacitance] poly_area poly_perimeter
 
 set wells_too 1
 if {[lindex $argv 0] eq "-nowells"} {
@@ -323,6 +339,9 @@ proc rewire {words} {
 
 set out {}
 set dropped_c 0.0
+set bodies {}
+set body_count 0
+set body_c 0.0
 foreach line $lines {
     set words [split [string trim $line]]
     set first [lindex $words 0]
@@ -364,12 +383,29 @@ foreach line $lines {
             set extra [format "+%.4f" [expr {$stripes * [dict get $arm_ground $inst [string index $which 2]]}]]
         }
         lappend out "$line r=\{rcp1/$n1+rcp1/$n2$extra\}"
+
+        # the body's area and its two long edges, half at each end
+        set size {}
+        foreach name {w l} {
+            set word [lsearch -inline -glob [string tolower $words] $name=*]
+            set value [string range $word 2 end]
+            if {![string is double -strict $value] || $value <= 0} { fail "stripe [lindex $words 0] has no $name" }
+            dict set size $name $value
+        }
+        set length [dict get $size l]
+        set half [expr {([dict get $size w] * $length * $poly_area + 2.0 * $length * $poly_perimeter) * 0.5e-18}]
+        set pins [lrange [split $line] 1 2]
+        foreach pin $pins { lappend bodies "CPOLY[incr body_count] $pin VSS [format %.5g $half]" }
+        set body_c [expr {$body_c + 2.0 * $half}]
         continue
     }
 
-    if {$wells_too && [regexp -nocase {^\.ends} $first]} {
-        lappend out "* well junctions from the drawn figures" {*}$added
-        lappend out "* rail and shunt-ground resistance from the drawn figures" {*}$wire_lines
+    if {[regexp -nocase {^\.ends} $first]} {
+        lappend out "* pad bodies over the substrate" {*}$bodies
+        if {$wells_too} {
+            lappend out "* well junctions from the drawn figures" {*}$added
+            lappend out "* rail and shunt-ground resistance from the drawn figures" {*}$wire_lines
+        }
     }
     lappend out $line
 }
@@ -460,9 +496,11 @@ set handle [open $target w]
 if {$wells_too} {
     puts $handle "* atten, extracted, with the well diodes and pad heads added by scripts/extracted.tcl"
     puts $handle "* [llength $wells] switches, 12 pads, [format %.1f [expr {$dropped_c * 1e15}]] fF of well plates replaced by diodes"
+    puts $handle "* [format %.1f [expr {$body_c * 1e15}]] fF of pad bodies over the substrate"
     puts $handle "* [llength $wire_lines] wire resistors on the RF rails and shunt grounds, $moved device lines moved onto them"
 } else {
     puts $handle "* atten, extracted, with the pad heads added by scripts/extracted.tcl; the wells are Magic's plates"
+    puts $handle "* [format %.1f [expr {$body_c * 1e15}]] fF of pad bodies over the substrate"
     puts $handle "* each shunt pad stripe's r also holds its arm's ground resistance to VSS, stripes times it:"
     dict for {inst arms} $arm_ground {
         puts $handle "*   $inst: in arm [format %.3f [dict get $arms I]] ohm, out arm [format %.3f [dict get $arms O]] ohm"

@@ -1,4 +1,4 @@
-# scripts/extracted.tcl: well diodes, pad heads and wiring resistance added to the attenuator's extraction
+# scripts/extracted.tcl: well diodes, pad heads and bodies, and wiring resistance added to the attenuator's extraction
 
 package require tcltest 2.5
 namespace import ::tcltest::test
@@ -180,6 +180,22 @@ test extracted-1.11 {two stripes in one arm carry twice its ground resistance ea
     list $code [lines_matching $text {^X21 .* r=\{rcp1/5\+rcp1/7\+3.4000\}$}] [lines_matching $text {^X21b .* r=\{rcp1/6\+rcp1/6\+3.4000\}$}]
 } -result {0 1 1}
 
+test extracted-1.12 {every pad stripe's body goes to VSS, half at each end, in both netlists} -body {
+    lassign [run_extracted $case_netlist $case_drawn $case_top] code text
+    lassign [run_extracted $case_netlist $case_drawn $case_top -nowells] code_nowells text_nowells
+    list $code [lines_matching $text {^CPOLY\d+ }] \
+        [lines_matching $text {^CPOLY\d+ w_xs1_so VSS 1.1531e-15$}] [lines_matching $text {^CPOLY\d+ w_xs1_si VSS 1.1531e-15$}] \
+        [lines_matching $text {^CPOLY\d+ xs4_ao__a_3t91 VSS 1.2379e-15$}] \
+        $code_nowells [lines_matching $text_nowells {^CPOLY\d+ }] [lines_matching $text_nowells {^CPOLY\d+ N3 VSS 1.1531e-15$}]
+} -result {0 24 1 1 1 0 24 2}
+
+test extracted-2.10 {a stripe without a readable length stops the run} -body {
+    set netlist [edited $case_netlist nolength.spice "X66 N3 N2 sky130_fd_pr__res_generic_po w=4 l=4.31" \
+                     "X66 N3 N2 sky130_fd_pr__res_generic_po w=4 l=four"]
+    lassign [run_extracted $netlist $case_drawn $case_top] code text stderr
+    list $code [string match "*stripe X66 has no l*" $stderr]
+} -result {1 1}
+
 test extracted-2.9 {a drawn list without one wire stops the run} -body {
     set drawn [edited $case_drawn nowire.drawn "wire XS2:gO XS2:strapO 2.0 {arm O}" "# wire XS2:gO XS2:strapO 2.0 {arm O}"]
     lassign [run_extracted $case_netlist $drawn $case_top] code text stderr
@@ -214,12 +230,27 @@ test extracted-3.1 {the kit's well-diode cards follow the cell, each without its
 test extracted-3.2 {without the kit's diode file the run stops} -body {
     set saved $::env(PDK_ROOT)
     set ::env(PDK_ROOT) [scratch_path empty_pdk_root]
-    file mkdir $::env(PDK_ROOT)
+    set tech [file join $::env(PDK_ROOT) sky130A libs.tech magic]
+    file mkdir $tech
+    set channel [open [file join $tech sky130A.tech] w]
+    puts $channel " defaultareacap     *poly active 106.13\n defaultperimeter   *poly active 55.27"
+    close $channel
     set result [run_extracted $case_netlist $case_drawn $case_top]
     set ::env(PDK_ROOT) $saved
     lassign $result code text stderr
     list $code [string match "*cannot read*models_diodes.spice*" $stderr]
 } -result {1 1}
+
+test extracted-3.4 {without Magic's tech file the run stops, with or without the wells} -body {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) [scratch_path no_tech_root]
+    file mkdir $::env(PDK_ROOT)
+    set with [run_extracted $case_netlist $case_drawn $case_top]
+    set without [run_extracted $case_netlist $case_drawn $case_top -nowells]
+    set ::env(PDK_ROOT) $saved
+    list [lindex $with 0] [string match "*cannot read*sky130A.tech*" [lindex $with 2]] \
+        [lindex $without 0] [string match "*cannot read*sky130A.tech*" [lindex $without 2]]
+} -result {1 1 1 1}
 
 test extracted-3.3 {the netlist without wells carries no diode cards} -body {
     lassign [run_extracted $case_netlist $case_drawn $case_top -nowells] code text
