@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -280 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=gS}
 C {lab_pin.sym} 20 -220 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 20 -250 0 0 {name=l12 lab=bS}
-T {bypass, Ron 2.02 ohm at tt; 440 um, narrower for less well and plate capacitance on the RF path} 60 -270 0 0 0.25 0.25 {}
+T {bypass, Ron about 2.0 ohm at tt by width; 440 um, narrower for less well and plate capacitance on the RF path} 60 -270 0 0 0.25 0.25 {}
 T {R_g C_g 5.3 ns, R_b C_b 3.5 ns, well 4.1 ns} 380 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RGS W=0.35 L=7.07 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -280 0 0 {name=l13 lab=GB}
@@ -52,10 +52,10 @@ C {lab_pin.sym} 900 -220 0 0 {name=l27 lab=VSS}
 T {shunt arm at IN} -100 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RPI[1:0] W=0.65 L=7.81 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/1+rcp1/1\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
-T {2 stripes 0.65 x 7.81 um, one contact a head: body 316.87 + heads 145.28 ohm; heads 30% of the pad; the arm is half stack Ron} 60 -2 0 0 0.25 0.25 {}
+T {2 stripes 0.65 x 7.81 um, one contact a head: body 316.87 + heads 145.28 ohm; heads 31% of the pad; the narrow stack adds about a quarter to the arm} 60 -2 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l28 lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l29 lab=AI}
-T {Rp 462.2 ohm, stack Ron 149.4 ohm taken out} 60 -20 0 0 0.25 0.25 {}
+T {Rp 462.2 ohm, stack Ron taken out (about 149 ohm by width)} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CPI model=cap_mim_m3_1 W=3.55 L=3.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} -500 30 0 0 {name=l31 lab=AI}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l32 lab=AI}
 C {lab_pin.sym} -20 150 0 0 {name=l33 lab=gI1}
 C {lab_pin.sym} 20 180 0 0 {name=l34 lab=MI1}
 C {lab_pin.sym} 20 150 0 0 {name=l35 lab=bI1}
-T {stack of 2 for swing, 149 ohm together; half the width, since Rp is large} 60 130 0 0 0.25 0.25 {}
+T {stack of 2 for swing, about 149 ohm together; half the width, since Rp is large} 60 130 0 0 0.25 0.25 {}
 T {R_g C_g 2.5 ns, R_b C_b 2.6 ns, well 4.8 ns} 380 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=RGI1 W=0.35 L=109.59 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 120 0 0 {name=l36 lab=G}
@@ -121,10 +121,10 @@ C {lab_pin.sym} 900 330 0 0 {name=l69 lab=VSS}
 T {shunt arm at OUT} -100 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=RPO[1:0] W=0.65 L=7.81 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/1+rcp1/1\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
-T {2 stripes 0.65 x 7.81 um, one contact a head: body 316.87 + heads 145.28 ohm; heads 30% of the pad; the arm is half stack Ron} 60 498 0 0 0.25 0.25 {}
+T {2 stripes 0.65 x 7.81 um, one contact a head: body 316.87 + heads 145.28 ohm; heads 31% of the pad; the narrow stack adds about a quarter to the arm} 60 498 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 470 0 0 {name=l70 lab=OUT}
 C {lab_pin.sym} 0 530 0 0 {name=l71 lab=AO}
-T {Rp 462.2 ohm, stack Ron 149.4 ohm taken out} 60 480 0 0 0.25 0.25 {}
+T {Rp 462.2 ohm, stack Ron taken out (about 149 ohm by width)} 60 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CPO model=cap_mim_m3_1 W=3.55 L=3.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 470 0 0 {name=l72 lab=OUT}
 C {lab_pin.sym} -500 530 0 0 {name=l73 lab=AO}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 20 620 0 0 {name=l74 lab=AO}
 C {lab_pin.sym} -20 650 0 0 {name=l75 lab=gO1}
 C {lab_pin.sym} 20 680 0 0 {name=l76 lab=MO1}
 C {lab_pin.sym} 20 650 0 0 {name=l77 lab=bO1}
-T {stack of 2 for swing, 149 ohm together; half the width, since Rp is large} 60 630 0 0 0.25 0.25 {}
+T {stack of 2 for swing, about 149 ohm together; half the width, since Rp is large} 60 630 0 0 0.25 0.25 {}
 T {R_g C_g 2.5 ns, R_b C_b 2.6 ns, well 4.8 ns} 380 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 650 0 0 {name=RGO1 W=0.35 L=109.59 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 620 0 0 {name=l78 lab=G}

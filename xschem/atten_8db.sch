@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -280 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=gS}
 C {lab_pin.sym} 20 -220 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 20 -250 0 0 {name=l12 lab=bS}
-T {bypass, Ron 2.02 ohm at tt; 440 um, narrower for less well and plate capacitance on the RF path} 60 -270 0 0 0.25 0.25 {}
+T {bypass, Ron about 2.0 ohm at tt by width; 440 um, narrower for less well and plate capacitance on the RF path} 60 -270 0 0 0.25 0.25 {}
 T {R_g C_g 5.3 ns, R_b C_b 3.5 ns, well 4.1 ns} 380 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RGS W=0.35 L=7.07 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -280 0 0 {name=l13 lab=GB}
@@ -55,7 +55,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
 T {4 stripes 1.67 x 9.71 um, 4 contacts a head: body 72.49 + heads 18.16 ohm; heads a fifth of the pad, so the arm follows Rs at the res corners} 60 -2 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l28 lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l29 lab=AI}
-T {Rp 90.7 ohm, stack Ron 17.8 ohm taken out} 60 -20 0 0 0.25 0.25 {}
+T {Rp 90.7 ohm, stack Ron taken out (about 17.8 ohm by width)} 60 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CPI model=cap_mim_m3_1 W=8.25 L=8.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} -500 30 0 0 {name=l31 lab=AI}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 20 120 0 0 {name=l32 lab=AI}
 C {lab_pin.sym} -20 150 0 0 {name=l33 lab=gI1}
 C {lab_pin.sym} 20 180 0 0 {name=l34 lab=MI1}
 C {lab_pin.sym} 20 150 0 0 {name=l35 lab=bI1}
-T {stack of 2 for swing, 18 ohm together; narrower for less capacitance in the reference state} 60 130 0 0 0.25 0.25 {}
+T {stack of 2 for swing, about 18 ohm together; narrower for less capacitance in the reference state} 60 130 0 0 0.25 0.25 {}
 T {R_g C_g 4.6 ns, R_b C_b 3.7 ns, well 4.8 ns} 380 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 150 0 0 {name=RGI1 W=0.35 L=29.18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 120 0 0 {name=l36 lab=G}
@@ -124,7 +124,7 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
 T {4 stripes 1.67 x 9.71 um, 4 contacts a head: body 72.49 + heads 18.16 ohm; heads a fifth of the pad, so the arm follows Rs at the res corners} 60 498 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 470 0 0 {name=l70 lab=OUT}
 C {lab_pin.sym} 0 530 0 0 {name=l71 lab=AO}
-T {Rp 90.7 ohm, stack Ron 17.8 ohm taken out} 60 480 0 0 0.25 0.25 {}
+T {Rp 90.7 ohm, stack Ron taken out (about 17.8 ohm by width)} 60 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CPO model=cap_mim_m3_1 W=8.25 L=8.25 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 470 0 0 {name=l72 lab=OUT}
 C {lab_pin.sym} -500 530 0 0 {name=l73 lab=AO}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 20 620 0 0 {name=l74 lab=AO}
 C {lab_pin.sym} -20 650 0 0 {name=l75 lab=gO1}
 C {lab_pin.sym} 20 680 0 0 {name=l76 lab=MO1}
 C {lab_pin.sym} 20 650 0 0 {name=l77 lab=bO1}
-T {stack of 2 for swing, 18 ohm together; narrower for less capacitance in the reference state} 60 630 0 0 0.25 0.25 {}
+T {stack of 2 for swing, about 18 ohm together; narrower for less capacitance in the reference state} 60 630 0 0 0.25 0.25 {}
 T {R_g C_g 4.6 ns, R_b C_b 3.7 ns, well 4.8 ns} 380 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 400 650 0 0 {name=RGO1 W=0.35 L=29.18 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 620 0 0 {name=l78 lab=G}

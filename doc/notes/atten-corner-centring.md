@@ -19,3 +19,6 @@ computed from the ideal pi pad with the stack Ron held. With `signoff sim` on th
 the worst state error then read 0.137 dB at tt, 0.22 at ss_hot, 0.40 at ss_cold and 0.35 at
 ff_hot, and the ten mismatch samples at tt 0.12 to 0.30 dB. A better driver output match
 would shrink the spread itself and is the next step if the corners tighten.
+
+The attenuator has since been centred in 50 ohm on its own, without this tilt; see
+atten-centring-50ohm.md.

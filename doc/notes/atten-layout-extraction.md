@@ -59,6 +59,9 @@ corners.
 
 ## What is simulated now
 
+Both netlists now also carry each pad stripe's body capacitance to the substrate, which
+Magic's tech leaves out (atten-centring-50ohm.md).
+
 The heads are accepted when they are written on each stripe's own card, as
 r={rcp1/N1+rcp1/N2}, in place of a separate resistor. scripts/extracted.tcl therefore writes
 two netlists from signoff's extraction. build/layout/atten_heads.spice (with -nowells) has the
