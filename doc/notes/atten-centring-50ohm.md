@@ -108,7 +108,7 @@ signoff's area figure, against 466.4 by 380.1 um (177,280 um2) before.
 ## The whole macro with the present driver
 
 `signoff sim signoff/ovastep.toml sparam --corner C --samples 0` after `make layout`, and
-`--samples 10` at ff_hot and ss_cold. Before is the layout at deb1720, with and without the
+`--samples 10` at tt, ss_cold and ff_hot. Before is the layout at deb1720, with and without the
 pad bodies (atten_netlist pointed at each netlist).
 
 | Figure, tt / ss_cold / ss_hot / ff_hot | Before | Before, with pad bodies | Now |
@@ -117,11 +117,12 @@ pad bodies (atten_netlist pointed at each netlist).
 | output_match, S22 (dB, at most -10) | -9.59 / -10.11 / -9.65 / -7.62 | -8.93 / -8.34 / -8.03 / -7.44 | -9.61 / -10.65 / -10.16 / -7.59 |
 | input_match, S11 (dB, at most -8) | -10.68 / -11.42 / -11.74 / -9.96 | -10.81 / -11.79 / -12.21 / -10.15 | -10.60 / -11.41 / -11.70 / -9.91 |
 | gain in state 0 (dB, at least 0) | 4.85 / 4.65 / 5.09 / 3.12 | 4.62 / 4.30 / 4.76 / 3.00 | 4.90 / 4.71 / 5.11 / 3.15 |
-| accuracy_mismatch, 10 samples (dB) | not run | not run | ss_cold 0.125 to 0.323, ff_hot 0.815 to 1.026 |
+| accuracy_mismatch, 10 samples (dB) | worst 0.202 at tt, 0.215 at ss_cold (README, run at f4c0d6b) | not run | tt 0.166 to 0.391, ss_cold 0.125 to 0.323, ff_hot 0.815 to 1.026 |
 
 With the present driver the accuracy row now misses at ff_hot (0.950 dB, and 0.815 to 1.026
 dB over the mismatch samples). The driver's output there is 15 to 16 ohm, and the attenuator
 no longer leans against it. The fix is the driver's output match, which is being reworked.
 S22 now meets output_match at ss_cold and ss_hot and still misses at tt and ff_hot, where the
-driver sets it. The compress, settle, model, stab and func benches were not rerun on the
-whole macro.
+driver sets it. op1db at ss_cold, where its margin is thinnest, reads -1.41 dBm (compress,
+`--samples 0`) against -1.552 dBm in the README's run at f4c0d6b. The settle, model, stab and
+func benches and compress at the other corners were not rerun on the whole macro.
