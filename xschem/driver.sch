@@ -64,7 +64,7 @@ C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
 C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=IBIAS}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
-T {90 um, about 1 mA through RF holds the drain some 0.19 V below the NMOS gate, for PMOS headroom at 1.62 V. L = 0.18 against the replica L = 0.17 makes the current fall as RF rises over the res corners, so the shift holds} 140 -400 0 0 0.22 0.22 {layer=4}
+T {90 um, about 1 mA through RF holds the drain 0.2 V below the NMOS gate, for PMOS headroom at 1.62 V. L = 0.18 against the replica L = 0.17 makes the current fall as RF rises over the res corners, so the shift holds} 140 -400 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RF
 W=5.73
 L=1.6
