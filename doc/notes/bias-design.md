@@ -1,7 +1,7 @@
 # Bias
 
-The bias is a constant-gm core (M1 to M4 with RB), a replica of the driver's PMOS branch
-(M5, M6, MHR), a start-up circuit (MS1 to MSU) and power-down switches. M1 is diode
+The bias is a constant-gm core (M1 to M4 with RB), an output sink M5, a start-up circuit
+(MS1 to MSU) and power-down switches. M1 is diode
 connected, M2 is four times wider with RB in its source, and the PMOS mirror M3, M4 forces
 equal branch currents, so gm of M1 is set by RB alone. At tt each branch carries 45 uA and
 RB is 2.9 kohm of res_high_po. The core NMOS devices use L = 1 um. With L = 0.15 um the
@@ -9,33 +9,37 @@ drain-induced barrier lowering differs between M1 and M2 by about as much as the
 gate-voltage difference that RB sets, and the core drifts far from constant gm at the
 corners.
 
-M5 copies M1 eight times and sinks 370 uA from the diode-connected M6, whose gate is VBP.
-M6 is two fingers of the driver's MP and MHR is three fingers of the driver's header, so MP
-sees the same gate drive and source drop as M6 and runs at 28 times its current. The driver
-current therefore follows the core, and gm Rf stays close to constant because RF and RB are
-both res_high_po.
+M5 copies M1 eight times and sinks about 340 uA at tt from the IBIAS port. The bias hands
+the driver this current, not a gate voltage: the diode-connected replica M6 and its header
+MHR sit in the driver leaf beside MP, which mirrors M6 28 times, so the mirror is drawn in
+one cell (doc/notes/driver-output-match.md has the driver's side). The driver current
+therefore follows the core, and gm Rf stays close to constant because RF and RB are both
+res_high_po. Until the replica moved into the driver, M6, MHR and the sleep pull-up on its
+gate (now MPD3 in the driver) were part of this block, and its port VBP carried M6's gate.
 
 ## Start-up and power-down
 
 When EN is high and the core is dead, vbpc sits at VDDA, MS1 is off, and the weak MS2 pulls
-`sense` low. MSU then pushes current into VBN until the core runs and MS1 pulls `sense` back
+`sense` low. MSU then pushes current into vbn until the core runs and MS1 pulls `sense` back
 up to within 0.1 V of VDDA, after which MSU carries under a nanoamp at tt.
 
-EN low parks the core at zero current (MPD1 holds VBN at VSS, MPD2 holds vbpc at VDDA),
-parks VBP at VDDA (MPD3), and turns MHR off. The same EN turns MS2 off and MS3 holds `sense`
-at VDDA, so MSU stays off and nothing fights a power-down switch in sleep.
+EN low parks the core at zero current (MPD1 holds vbn at VSS, MPD2 holds vbpc at VDDA), so
+M5 sinks nothing and the driver's MPD3 parks IBIAS at VDDA. The same EN turns MS2 off and
+MS3 holds `sense` at VDDA, so MSU stays off and nothing fights a power-down switch in sleep.
 
 | Port | Direction | Notes |
 |---|---|---|
 | EN | input | BIAS_EN, high is on |
-| VBN | output | core NMOS gate, 0 V in sleep |
-| VBP | output | replica PMOS gate for the driver, VDDA in sleep |
+| IBIAS | output | sinks the driver's replica current, about 340 uA at tt, none in sleep |
 | VDDA | supply | |
 | VSS | ground | |
 
-The netlist is `.subckt bias EN VBN VBP VDDA VSS`.
+The netlist is `.subckt bias EN IBIAS VDDA VSS`.
 
 ## Results
+
+The table below is for the block as it was with the replica inside it. The drawn block's
+figures, with the replica in the driver, are in bias-layout.md.
 
 Schematic figures from development ngspice decks, not kept in the repository, with the driver
 as load. EN comes from a sky130_fd_sc_hd__buf_2 on its own
