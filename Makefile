@@ -40,7 +40,7 @@ build/netlist/atten.spice: $(SECTIONS:%=build/xschem/%.spice) build/xschem/gated
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice build/layout/atten_heads.spice \
-  build/layout/bias.gds build/netlist/bias.spice build/netlist/driver.spice
+  build/layout/bias.gds build/netlist/bias.spice build/layout/driver.gds build/netlist/driver.spice
 
 build/layout/atten.gds: layout/atten.tcl
 	@mkdir -p build/layout
@@ -73,6 +73,14 @@ build/layout/bias.gds: layout/bias.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias.tcl > build/layout/bias.log 2>&1 < /dev/null
 	@test -s $@ || { tail -5 build/layout/bias.log; echo "magic wrote no $@"; exit 1; }
+
+# driver layout (signoff/driver.toml); the schematic holds no wire estimates now that the
+# extraction carries the wiring, so its LVS reads build/netlist/driver.spice as it is too
+build/layout/driver.gds: layout/driver.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl > build/layout/driver.log 2>&1 < /dev/null
+	@test -s $@ || { tail -5 build/layout/driver.log; echo "magic wrote no $@"; exit 1; }
 
 # sequencer: Yosys to sky130_fd_sc_hd, then the stock OpenROAD flow, whose checks the flow bench
 # reads and whose routed netlist and wire capacitance make the SPICE view that the benches
@@ -133,6 +141,7 @@ plots: views layout
 	gnuplot -e "data='build/plots/tables'; out='doc/plots'" plots/curves.gp
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r plots/layout.py -rd gds=build/layout/atten.gds -rd png=doc/plots/layout.png
 	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r plots/layout.py -rd gds=build/layout/bias.gds -rd png=doc/plots/bias_layout.png
+	QT_QPA_PLATFORM=offscreen klayout -z -nc -rx -r plots/layout.py -rd gds=build/layout/driver.gds -rd png=doc/plots/driver_layout.png
 
 measure-test:
 	tclsh tests/run_measure.tcl

@@ -112,7 +112,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CVB1 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 800 -130 0 0 {name=l32 lab=VDDA}
 C {lab_pin.sym} 800 -70 0 0 {name=l33 lab=IBIAS}
 T {AC ground for RPB, worth 0.16 dB of gain} 740 -50 0 0 0.22 0.22 {layer=4}
-T {Coupling caps in 30 x 30 um pieces (largest MIM the kit generates), bottom plate (c1) on the port side} 0 280 0 0 0.3 0.3 {}
+T {Coupling caps in 30 x 30 um pieces (largest MIM the kit generates), drawn stacked: each cap_mim_m3_2 over a cap_mim_m3_1, metal3 bottom and metal5 top plates on the port side} 0 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CIN1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l34 lab=gate}
 C {lab_pin.sym} 0 430 0 0 {name=l35 lab=IN}
@@ -155,61 +155,61 @@ C {lab_pin.sym} 720 430 0 0 {name=l59 lab=IN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=COUT7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l60 lab=drain}
 C {lab_pin.sym} 720 630 0 0 {name=l61 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 400 0 0 {name=CIN8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 840 370 0 0 {name=l62 lab=gate}
-C {lab_pin.sym} 840 430 0 0 {name=l63 lab=IN}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 840 400 0 0 {name=CIN8 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 840 370 0 0 {name=l62 lab=IN}
+C {lab_pin.sym} 840 430 0 0 {name=l63 lab=gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 600 0 0 {name=COUT8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 840 570 0 0 {name=l64 lab=drain}
 C {lab_pin.sym} 840 630 0 0 {name=l65 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 400 0 0 {name=CIN9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 370 0 0 {name=l66 lab=gate}
-C {lab_pin.sym} 960 430 0 0 {name=l67 lab=IN}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 960 400 0 0 {name=CIN9 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 960 370 0 0 {name=l66 lab=IN}
+C {lab_pin.sym} 960 430 0 0 {name=l67 lab=gate}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 600 0 0 {name=COUT9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 570 0 0 {name=l68 lab=drain}
 C {lab_pin.sym} 960 630 0 0 {name=l69 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 400 0 0 {name=CIN10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1080 370 0 0 {name=l70 lab=gate}
-C {lab_pin.sym} 1080 430 0 0 {name=l71 lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 600 0 0 {name=COUT10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1080 570 0 0 {name=l72 lab=drain}
-C {lab_pin.sym} 1080 630 0 0 {name=l73 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=CIN11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 370 0 0 {name=l74 lab=gate}
-C {lab_pin.sym} 1200 430 0 0 {name=l75 lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=COUT11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l76 lab=drain}
-C {lab_pin.sym} 1200 630 0 0 {name=l77 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 400 0 0 {name=CIN12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1320 370 0 0 {name=l78 lab=gate}
-C {lab_pin.sym} 1320 430 0 0 {name=l79 lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 600 0 0 {name=COUT12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 0 {name=l80 lab=drain}
-C {lab_pin.sym} 1320 630 0 0 {name=l81 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 400 0 0 {name=CIN13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 370 0 0 {name=l82 lab=gate}
-C {lab_pin.sym} 1440 430 0 0 {name=l83 lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 600 0 0 {name=COUT13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1440 570 0 0 {name=l84 lab=drain}
-C {lab_pin.sym} 1440 630 0 0 {name=l85 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 400 0 0 {name=CIN14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 370 0 0 {name=l86 lab=gate}
-C {lab_pin.sym} 1560 430 0 0 {name=l87 lab=IN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 600 0 0 {name=COUT14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1560 570 0 0 {name=l88 lab=drain}
-C {lab_pin.sym} 1560 630 0 0 {name=l89 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 600 0 0 {name=COUT15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1680 570 0 0 {name=lc15a lab=drain}
-C {lab_pin.sym} 1680 630 0 0 {name=lc15b lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 600 0 0 {name=COUT16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 570 0 0 {name=lc16a lab=drain}
-C {lab_pin.sym} 1800 630 0 0 {name=lc16b lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 600 0 0 {name=COUT17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1920 570 0 0 {name=lc17a lab=drain}
-C {lab_pin.sym} 1920 630 0 0 {name=lc17b lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2040 600 0 0 {name=COUT18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2040 570 0 0 {name=lc18a lab=drain}
-C {lab_pin.sym} 2040 630 0 0 {name=lc18b lab=OUT}
-T {1.82 pF pieces: 14 at the input (25.5 pF, 22.5 at cap low), 18 at the output, whose reactance sets S22 at 0.4 GHz} 0 470 0 0 0.25 0.25 {layer=4}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1080 400 0 0 {name=CIN10 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 370 0 0 {name=l70 lab=IN}
+C {lab_pin.sym} 1080 430 0 0 {name=l71 lab=gate}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1080 600 0 0 {name=COUT10 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1080 570 0 0 {name=l72 lab=OUT}
+C {lab_pin.sym} 1080 630 0 0 {name=l73 lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1200 400 0 0 {name=CIN11 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 370 0 0 {name=l74 lab=IN}
+C {lab_pin.sym} 1200 430 0 0 {name=l75 lab=gate}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1200 600 0 0 {name=COUT11 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 0 {name=l76 lab=OUT}
+C {lab_pin.sym} 1200 630 0 0 {name=l77 lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1320 400 0 0 {name=CIN12 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 0 {name=l78 lab=IN}
+C {lab_pin.sym} 1320 430 0 0 {name=l79 lab=gate}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1320 600 0 0 {name=COUT12 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1320 570 0 0 {name=l80 lab=OUT}
+C {lab_pin.sym} 1320 630 0 0 {name=l81 lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1440 400 0 0 {name=CIN13 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 370 0 0 {name=l82 lab=IN}
+C {lab_pin.sym} 1440 430 0 0 {name=l83 lab=gate}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1440 600 0 0 {name=COUT13 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 570 0 0 {name=l84 lab=OUT}
+C {lab_pin.sym} 1440 630 0 0 {name=l85 lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1560 400 0 0 {name=CIN14 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 370 0 0 {name=l86 lab=IN}
+C {lab_pin.sym} 1560 430 0 0 {name=l87 lab=gate}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1560 600 0 0 {name=COUT14 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 570 0 0 {name=l88 lab=OUT}
+C {lab_pin.sym} 1560 630 0 0 {name=l89 lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1680 600 0 0 {name=COUT15 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1680 570 0 0 {name=lc15a lab=OUT}
+C {lab_pin.sym} 1680 630 0 0 {name=lc15b lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1800 600 0 0 {name=COUT16 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 570 0 0 {name=lc16a lab=OUT}
+C {lab_pin.sym} 1800 630 0 0 {name=lc16b lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1920 600 0 0 {name=COUT17 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1920 570 0 0 {name=lc17a lab=OUT}
+C {lab_pin.sym} 1920 630 0 0 {name=lc17b lab=drain}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2040 600 0 0 {name=COUT18 model=cap_mim_m3_2 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2040 570 0 0 {name=lc18a lab=OUT}
+C {lab_pin.sym} 2040 630 0 0 {name=lc18b lab=drain}
+T {1.82 pF pieces: 14 at the input (25.5 pF, 22.5 at cap low), 18 at the output, whose reactance sets S22 at 0.4 GHz. Pieces 1 to 7 of CIN and 1 to 9 of COUT are the lower MIMs, the rest the upper ones, which halves the metal3 plate on each port} 0 470 0 0 0.25 0.25 {layer=4}
 T {Supply header and decoupling} 1200 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MH1
 L=0.15
@@ -318,43 +318,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -200 0 0 {name=CD6 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 2400 -230 0 0 {name=l116 lab=vdd_sw}
 C {lab_pin.sym} 2400 -170 0 0 {name=l117 lab=VSS}
 T {Header bypass, 11 pF, returns the PMOS signal current locally} 1800 -290 0 0 0.25 0.25 {layer=4}
-T {Wire estimates} 1600 100 0 0 0.4 0.4 {}
-C {capa.sym} 1600 200 0 0 {name=CW1
-m=1
-value=80f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1600 170 0 0 {name=l118 lab=IN}
-C {lab_pin.sym} 1600 230 0 0 {name=l119 lab=VSS}
-C {capa.sym} 1740 200 0 0 {name=CW2
-m=1
-value=30f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1740 170 0 0 {name=l120 lab=gate}
-C {lab_pin.sym} 1740 230 0 0 {name=l121 lab=VSS}
-C {capa.sym} 1880 200 0 0 {name=CW3
-m=1
-value=10f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 1880 170 0 0 {name=l122 lab=pgate}
-C {lab_pin.sym} 1880 230 0 0 {name=l123 lab=VSS}
-C {capa.sym} 2020 200 0 0 {name=CW4
-m=1
-value=30f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2020 170 0 0 {name=l124 lab=drain}
-C {lab_pin.sym} 2020 230 0 0 {name=l125 lab=VSS}
-C {capa.sym} 2160 200 0 0 {name=CW5
-m=1
-value=80f
-footprint=1206
-device="wire estimate"}
-C {lab_pin.sym} 2160 170 0 0 {name=l126 lab=OUT}
-C {lab_pin.sym} 2160 230 0 0 {name=l127 lab=VSS}
-T {Estimates until drawn: MIM bottom plate and routing on IN and OUT, routing elsewhere} 1600 280 0 0 0.25 0.25 {layer=4}
 
 T {Replica of MP and its header} 1200 660 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 900 0 0 {name=M6

@@ -120,6 +120,21 @@ resistance. signoff/atten.toml simulates the extraction with the heads and the w
 Magic's plate capacitance, because signoff requires its extracted netlist to match a
 schematic that cannot hold the well diodes (signoff/pending, atten_well_diodes).
 
+### Drawn driver
+
+layout/driver.tcl draws the driver from the kit's device generators, 308.7 by 108.2 um. Each
+coupling cap is drawn as stacked pairs, a cap_mim_m3_2 over a cap_mim_m3_1 on each footprint
+with the outer plates on the port, which halves the metal3 plate on IN and OUT. The stage
+current runs on metal2 plates and metal3 bands between the header, MP and MN rows, and the
+decoupling bank under the core carries vdd_sw and VSS on its plates. signoff/driver.toml
+judges the drawn driver alone on Magic's resistance extraction, with the bias schematic as
+the source of IBIAS. In `signoff run signoff/driver.toml` (SIGNOFF PASS) its own row, S21
+between 50 ohm ports, reads 6.28 dB at worst (ss_cold, extracted) against 3.5 dB, 1.2 to
+1.6 dB under the schematic (doc/notes/driver-layout.md). The whole macro still simulates the
+driver's schematic, which no longer carries wire estimates.
+
+![Driver layout, drawn by layout/driver.tcl; picture by plots/layout.py (KLayout) from build/layout/driver.gds](doc/plots/driver_layout.png)
+
 ## Ports
 
 | Port | Direction | Level | Notes |
@@ -151,7 +166,7 @@ means that everything that failed stands in `signoff/pending`.
 
 ```
 make          # netlists, synthesis, the sequencer's flow and the datasheet benches at typical, with a results table
-make layout   # the attenuator and the bias drawn in Magic, the attenuator's LVS netlist and its two simulated netlists
+make layout   # the attenuator, the bias and the driver drawn in Magic, the attenuator's LVS netlist and its two simulated netlists
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
 make plots    # the datasheet's plots from tt and corner runs (outside CI; gnuplot and KLayout)
 make test     # measurement tests, then signoff run on each configuration in signoff/
@@ -164,7 +179,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics: atten_1db to atten_8db, gatedrv, driver, bias |
-| layout/ | atten.tcl and bias.tcl, the Magic scripts that draw the attenuator with its gate drivers and the bias |
+| layout/ | atten.tcl, bias.tcl and driver.tcl, the Magic scripts that draw the attenuator with its gate drivers, the bias and the driver |
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
 | flow/ | the sequencer's configuration, constraints and hook for the stock OpenROAD flow |
@@ -174,6 +189,6 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | plots/ | the datasheet's plot decks and scripts (`make plots`) |
 | measure/ | raw-file reader, envelope, compression, loop gain, edge and two-port measurements, the logic bench's and the flow's report readers |
 | tests/ | tcltest tests of measure/, with their ngspice decks in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | ovastep.toml (the whole macro), atten.toml (the drawn attenuator), bias.toml (the drawn bias), the locked limits and the pending list |
+| signoff/ | ovastep.toml (the whole macro), atten.toml (the drawn attenuator), bias.toml (the drawn bias), driver.toml (the drawn driver), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
 | doc/ | design review table and design notes |

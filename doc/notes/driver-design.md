@@ -2,21 +2,24 @@
 
 The driver is one complementary current-reuse common-source stage (MN and MP) with a
 res_high_po feedback resistor RF from `drain` to `gate`. The input resistance is
-(Rf + RL)/(1 + gm RL), so with RF at 130 ohm the input sits near 50 ohm with no coil. The NMOS gate takes its DC through RF. The PMOS gate (`pgate`) is AC
-coupled from `gate` by CP and biased from VBP through RPB, so MP is a 28:1 mirror of the
-replica M6 in the bias block and sets the stage current. MH1 to MH3 form the supply header.
+(Rf + RL)/(1 + gm RL), so with RF at 130 ohm the input sits near 50 ohm with no coil. The
+NMOS gate takes its DC through RF. The PMOS gate (`pgate`) is AC coupled from `gate` by CP
+and biased from IBIAS through RPB, so MP is a 28:1 mirror of the replica M6, which the bias
+block's current sink feeds, and sets the stage current. MH1 to MH3 form the supply header.
 They are switches only and the NMOS source sits directly on VSS, because a footer with the
-same drop would degenerate the NMOS, and the header alone already cuts the only DC path.
-The 11 pF bypass CD returns the PMOS signal current locally.
+same drop would degenerate the NMOS, and the header alone already cuts the only DC path. The
+11 pF bypass CD returns the PMOS signal current locally.
 
 MLS sources 1.0 mA from the switched supply into `gate`. That current flows through RF into
 the drain, so the drain sits 0.13 V below the NMOS gate. Without it the drain follows the
 NMOS Vgs, which rises at ss_cold while the supply falls, and MP runs out of headroom.
 
-Both coupling caps are 14 pieces of cap_mim_m3_1 at 30 x 30 um, the largest size the kit's
-MIM generator draws. That is 25.5 pF at nominal and 22.5 pF at cap low. The bottom plate (c1)
-of each piece faces the port. Wire loads are drawn as capacitors CW1 to CW5 labelled as
-estimates (80 fF on IN and OUT for the MIM bottom plates and routing, 10 to 30 fF elsewhere).
+The coupling caps are pieces of cap_mim_m3_1 and cap_mim_m3_2 at 30 x 30 um, the largest
+size the kit's MIM generator draws: 14 at the input (25.5 pF at nominal, 22.5 pF at cap low)
+and 18 at the output. Each pair of pieces is drawn stacked on one footprint, with the metal3
+bottom plate and the metal5 top plate on the port (driver-layout.md). The wire estimates
+CW1 to CW5 left the schematic once the driver was drawn, since its extraction carries the
+wiring.
 
 ## Ports
 
@@ -24,19 +27,18 @@ estimates (80 fF on IN and OUT for the MIM bottom plates and routing, 10 to 30 f
 |---|---|---|
 | IN | input | RFIN, 50 ohm source, AC coupled |
 | OUT | output | to the attenuator input, AC coupled, rests at 0 V through its bleed |
-| VBN | input | not used inside the driver |
-| VBP | input | replica gate voltage from bias, decoupled to VDDA by CVB |
+| IBIAS | input | the bias block's sink current into the replica M6 (gate and drain), decoupled to VDDA by CVB1 |
 | EN | input | high is on, from a sky130_fd_sc_hd output on VDDD |
 | VDDA | supply | |
 | VSS | ground | |
 
-The netlist is `.subckt driver IN OUT VBN VBP EN VDDA VSS`. The stability bench can break
+The netlist is `.subckt driver IN OUT IBIAS EN VDDA VSS`. The stability bench can break
 the loop at the `gate` end of XRF.
 
 ## Sleep
 
 EN low turns the header off through the local inverter (MIP, MIN), and MPG pulls `pgate` to
-VDDA at the same moment. The bias parks VBP at VDDA as well, so MP stays off in series with
+VDDA at the same moment. MPD3 parks IBIAS at VDDA as well, so MP stays off in series with
 the header. With the 280 um MP the stack leaked 0.53 uA at ff_hot.
 
 ## Key sizes
@@ -49,7 +51,7 @@ the header. With the 280 um MP the stack leaked 0.53 uA at ff_hot.
 | MLS | 70/0.15 um | level shift through RF (1.0 mA at tt with the earlier 66 um) |
 | CP, RPB | 1.8 pF, 1.8 kohm | one MIM piece, so wake-up stays short |
 | MH1, MH2, MH3 | 3 x 672/0.15 um | the third piece gives MP about 10 mV at ff, 1.62 V, 85 C; MHR in the bias is 72 um, 1/28 of it |
-| CIN, COUT | 14 x 30 x 30 um each | 0.15 dB or less each at 0.4 GHz at cap low |
+| CIN, COUT | 14 and 18 x 30 x 30 um, stacked in pairs | 0.15 dB or less each at 0.4 GHz at cap low |
 | CD | 6 x 30 x 30 um | header bypass |
 
 The header is split in two because the pfet model bins stop at a total width of about 1 mm.
