@@ -3,10 +3,10 @@
 # sizes as in xschem/driver.sch: kind, W and L in um, fingers
 # MH is each of the three header pieces MH1 to MH3.
 set sizes {
-    MN   {nfet 240 0.18 48}
-    MP   {pfet 700 0.18 140}
-    M6   {pfet 25 0.18 5}
-    MLS  {pfet 36 0.15 6}
+    MN   {nfet 264 0.18 48}
+    MP   {pfet 700 0.17 140}
+    M6   {pfet 25 0.17 5}
+    MLS  {pfet 95 0.18 19}
     MH   {pfet 672 0.15 42}
     MHR  {pfet 72 0.15 4}
     MPG  {pfet 2 0.15 1}
