@@ -40,7 +40,8 @@ build/netlist/atten.spice: $(SECTIONS:%=build/xschem/%.spice) build/xschem/gated
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/atten.gds build/netlist/atten_lvs.spice build/layout/atten_sim.spice build/layout/atten_heads.spice \
-  build/layout/bias.gds build/netlist/bias.spice build/layout/driver.gds build/netlist/driver.spice
+  build/layout/bias.gds build/netlist/bias.spice build/layout/driver.gds build/netlist/driver.spice \
+  build/layout/driver_sim.spice
 
 build/layout/atten.gds: layout/atten.tcl
 	@mkdir -p build/layout
@@ -81,6 +82,15 @@ build/layout/driver.gds: layout/driver.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl > build/layout/driver.log 2>&1 < /dev/null
 	@test -s $@ || { tail -5 build/layout/driver.log; echo "magic wrote no $@"; exit 1; }
+
+# the whole macro simulates the driver's capacitance extraction with its fingers merged
+# (signoff/ovastep.toml, doc/notes/driver-layout.md); signoff/driver.toml judges the block on
+# its extraction with the wiring resistance
+build/layout/driver_sim.spice: build/layout/driver.gds build/netlist/driver.spice signoff/ovastep.toml scripts/driver_sim.tcl
+	rm -f build/extracted/driver.spice
+	signoff extract signoff/ovastep.toml driver > build/layout/driver_extract.log 2>&1 || { tail -3 build/layout/driver_extract.log; exit 1; }
+	@test -s build/extracted/driver.spice || { echo "signoff extract wrote no build/extracted/driver.spice"; exit 1; }
+	tclsh scripts/driver_sim.tcl $@ build/extracted/driver.spice
 
 # sequencer: Yosys to sky130_fd_sc_hd, then the stock OpenROAD flow, whose checks the flow bench
 # reads and whose routed netlist and wire capacitance make the SPICE view that the benches

@@ -21,9 +21,21 @@ Rload rfout 0 50
 
 Xdut rfin rfout en b0 b1 b2 b3 vdda 0 ovastep_core
 
+* Monitor fingers, one of MN and one of MP, held at the stage's own node voltages by
+* sensing sources that draw nothing from the stage. An extraction renumbers the stage's
+* fingers, so Vds and Vdsat are read from these copies of one schematic finger, whose
+* nrd and nrs are the whole device's times its finger count.
+Emn_d mn_d 0 xdut.xdriver.drain 0 1
+Emn_g mn_g 0 xdut.xdriver.gate 0 1
+Xmon_n mn_d mn_g 0 0 sky130_fd_pr__nfet_01v8 L=0.18 W=5.5 nf=1 ad=0.8 as=0.8 pd=6.6 ps=6.6 nrd=0.0624 nrs=0.0624 sa=0 sb=0 sd=0 mult=1 m=1
+Emp_s mp_s 0 xdut.xdriver.vdd_sw 0 1
+Emp_g mp_g 0 xdut.xdriver.pgate 0 1
+Emp_d mp_d 0 xdut.xdriver.drain 0 1
+Xmon_p mp_d mp_g mp_s vdda sky130_fd_pr__pfet_01v8 L=0.17 W=5 nf=1 ad=0.73 as=0.73 pd=6.1 ps=6.1 nrd=0.07 nrs=0.07 sa=0 sb=0 sd=0 mult=1 m=1
+
 .save v(xdut.xdriver.drain)
-+ @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xmon_n.msky130_fd_pr__nfet_01v8[vds] @m.xmon_n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xmon_p.msky130_fd_pr__pfet_01v8[vds] @m.xmon_p.msky130_fd_pr__pfet_01v8[vdsat]
 .tran 5p 30n 0 10p
 .control
 set num_threads=1
@@ -52,8 +64,8 @@ if settled = 0
   quit 1
 end
 
-let mn = @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xdriver.xmn.msky130_fd_pr__nfet_01v8[vdsat]
-let mp = abs(@m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdriver.xmp.msky130_fd_pr__pfet_01v8[vdsat])
+let mn = @m.xmon_n.msky130_fd_pr__nfet_01v8[vds] - @m.xmon_n.msky130_fd_pr__nfet_01v8[vdsat]
+let mp = abs(@m.xmon_p.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmon_p.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran mn_min min mn from=20n to=30n
 meas tran mp_min min mp from=20n to=30n
 let margin = min(mn_min, mp_min)

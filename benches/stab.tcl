@@ -24,25 +24,33 @@ if {$stop < 0} { fail "driver has no .ends" }
 set body [lrange $lines [expr {$start + 1}] [expr {$stop - 1}]]
 set ports [lrange [lindex $lines $start] 2 end]
 
-# two copies with the loop broken at XRF's gate end: voltage run and current run
+# two copies with the loop broken at the feedback resistor's gate end: voltage run and
+# current run. The feedback resistor is the one res_high_po between drain and gate, XRF in
+# the schematic and renumbered in an extraction.
+proc feedback {words} {
+    set model [lsearch -inline -glob -nocase $words sky130_fd_pr__res_high_po*]
+    if {$model eq ""} { return 0 }
+    set ends [lsort [string tolower [lrange $words 1 2]]]
+    return [expr {$ends eq {drain gate}}]
+}
 proc probed {body name vac iac} {
     set out {}
-    set broken 0
+    set found 0
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] xrf]} {
+        if {[feedback $words]} {
+            incr found
             foreach index {1 2} {
                 if {[string equal -nocase [lindex $words $index] gate]} {
                     lset words $index loop_return
-                    incr broken
                 }
             }
             set line [join $words]
         }
         lappend out $line
     }
-    if {$broken != 1} {
-        error "XRF must have exactly one terminal on net gate (found $broken)"
+    if {$found != 1} {
+        error "the driver must hold exactly one res_high_po between drain and gate (found $found)"
     }
     lappend out "Vloop gate loop_return dc 0 ac $vac" "Iloop 0 gate dc 0 ac $iac"
     return $out
