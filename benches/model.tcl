@@ -312,9 +312,11 @@ for {set state 0} {$state < 16} {incr state} {
     lappend core_db [expr {20*log10($gain)}]
 }
 lassign [twoport::worst_step_error $model_db $core_db] worst worst_state
-set attenuator [expr {[regexp -line {^\.include\s+"?([^"\s]+)} [slurp $env(SIGNOFF_NETLIST)] -> path] ? $path : "?"}]
-set attenuator [string map [list "$root/" ""] $attenuator]
-puts "model against the whole core with the extracted attenuator ($attenuator), schematic driver and bias"
+set included {}
+foreach {line path} [regexp -all -line -inline {^\.include\s+"?([^"\s]+)} [slurp $env(SIGNOFF_NETLIST)]] {
+    lappend included [string map [list "$root/" ""] $path]
+}
+puts "model against the whole core, with [expr {[llength $included] ? [join $included {, }] : {no included netlist}}]"
 puts [format "gain0_model_db = %.4f" [lindex $model_db 0]]
 puts [format "gain0_core_db = %.4f" [lindex $core_db 0]]
 puts [format "err_state = %d" $worst_state]

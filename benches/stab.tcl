@@ -2,6 +2,7 @@
 
 source [file join [file dirname [info script]] .. measure raw.tcl]
 source [file join [file dirname [info script]] .. measure loopgain.tcl]
+source [file join [file dirname [info script]] .. measure twoport.tcl]
 
 proc fail {message} {
     puts stderr "stab: $message"
@@ -11,9 +12,7 @@ proc fail {message} {
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
-set handle [open $env(SIGNOFF_NETLIST)]
-set netlist [read $handle]
-close $handle
+if {[catch {twoport::expanded $env(SIGNOFF_NETLIST)} netlist]} { fail $netlist }
 
 # driver subcircuit as written
 set lines [split [string map {"\n+" " "} $netlist] \n]
