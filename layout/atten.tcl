@@ -5,14 +5,14 @@
 # lengths, shunt pad (stripe w, l, stripes), shunt MIM side, shunt switch (nf w), its R_g R_b
 # R_dn lengths. Every pad stripe has its own two heads, as the schematic's r assumes.
 set sections {
-    atten_8db {rs {4.10 11.30 3} ms {44 10} ms_res {7.07 5.06 24.16}
-               rp {1.67 9.71 4} cp 8.25 mp {10 10} mp_res {29.18 24.16 59.34}}
-    atten_2db {rs {4.10 3.29 5} ms {44 10} ms_res {7.07 5.06 24.16}
-               rp {0.65 5.26 2} cp 4.68 mp {4 10} mp_res {74.41 44.26 74.41}}
-    atten_1db {rs {7.30 1.80 5} ms {44 10} ms_res {7.07 5.06 24.16}
-               rp {0.65 7.81 2} cp 3.55 mp {2 6} mp_res {109.59 89.49 99.54}}
-    atten_4db {rs {4.10 6.38 4} ms {44 10} ms_res {7.07 5.06 24.16}
-               rp {0.99 7.67 3} cp 2.61 mp {7 10} mp_res {44.26 39.24 69.39}}
+    atten_8db {rs {4.10 11.44 3} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {1.67 6.85 3} cp 5.50 mp {10 10} mp_res {29.18 24.16 59.34}}
+    atten_2db {rs {4.10 3.78 5} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {0.65 5.36 2} cp 5.71 mp {4 10} mp_res {74.41 44.26 74.41}}
+    atten_1db {rs {7.30 2.19 5} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {0.65 7.63 2} cp 3.80 mp {2 6} mp_res {109.59 89.49 99.54}}
+    atten_4db {rs {4.10 6.91 4} ms {44 10} ms_res {7.07 5.06 24.16}
+               rp {0.65 5.85 4} cp 2.71 mp {7 10} mp_res {44.26 39.24 69.39}}
 }
 # gate driver stages in chain order: name, pfet w, nfet w
 set stages {IN {0.84 0.42} BUF {2 1} GB {6 3} MID {2 1} G {6 3}}
@@ -504,17 +504,33 @@ proc section_cell {name spec gd} {
     }
 
     # resistor columns
+    # Neighbouring columns' rpm merges across the pitch. Where a column would share less than
+    # rpm.1a's 1.27 um of height with the one before, it hangs lower on a metal1 strap, so that
+    # the merged implant has no thin neck.
     set x0 [expr {[dict get $ms pin] - 1.5}]
     set k 0
     set bottom 0
     set drops {}
+    set previous {}
     foreach p $pins {
         lassign $p xp yp length net
         set xk [expr {$x0 - $k * $res_pitch}]
-        place [rhp_cell $length] $xk [expr {$yp - $length / 2.0 - 1.0}]
+        set drop 0.0
+        if {$previous ne ""} {
+            lassign $previous lo hi
+            set low [expr {$yp - $length - 3.28}]
+            set shared [expr {min($hi, $yp + 1.28) - max($lo, $low)}]
+            if {$shared > 0 && $shared < 1.3} {
+                set drop [expr {$low > $lo ? 1.3 - $shared : $shared + 0.9}]
+            }
+        }
+        set yh [expr {$yp - $drop}]
+        place [rhp_cell $length] $xk [expr {$yh - $length / 2.0 - 1.0}]
         rect metal2 [expr {$xk - 0.15}] [expr {$yp - 0.15}] $xp [expr {$yp + 0.15}]
         via1 [expr {$xk - 0.13}] [expr {$yp - 0.13}] [expr {$xk + 0.13}] [expr {$yp + 0.13}]
-        set yb [expr {$yp - $length - 2.0}]
+        if {$drop > 0} { rect metal1 [expr {$xk - 0.15}] $yh [expr {$xk + 0.15}] $yp }
+        set previous [list [expr {$yh - $length - 3.28}] [expr {$yh + 1.28}]]
+        set yb [expr {$yh - $length - 2.0}]
         set bottom [expr {min($bottom, $yb - 1.1)}]
         lappend drops [list $xk $yb $net]
         incr k

@@ -14,12 +14,12 @@ T {Each deep n-well returns to VDDA through its own R_dn, so its junction to the
 T {sits in series with the p-well junction. Tied straight to VDDA, the wells added 0.18 dB} -400 -595 0 0 0.3 0.3 {}
 T {of reference loss at 2.5 GHz and tripled the worst state error.} -400 -570 0 0 0.3 0.3 {}
 T {series arm} -100 -480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS[3:0] W=4.10 L=6.38 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/12+rcp1/12\}"
+C {sky130_fd_pr/res_generic_po.sym} 0 -400 0 0 {name=RS[3:0] W=4.10 L=6.91 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/12+rcp1/12\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
-T {4 stripes 4.10 x 6.38 um, 12 contacts a head: body 19.01 + heads 6.05 ohm; short stripes keep poly off the RF line} 60 -402 0 0 0.25 0.25 {}
+T {4 stripes 4.10 x 6.91 um, 12 contacts a head: body 20.59 + heads 6.05 ohm; short stripes keep poly off the RF line} 60 -402 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -430 0 0 {name=l7 lab=IN}
 C {lab_pin.sym} 0 -370 0 0 {name=l8 lab=OUT}
-T {Rs 25.06 ohm, 4 dB plus the bypass loss, centred in 50 ohm} 60 -420 0 0 0.25 0.25 {}
+T {Rs 26.64 ohm, 4 dB plus the bypass loss, centred with the driver as source} 60 -420 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=MS L=0.15 W=440 nf=44 mult=1 ad=63.8 pd=452.76 ps=473.34 nrd=0.0006591 nrs=0.0006591 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X as=66.7}
 C {lab_pin.sym} 20 -280 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=gS}
@@ -50,16 +50,16 @@ C {capa.sym} 900 -250 0 0 {name=CWS m=1 value=2f}
 C {lab_pin.sym} 900 -280 0 0 {name=l26 lab=gS}
 C {lab_pin.sym} 900 -220 0 0 {name=l27 lab=VSS}
 T {shunt arm at IN} -100 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RPI[2:0] W=0.99 L=7.67 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/2+rcp1/2\}"
+C {sky130_fd_pr/res_generic_po.sym} 0 0 0 0 {name=RPI[3:0] W=0.65 L=5.85 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/1+rcp1/1\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
-T {3 stripes 0.99 x 7.67 um, 2 contacts a head: body 131.94 + heads 48.43 ohm; heads a quarter of the pad, so the arm follows Rs at the res corners} 60 -2 0 0 0.25 0.25 {}
+T {4 stripes 0.65 x 5.85 um, one contact a head: body 118.67 + heads 72.64 ohm; heads 38% of the pad, so the step grows at low passives where the driver takes it back} 60 -2 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l28 lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l29 lab=AI}
-T {Rp 180.4 ohm, stack Ron 25.5 ohm taken out} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CPI model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
+T {Rp 191.3 ohm, stack Ron 25.5 ohm taken out} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CPI model=cap_mim_m3_1 W=2.71 L=2.71 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} -500 30 0 0 {name=l31 lab=AI}
-T {15 fF, offsets the bypass Coff at the top of the band} -440 -20 0 0 0.25 0.25 {}
+T {16 fF, offsets the bypass Coff at the top of the band} -440 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 150 0 0 {name=MI1 L=0.15 W=70 nf=7 mult=1 ad=11.6 pd=82.32 ps=82.32 nrd=0.004143 nrs=0.004143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X as=11.6}
 C {lab_pin.sym} 20 120 0 0 {name=l32 lab=AI}
 C {lab_pin.sym} -20 150 0 0 {name=l33 lab=gI1}
@@ -119,16 +119,16 @@ C {capa.sym} 900 300 0 0 {name=CWI2 m=1 value=2f}
 C {lab_pin.sym} 900 270 0 0 {name=l68 lab=gI2}
 C {lab_pin.sym} 900 330 0 0 {name=l69 lab=VSS}
 T {shunt arm at OUT} -100 420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=RPO[2:0] W=0.99 L=7.67 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/2+rcp1/2\}"
+C {sky130_fd_pr/res_generic_po.sym} 0 500 0 0 {name=RPO[3:0] W=0.65 L=5.85 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/1+rcp1/1\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
-T {3 stripes 0.99 x 7.67 um, 2 contacts a head: body 131.94 + heads 48.43 ohm; heads a quarter of the pad, so the arm follows Rs at the res corners} 60 498 0 0 0.25 0.25 {}
+T {4 stripes 0.65 x 5.85 um, one contact a head: body 118.67 + heads 72.64 ohm; heads 38% of the pad, so the step grows at low passives where the driver takes it back} 60 498 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 470 0 0 {name=l70 lab=OUT}
 C {lab_pin.sym} 0 530 0 0 {name=l71 lab=AO}
-T {Rp 180.4 ohm, stack Ron 25.5 ohm taken out} 60 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CPO model=cap_mim_m3_1 W=2.61 L=2.61 MF=1 spiceprefix=X}
+T {Rp 191.3 ohm, stack Ron 25.5 ohm taken out} 60 480 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CPO model=cap_mim_m3_1 W=2.71 L=2.71 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 470 0 0 {name=l72 lab=OUT}
 C {lab_pin.sym} -500 530 0 0 {name=l73 lab=AO}
-T {15 fF, offsets the bypass Coff at the top of the band} -440 480 0 0 0.25 0.25 {}
+T {16 fF, offsets the bypass Coff at the top of the band} -440 480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 650 0 0 {name=MO1 L=0.15 W=70 nf=7 mult=1 ad=11.6 pd=82.32 ps=82.32 nrd=0.004143 nrs=0.004143 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X as=11.6}
 C {lab_pin.sym} 20 620 0 0 {name=l74 lab=AO}
 C {lab_pin.sym} -20 650 0 0 {name=l75 lab=gO1}
@@ -207,10 +207,10 @@ C {capa.sym} 500 1080 0 0 {name=CWGB m=1 value=5f}
 C {lab_pin.sym} 500 1050 0 0 {name=l122 lab=GB}
 C {lab_pin.sym} 500 1110 0 0 {name=l123 lab=VSS}
 T {pads to substrate: poly body (0.106 fF/um2 and 0.055 fF/um of edge) and heads, half at each end} -100 1200 0 0 0.3 0.3 {}
-C {capa.sym} 0 1280 0 0 {name=CRSIN m=1 value=16.4f}
+C {capa.sym} 0 1280 0 0 {name=CRSIN m=1 value=17.0f}
 C {lab_pin.sym} 0 1250 0 0 {name=lp1 lab=IN}
 C {lab_pin.sym} 0 1310 0 0 {name=lp2 lab=VSS}
-C {capa.sym} 100 1280 0 0 {name=CRSOUT m=1 value=16.4f}
+C {capa.sym} 100 1280 0 0 {name=CRSOUT m=1 value=17.0f}
 C {lab_pin.sym} 100 1250 0 0 {name=lp3 lab=OUT}
 C {lab_pin.sym} 100 1310 0 0 {name=lp4 lab=VSS}
 C {capa.sym} 200 1280 0 0 {name=CRPIIN m=1 value=5.4f}

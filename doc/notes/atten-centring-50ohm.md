@@ -6,6 +6,9 @@ cancelled the driver's low output impedance (atten-corner-centring.md), is gone.
 time its shunt capacitance was cut, because with a good driver the attenuator's own
 reflection sets S22 at RFOUT at the top of the band.
 
+The pads and MIMs have since been centred again for the whole macro with the reworked driver
+as source; atten-centring-macro.md gives the sizes now drawn and the figures.
+
 All figures here are from extracted layouts. "heads" is build/layout/atten_heads.spice, the
 netlist that signoff/atten.toml simulates (well junctions as Magic's plates, each arm's ground
 resistance in its pad's r, no rails). "diodes" is build/layout/atten_sim.spice, the netlist

@@ -21,4 +21,5 @@ ff_hot, and the ten mismatch samples at tt 0.12 to 0.30 dB. A better driver outp
 would shrink the spread itself and is the next step if the corners tighten.
 
 The attenuator has since been centred in 50 ohm on its own, without this tilt; see
-atten-centring-50ohm.md.
+atten-centring-50ohm.md. With the reworked driver it leans against the source again through
+the shunt pads' head share (atten-centring-macro.md).

@@ -61,7 +61,8 @@ transistor and MIM size and gave the pads area.
 ## Pads
 
 The pads below have since been resized for less shunt capacitance and for 50 ohm on their
-own; atten-centring-50ohm.md gives the sizes now drawn.
+own (atten-centring-50ohm.md), then centred again with the driver as source.
+atten-centring-macro.md gives the sizes now drawn.
 
 Values at tt. Each shunt pad is repeated in both arms of its section. C is the estimate of
 poly to substrate (0.106 fF/um2, the kit's cap_p2ps figure, area only and heads included),

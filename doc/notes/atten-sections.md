@@ -23,8 +23,9 @@ at 2.5 GHz rose from 1.04 to 1.22 dB and the worst state error from 0.02 to 0.08
 
 ## Devices
 
-The bypass switches, the 8 dB and 1 dB stacks, the pads and the MIMs have since been resized;
-atten-centring-50ohm.md gives the sizes now drawn.
+The bypass switches, the 8 dB and 1 dB stacks, the pads and the MIMs have since been resized.
+atten-centring-50ohm.md gives the switch sizes now drawn, and atten-centring-macro.md the pads
+and MIMs.
 
 | Switch | W (um), nf | Ron at tt (ohm) | R_g | R_b | R_dn | R_g C_g (ns) |
 |---|---|---|---|---|---|---|
