@@ -15,8 +15,8 @@ instead of clamping it.
              Cin 25 pF               Cc 25 pF
   RFIN ──||──┬─[ driver ]─┬──||──┬─[ 8 dB ]─[ 2 dB ]─[ 1 dB ]─[ 4 dB ]─┬── RFOUT (0 V DC)
              └──── RF ────┘      │  body-floated nfet_01v8 in deep n-well │
-                  ▲ VBP          Rbl                                   Rbl
-   [ bias: constant-gm, start-up, power-down, replica ]     [ gatedrv x4 ] ▲ B[3:0]
+                  ▲ IBIAS        Rbl                                   Rbl
+   [ bias: constant-gm, start-up, power-down ]              [ gatedrv x4 ] ▲ B[3:0]
                   ▲ BIAS_EN                                        │
                   └───[ level shifters, VDDD to VDDA ]─────────────┘
   EN, RST_N, D[3:0], CLK ──[ ovastep_seq on VDDD, sky130_fd_sc_hd ]──┘
