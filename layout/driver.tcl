@@ -14,6 +14,10 @@ set sizes {
     MIP  {pfet 4 0.15 1}
     MIN  {nfet 2 0.15 1}
 }
+# Stripes whose metal1 covers the upper half of each finger (0 even, 1 odd) in the devices on
+# the RF nodes, the others covering the lower half: each drain and source stripe carries metal1
+# only under its own plate, so that drain and source face each other in li alone.
+set split {MN 1 MP 0 M6 0 MLS 0}
 # res_high_po, W and L in um
 set resistors {
     RF  {5.73 1.6}
@@ -30,6 +34,7 @@ set bank_rows 3           ;# coupling banks
 set cd_rows 2             ;# decoupling bank under the core
 set strap 4.0             ;# VSS strap along the bottom edge, VDDA along the top
 set row_gap 0.6           ;# between device cells in a row
+set stage_gap 0.7         ;# middle of the fingers to each plate of MP, M6, MN and MLS
 set spine_pitch 0.9       ;# metal3 spines beside the device column
 
 # writes build/layout/driver.gds and its cells
@@ -130,10 +135,20 @@ proc mag_rects {name layers} {
 
 # A transistor of nf fingers from the generator, centred on its origin. The metal1 over each
 # diffusion contact ({x y0 y1}, west to east) and over each poly contact ({x0 x1 y0 y1}) are
-# read back from the saved cell, since their offsets depend on the size.
-proc fet {name kind w l nf {bottom 1}} {
+# read back from the saved cell, since their offsets depend on the size. With upper set, the
+# stripes of that parity carry metal1 over the upper half of the finger only and the others
+# over the lower half.
+proc fet {name kind w l nf {bottom 1} {upper ""}} {
     set finger [expr {double($w) / $nf}]
-    device $name sky130_fd_pr__${kind}_01v8 [list w $finger l $l nf $nf guard 0 botc $bottom]
+    set params [list w $finger l $l nf $nf guard 0 botc $bottom]
+    if {$upper ne ""} {
+        # viasrc sets the even stripes and viadrn the odd ones; a plus sign anchors the metal at
+        # the upper end of the stripe and a minus at the lower. The signs are written out as
+        # strings, since expr would drop a plus.
+        set signs [expr {$upper ? {- +} : {+ -}}]
+        lappend params viasrc [lindex $signs 0]50 viadrn [lindex $signs 1]50
+    }
+    device $name sky130_fd_pr__${kind}_01v8 $params
     set stripes {}
     foreach r [lsort -real -index 0 [mag_rects $name {ndiffc pdiffc}]] {
         lassign $r x1 y1 x2 y2
@@ -178,10 +193,10 @@ proc put {dev x y} {
 
 # Drains and sources land on two metal2 plates, one over each half of the fingers: the upper
 # one takes the stripes of parity up (0 for the even stripes, which include both ends), the
-# lower one the others. The plates keep 0.5 um apart and end 0.28 um short of the gate buses,
-# the wide-metal spacing of the metal2 and of the metal3 over them. Returns the plates
-# {x0 x1 y0 y1}.
-proc plates {dev up} {
+# lower one the others. The plates start gap um from the middle of the fingers and end 0.28 um
+# short of the gate buses, the wide-metal spacing of the metal2 and of the metal3 over them.
+# Returns the plates {x0 x1 y0 y1}.
+proc plates {dev up {gap 0.25}} {
     set x0 [expr {[lindex [dict get $dev stripes] 0 0] - 0.2}]
     set x1 [expr {[lindex [dict get $dev stripes] end 0] + 0.2}]
     set y [dict get $dev y]
@@ -190,14 +205,14 @@ proc plates {dev up} {
     foreach s [dict get $dev stripes] {
         set x [lindex $s 0]
         if {$k % 2 == $up} {
-            via1 [expr {$x - 0.13}] [expr {$y + 0.4}] [expr {$x + 0.13}] [expr {$y + $h - 0.25}]
+            via1 [expr {$x - 0.13}] [expr {$y + $gap + 0.15}] [expr {$x + 0.13}] [expr {$y + $h - 0.25}]
         } else {
-            via1 [expr {$x - 0.13}] [expr {$y - $h + 0.25}] [expr {$x + 0.13}] [expr {$y - 0.4}]
+            via1 [expr {$x - 0.13}] [expr {$y - $h + 0.25}] [expr {$x + 0.13}] [expr {$y - $gap - 0.15}]
         }
         incr k
     }
-    set upper [list $x0 $x1 [expr {$y + 0.25}] [expr {$y + $h - 0.12}]]
-    set lower [list $x0 $x1 [expr {$y - $h + 0.12}] [expr {$y - 0.25}]]
+    set upper [list $x0 $x1 [expr {$y + $gap}] [expr {$y + $h - 0.12}]]
+    set lower [list $x0 $x1 [expr {$y - $h + 0.12}] [expr {$y - $gap}]]
     foreach p [list $upper $lower] {
         lassign $p a b c d
         rect metal2 $a $c $b $d
@@ -308,7 +323,8 @@ proc coupling {n cols rows taken {from_east 0}} {
 
 foreach {dev spec} $sizes {
     lassign $spec kind w l nf
-    dict set cell $dev [fet drv_[string tolower $dev] $kind $w $l $nf [expr {$nf > 1}]]
+    set upper [expr {[dict exists $split $dev] ? [dict get $split $dev] : ""}]
+    dict set cell $dev [fet drv_[string tolower $dev] $kind $w $l $nf [expr {$nf > 1}] $upper]
 }
 # dummies: one finger as wide as their neighbours' and as long
 foreach {dev spec} {DH MHR DHE MH DP M6 DPE MP} {
@@ -409,7 +425,8 @@ dict set placed MN [put $c [expr {$x_rf + $rf_half + 1.6 - [dict get $c west]}] 
 # ---- row plates and bands ----
 
 foreach dev {MHR MH1 MH2 MH3 M6 MP MN} up {0 0 0 0 0 0 1} {
-    dict set plate $dev [plates [dict get $placed $dev] $up]
+    set gap [expr {[dict exists $split $dev] ? $stage_gap : 0.25}]
+    dict set plate $dev [plates [dict get $placed $dev] $up $gap]
 }
 foreach dev {MHR MH1 MH2 MH3 M6 MP MN} {
     foreach p [dict get $plate $dev] half {upper lower} {
@@ -436,14 +453,30 @@ set mn_low [lindex [dict get $plate MN] 1]
 
 # VDDA over the header's upper half, up into the strap
 rect metal3 $hx0 [expr {$yh + 0.25}] $hx1 $y_top
-# vdd_sw between the header and MP, vdd_rep between MHR and M6
-set y_band0 [expr {$yp + 0.25}]
+# vdd_sw from the header's lower half to MP's upper half: metal3 over each, joined by straps
+# across MP's and the header's gate buses so that pgate runs mostly clear of vdd_sw; vdd_rep
+# between MHR and M6
+set y_band0 [expr {$yp + $stage_gap}]
 set y_band1 [expr {$yh - 0.25}]
-rect metal3 [expr {$x_split + 0.2}] $y_band0 $sx1 $y_band1
+set mp_up [lindex [dict get $plate MP] 0]
+set mh_low [lindex [dict get $plate MH1] 1]
+set x [expr {$x_split + 0.2}]
+rect metal3 $x [lindex $mp_up 2] $sx1 [lindex $mp_up 3]
+rect metal3 $x [lindex $mh_low 2] $sx1 $y_band1
+set count [expr {int(($sx1 - $x) / 10.0)}]
+for {set k 0} {$k <= $count} {incr k} {
+    set xs [expr {$x + $k * ($sx1 - $x - 2.0) / $count}]
+    rect metal3 $xs [lindex $mp_up 3] [expr {$xs + 2.0}] [lindex $mh_low 2]
+}
 rect metal3 $rx0 $y_band0 [expr {$x_split - 0.2}] $y_band1
-# drain from RF's head to the east end, where it climbs to the output bank
+# Drain on metal3 over MP's lower half, MN's upper half and RF's upper head, joined across
+# the lower side of the n-well; it runs east to the output bank from MP's band. Only the
+# plates are covered, so the drain stays clear of the gate buses and of vdd_sw.
 set x_drain0 [expr {$x_rf - $rf_half}]
-rect metal3 $x_drain0 [lindex $mn_up 2] [lindex $mp_low 1] [lindex $mp_low 3]
+rect metal3 [lindex $mp_low 0] [lindex $mp_low 2] [lindex $mp_low 1] [lindex $mp_low 3]
+rect metal3 $nx0 [lindex $mn_up 2] $nx1 [lindex $mp_low 2]
+lassign [lindex $rf_heads end] fx0 fy0 fx1 fy1
+rect metal3 $x_drain0 [expr {$yn + $fy0}] [expr {$nx0 + 0.1}] [lindex $mp_low 3]
 # VSS from MN's lower half down to the decoupling bank's plate
 rect metal3 $nx0 $y_cdtop $nx1 [lindex $mn_low 3]
 
@@ -468,48 +501,65 @@ foreach side {top low} s {1 -1} {
     dict set bus header_$side [expr {($y0 + $y1) / 2.0}]
 }
 
-# MP: buses on metal1 and metal2, carried west over M6 on metal2; M6's own buses stay on
-# metal1 and join its drain plate at its west side
+# MP: the bus on its vdd_sw side on metal1 and metal2, carried west over M6 on metal2. The
+# generator alternates the gate contacts of short fingers between the two sides, so the drain
+# side needs a bus too. That one stays on metal1, clear of the drain's plate, is fed on metal2
+# from the spine at its west end and joins the first at both ends of MP. M6's own buses stay
+# on metal1 and join its drain plate at its west side.
 set hp [expr {$wp / 2.0}]
 set mp [dict get $placed MP]
 set m6 [dict get $placed M6]
 set mp_x0 [expr {[dict get $mp west] + 0.2}]
 set mp_x1 [expr {[dict get $mp east] - 0.2}]
 set m6_join [expr {[lindex [dict get $m6 stripes] 0 0] - 0.62}]
-foreach side {top low} s {1 -1} {
-    lassign [lsort -real [list [expr {$yp + $s * ($hp + $b0)}] [expr {$yp + $s * ($hp + $b1)}]]] y0 y1
-    gate_bar [list $mp] $side $mp_x0 $mp_x1 $y0 $y1
-    bar_up $mp_x0 $mp_x1 $y0 $y1
-    rect metal2 [dict get $spines pgate] $y0 $mp_x0 $y1
-    via2_at [dict get $spines pgate] [expr {($y0 + $y1) / 2.0}]
-    dict lappend reach pgate [expr {($y0 + $y1) / 2.0}]
-    gate_bar [list $m6] $side $m6_join [expr {[dict get $m6 east] - 0.2}] $y0 $y1
-    dict set bus mp_$side [expr {($y0 + $y1) / 2.0}]
+set y0 [expr {$yp + $hp + $b0}]
+set y1 [expr {$yp + $hp + $b1}]
+set y2 [expr {$yp - $hp - $b1}]
+set y3 [expr {$yp - $hp - $b0}]
+gate_bar [list $mp] top $mp_x0 $mp_x1 $y0 $y1
+bar_up $mp_x0 $mp_x1 $y0 $y1
+rect metal2 [dict get $spines pgate] $y0 $mp_x0 $y1
+via2_at [dict get $spines pgate] [expr {($y0 + $y1) / 2.0}]
+dict lappend reach pgate [expr {($y0 + $y1) / 2.0}]
+set join_w [expr {$x_split - 0.15}]
+set join_e [expr {[lindex [dict get $mp stripes] end 0] + 0.55}]
+gate_bar [list $mp] low $join_w [expr {$join_e + 0.3}] $y2 $y3
+rect metal2 [dict get $spines pgate] $y2 [expr {$mp_x0 + 2.0}] $y3
+via1 [expr {$join_w + 0.1}] [expr {$y2 + 0.07}] [expr {$mp_x0 + 1.9}] [expr {$y3 - 0.07}]
+via2_at [dict get $spines pgate] [expr {($y2 + $y3) / 2.0}]
+dict lappend reach pgate [expr {($y2 + $y3) / 2.0}]
+rect metal1 $join_w $y0 $mp_x0 $y1
+rect metal1 $mp_x1 $y0 [expr {$join_e + 0.3}] $y1
+foreach x [list $join_w $join_e] {
+    rect metal1 $x $y2 [expr {$x + 0.3}] $y1
+}
+foreach side {top low} y [list $y0 $y2] {
+    gate_bar [list $m6] $side $m6_join [expr {[dict get $m6 east] - 0.2}] $y [expr {$y + $b1 - $b0}]
 }
 set m6_low [lindex [dict get $plate M6] 1]
 lassign $m6_low px0 px1 py0 py1
-rect metal1 $m6_join [expr {$yp - $hp - $b1}] [expr {$m6_join + 0.3}] [expr {$yp + $hp + $b1}]
+rect metal1 $m6_join $y2 [expr {$m6_join + 0.3}] $y1
 rect metal2 [dict get $spines IBIAS] $py0 $px1 $py1
 via1 [expr {$m6_join + 0.02}] [expr {$py0 + 0.1}] [expr {$m6_join + 0.28}] [expr {$py1 - 0.1}]
 dict lappend reach IBIAS [expr {($py0 + $py1) / 2.0}]
 via2_at [dict get $spines IBIAS] [expr {($py0 + $py1) / 2.0}]
 
-# MN: buses on both sides joined at each end; the lower one carries the gate west past RF
+# MN: the bus on its VSS side on metal1 and metal2, which also carries the gate west past RF,
+# and the one on its drain side on metal1 alone, joined to it at both ends
 set mn [dict get $placed MN]
 set hn [expr {$wn / 2.0}]
 set mn_x0 [expr {[dict get $mn west] - 0.5}]
 set mn_x1 [expr {[dict get $mn east] + 0.5}]
-foreach side {top low} s {1 -1} {
-    lassign [lsort -real [list [expr {$yn + $s * ($hn + $b0)}] [expr {$yn + $s * ($hn + $b1)}]]] y0 y1
-    gate_bar [list $mn] $side $mn_x0 $mn_x1 $y0 $y1
-    bar_up $mn_x0 $mn_x1 $y0 $y1
-    dict set bus mn_$side [list $y0 $y1]
-}
+set gy0 [expr {$yn - $hn - $b1}]
+set gy1 [expr {$yn - $hn - $b0}]
+gate_bar [list $mn] low $mn_x0 $mn_x1 $gy0 $gy1
+bar_up $mn_x0 $mn_x1 $gy0 $gy1
+set y1 [expr {$yn + $hn + $b1}]
+gate_bar [list $mn] top $mn_x0 $mn_x1 [expr {$yn + $hn + $b0}] $y1
 foreach x [list $mn_x0 $mn_x1] {
-    rect metal1 $x [lindex [dict get $bus mn_low] 0] [expr {$x + 0.3}] [lindex [dict get $bus mn_top] 1]
-    rect metal2 $x [lindex [dict get $bus mn_low] 0] [expr {$x + 0.3}] [lindex [dict get $bus mn_top] 1]
+    rect metal1 $x $gy0 [expr {$x + 0.3}] $y1
 }
-lassign [dict get $bus mn_low] gy0 gy1
+dict set bus mn_low [list $gy0 $gy1]
 
 # RF: its lower head on the gate bus, its upper head on the drain band
 lassign [lindex $rf_heads 0] fx0 fy0 fx1 fy1
@@ -566,7 +616,7 @@ proc land {net x y} {
 
 set ymls [expr {$yp + 0.8}]
 set mls [put [dict get $cell MLS] [expr {$x_column - [dict get $cell MLS west]}] $ymls]
-lassign [plates $mls 0] mls_up mls_low
+lassign [plates $mls 0 $stage_gap] mls_up mls_low
 set hm [dict get $mls half]
 set mls_x0 [expr {[lindex [dict get $mls stripes] 0 0] - 0.62}]
 set mls_x1 [expr {[dict get $mls east] - 0.2}]
@@ -714,10 +764,18 @@ set cd_box [bank $x_cd $y_cd $cd]
 set cd_cols [expr {($k + $cd_rows - 1) / $cd_rows}]
 set x_cd_east [expr {$x_cd + $cd_cols * $pitch - $mim_gap}]
 rect metal3 [expr {$x_cd - 0.2}] 0 [expr {$x_cd_east + 0.2}] $y_cd
-# vdd_sw comes down from the band between the header and MP on a metal4 strap east of MN
+# vdd_sw comes down from the band between the header and MP on a metal4 strap east of MN. It
+# crosses the drain's band under MP on metal5 to keep the overlap small.
 set x_sw [expr {$mn_x1 + 2.0}]
-rect metal4 $x_sw [expr {$y_cdtop - 0.5}] [expr {$x_sw + 8.0}] [expr {$y_band1 - 0.1}]
-via3 [expr {$x_sw + 0.1}] [expr {$y_band0 + 0.1}] [expr {$x_sw + 7.9}] [expr {$y_band1 - 0.15}]
+set x_sw1 [expr {$x_sw + 4.0}]
+set y_sw0 [expr {[lindex $mp_low 2] - 1.0}]
+set y_sw1 [expr {[lindex $mp_low 3] + 1.0}]
+rect metal4 $x_sw [expr {$y_cdtop - 0.5}] $x_sw1 $y_sw0
+rect metal4 $x_sw $y_sw1 $x_sw1 [expr {$y_band1 - 0.1}]
+via4 [expr {$x_sw + 0.1}] [expr {$y_sw0 - 1.6}] [expr {$x_sw1 - 0.1}] [expr {$y_sw0 - 0.2}]
+via4 [expr {$x_sw + 0.1}] [expr {$y_sw1 + 0.2}] [expr {$x_sw1 - 0.1}] [expr {$y_sw1 + 1.6}]
+rect metal5 [expr {$x_sw - 0.05}] [expr {$y_sw0 - 1.75}] [expr {$x_sw1 + 0.05}] [expr {$y_sw1 + 1.75}]
+via3 [expr {$x_sw + 0.1}] [expr {[lindex $mh_low 2] + 0.1}] [expr {$x_sw1 - 0.1}] [expr {$y_band1 - 0.15}]
 
 # ---- output bank, drain onto its middle plates ----
 
@@ -726,11 +784,14 @@ set x_cout [expr {$x_cd_east + $mim_gap}]
 set cout [coupling [dict get $pieces COUT] $cout_cols $bank_rows {} 1]
 bank $x_cout $y_bank $cout
 set x_cout_east [expr {$x_cout + $cout_cols * $pitch - $mim_gap}]
-set yd0 [lindex $mn_up 2]
-set yd1 [lindex $mp_low 3]
-rect metal3 [lindex $mp_low 1] $yd0 [expr {$x_cout - 1.6}] $yd1
-via3 [expr {$x_cout - 6.0}] [expr {$yd0 + 0.1}] [expr {$x_cout - 1.7}] [expr {$yd1 - 0.1}]
-rect metal4 [expr {$x_cout - 6.1}] $yd0 $x_cout $yd1
+# the band under MP doubled on metal4, then 3 um of metal3 and metal4 east to the bank
+lassign $mp_low dx0 dx1 dy0 dy1
+set yd0 [expr {$dy1 - 3.0}]
+rect metal3 $dx1 $yd0 [expr {$x_cout - 1.6}] $dy1
+rect metal4 $dx0 $dy0 $x_cout $dy1
+rect metal4 $dx1 $yd0 $x_cout $dy1
+via3 [expr {$dx0 + 0.1}] [expr {$dy0 + 0.1}] [expr {$dx1 - 0.1}] [expr {$dy1 - 0.1}]
+via3 [expr {$dx1 + 0.5}] [expr {$yd0 + 0.1}] [expr {$x_cout - 1.7}] [expr {$dy1 - 0.1}]
 
 # ---- ports on the bank plates: bottom and top plates joined at the edge ----
 
