@@ -26,8 +26,8 @@ C {lab_pin.sym} -20 -250 0 0 {name=l10 lab=gS}
 C {lab_pin.sym} 20 -220 0 0 {name=l11 lab=OUT}
 C {lab_pin.sym} 20 -250 0 0 {name=l12 lab=bS}
 T {bypass, Ron about 2.0 ohm at tt by width; 440 um, narrower for less well and plate capacitance on the RF path} 60 -270 0 0 0.25 0.25 {}
-T {R_g C_g 5.3 ns, R_b C_b 3.5 ns, well 4.1 ns} 380 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RGS W=0.35 L=7.07 model=res_high_po spiceprefix=X mult=1}
+T {R_g C_g 9.5 ns, R_b C_b 3.5 ns, well 4.1 ns} 380 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -250 0 0 {name=RGS W=0.35 L=12.72 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -280 0 0 {name=l13 lab=GB}
 C {lab_pin.sym} 400 -220 0 0 {name=l14 lab=gS}
 C {lab_pin.sym} 380 -250 0 0 {name=l15 lab=VSS}
