@@ -83,12 +83,12 @@ build/layout/driver.gds: layout/driver.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl > build/layout/driver.log 2>&1 < /dev/null
 	@test -s $@ || { tail -5 build/layout/driver.log; echo "magic wrote no $@"; exit 1; }
 
-# the whole macro simulates the driver's capacitance extraction with its fingers merged
-# (signoff/ovastep.toml, doc/notes/driver-layout.md); signoff/driver.toml judges the block on
-# its extraction with the wiring resistance
-build/layout/driver_sim.spice: build/layout/driver.gds build/netlist/driver.spice signoff/ovastep.toml scripts/driver_sim.tcl
+# the whole macro simulates the driver's resistance and capacitance extraction (that of
+# signoff/driver.toml) with its fingers merged and its wiring resistance reduced to the
+# devices' terminals (signoff/ovastep.toml, doc/notes/driver-wiring-resistance.md)
+build/layout/driver_sim.spice: build/layout/driver.gds build/netlist/driver.spice signoff/driver.toml scripts/driver_sim.tcl
 	rm -f build/extracted/driver.spice
-	signoff extract signoff/ovastep.toml driver > build/layout/driver_extract.log 2>&1 || { tail -3 build/layout/driver_extract.log; exit 1; }
+	signoff extract signoff/driver.toml driver > build/layout/driver_extract.log 2>&1 || { tail -3 build/layout/driver_extract.log; exit 1; }
 	@test -s build/extracted/driver.spice || { echo "signoff extract wrote no build/extracted/driver.spice"; exit 1; }
 	tclsh scripts/driver_sim.tcl $@ build/extracted/driver.spice
 
@@ -133,9 +133,12 @@ crossings: views layout
 	  echo "Written by \`make crossings\` (scripts/results.tcl over signoff's values.csv) for the benches"; \
 	  echo "$(CROSS_BENCHES) at every crossing corner and func where the supplies are apart, on the"; \
 	  echo "netlists that signoff/ovastep.toml names: the attenuator is its extraction with the pad"; \
-	  echo "heads, the well diodes and the wiring resistance (build/layout/atten_sim.spice, through the"; \
-	  echo "netlist key, so the Netlist column says schematic), the driver and bias are schematics and"; \
-	  echo "the sequencer is its routed netlist of kit cells with the flow's wire capacitance. Corners are in crossings/crossings.toml. A bench that gave no figure is named"; \
+	  echo "heads, the well diodes and the wiring resistance (build/layout/atten_sim.spice), the driver"; \
+	  echo "its resistance and capacitance extraction with the fingers merged and the wiring reduced to"; \
+	  echo "the devices' terminals (build/layout/driver_sim.spice), both through the netlist key, so the"; \
+	  echo "Netlist column says configured; the bias is its capacitance extraction, and the"; \
+	  echo "sequencer is its routed netlist of kit cells with the flow's wire capacitance. Corners are in"; \
+	  echo "crossings/crossings.toml. A bench that gave no figure is named"; \
 	  echo "under the table."; echo; \
 	  tclsh scripts/results.tcl $(foreach r,$(CROSS_RUNS),build/crossings/$(r)/spec/values.csv) 2>&1; } > doc/crossings.md
 

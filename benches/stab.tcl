@@ -25,22 +25,30 @@ set ports [lrange [lindex $lines $start] 2 end]
 
 # two copies with the loop broken at the feedback resistor's gate end: voltage run and
 # current run. The feedback resistor is the one res_high_po between drain and gate, XRF in
-# the schematic and renumbered in an extraction.
+# the schematic and renumbered in an extraction, where its pins may be terminals of those
+# nets (drain_x71_1, gate_x71_2 from scripts/driver_sim.tcl).
+proc net_is {node net} {
+    set node [string tolower $node]
+    return [expr {$node eq $net || [string match ${net}_* $node]}]
+}
 proc feedback {words} {
     set model [lsearch -inline -glob -nocase $words sky130_fd_pr__res_high_po*]
     if {$model eq ""} { return 0 }
-    set ends [lsort [string tolower [lrange $words 1 2]]]
-    return [expr {$ends eq {drain gate}}]
+    lassign $words name one two
+    return [expr {([net_is $one drain] && [net_is $two gate]) || ([net_is $one gate] && [net_is $two drain])}]
 }
+# the copy's lines and the node at the resistor's gate end
 proc probed {body name vac iac} {
     set out {}
     set found 0
+    set node ""
     foreach line $body {
         set words [regexp -all -inline {\S+} $line]
         if {[feedback $words]} {
             incr found
             foreach index {1 2} {
-                if {[string equal -nocase [lindex $words $index] gate]} {
+                if {[net_is [lindex $words $index] gate]} {
+                    set node [lindex $words $index]
                     lset words $index loop_return
                 }
             }
@@ -51,12 +59,13 @@ proc probed {body name vac iac} {
     if {$found != 1} {
         error "the driver must hold exactly one res_high_po between drain and gate (found $found)"
     }
-    lappend out "Vloop gate loop_return dc 0 ac $vac" "Iloop 0 gate dc 0 ac $iac"
-    return $out
+    lappend out "Vloop $node loop_return dc 0 ac $vac" "Iloop 0 $node dc 0 ac $iac"
+    return [list $out [string tolower $node]]
 }
 set extra {}
 foreach {suffix vac iac} {v 1 0 i 0 1} {
-    if {[catch {probed $body driver_$suffix $vac $iac} copy]} { fail $copy }
+    if {[catch {probed $body driver_$suffix $vac $iac} result]} { fail $result }
+    lassign $result copy gate
     lappend extra ".subckt driver_$suffix $ports" {*}$copy ".ends driver_$suffix" ""
 }
 
@@ -78,7 +87,7 @@ foreach state {0 15} {
             "Xatt_$tag drv_$tag rfout_$tag b0_s$state b1_s$state b2_s$state b3_s$state vdda 0 atten" \
             "Rload_$tag rfout_$tag 0 50"
     }
-    lappend probes [list v(xdrv_s${state}v.gate) i(v.xdrv_s${state}v.vloop) v(xdrv_s${state}i.gate) i(v.xdrv_s${state}i.vloop)]
+    lappend probes [list v(xdrv_s${state}v.$gate) i(v.xdrv_s${state}v.vloop) v(xdrv_s${state}i.$gate) i(v.xdrv_s${state}i.vloop)]
 }
 set saves {}
 foreach probe $probes { lappend saves {*}$probe }

@@ -6,7 +6,7 @@
 # R_dn lengths. Every pad stripe has its own two heads, as the schematic's r assumes.
 set sections {
     atten_8db {rs {4.10 11.44 3} ms {44 10} ms_res {12.72 5.06 24.16}
-               rp {1.67 6.85 3} cp 5.50 mp {10 10} mp_res {29.18 24.16 59.34}}
+               rp {1.67 6.85 3} cp 8.50 mp {10 10} mp_res {29.18 24.16 59.34}}
     atten_2db {rs {4.10 3.78 5} ms {44 10} ms_res {12.72 5.06 24.16}
                rp {0.65 5.36 2} cp 5.71 mp {4 10} mp_res {74.41 44.26 74.41}}
     atten_1db {rs {7.30 2.19 5} ms {44 10} ms_res {12.72 5.06 24.16}

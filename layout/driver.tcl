@@ -6,7 +6,7 @@ set sizes {
     MN   {nfet 264 0.18 48}
     MP   {pfet 700 0.17 140}
     M6   {pfet 25 0.17 5}
-    MLS  {pfet 95 0.18 19}
+    MLS  {pfet 80 0.18 16}
     MH   {pfet 672 0.15 42}
     MHR  {pfet 72 0.15 4}
     MPG  {pfet 2 0.15 1}

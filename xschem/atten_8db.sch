@@ -56,7 +56,7 @@ T {3 stripes 1.67 x 6.85 um, 4 contacts a head: body 68.19 + heads 24.21 ohm; he
 C {lab_pin.sym} 0 -30 0 0 {name=l28 lab=IN}
 C {lab_pin.sym} 0 30 0 0 {name=l29 lab=AI}
 T {Rp 92.4 ohm, stack Ron taken out (about 17.8 ohm by width)} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CPI model=cap_mim_m3_1 W=5.50 L=5.50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 0 0 0 {name=CPI model=cap_mim_m3_1 W=8.50 L=8.50 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 -30 0 0 {name=l30 lab=IN}
 C {lab_pin.sym} -500 30 0 0 {name=l31 lab=AI}
 T {64 fF, offsets the bypass Coff; smaller for S22 in the states with only 8 dB set} -440 -20 0 0 0.25 0.25 {}
@@ -125,7 +125,7 @@ T {3 stripes 1.67 x 6.85 um, 4 contacts a head: body 68.19 + heads 24.21 ohm; he
 C {lab_pin.sym} 0 470 0 0 {name=l70 lab=OUT}
 C {lab_pin.sym} 0 530 0 0 {name=l71 lab=AO}
 T {Rp 92.4 ohm, stack Ron taken out (about 17.8 ohm by width)} 60 480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CPO model=cap_mim_m3_1 W=5.50 L=5.50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -500 500 0 0 {name=CPO model=cap_mim_m3_1 W=8.50 L=8.50 MF=1 spiceprefix=X}
 C {lab_pin.sym} -500 470 0 0 {name=l72 lab=OUT}
 C {lab_pin.sym} -500 530 0 0 {name=l73 lab=AO}
 T {64 fF, offsets the bypass Coff; smaller for S22 in the states with only 8 dB set} -440 480 0 0 0.25 0.25 {}

@@ -49,14 +49,14 @@ C {lab_pin.sym} 220 -200 0 1 {name=l15 lab=VDDA}
 T {mirror of M6 (x28), sets the stage current; 700 um for a low Vdsat at ss_hot, L = 0.17 between the output conductance (S22 at ff_hot) and Vdsat (headroom at ff, 1.62 V, 85 C)} 140 -150 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -450 0 0 {name=MLS
 L=0.18
-W=95
-nf=19
+W=80
+nf=16
 mult=1
-ad=13.05
-pd=95.22
-as=14.5
-ps=105.8
-nrd=0.0031 nrs=0.0031
+ad=11.6
+pd=84.64
+as=13.05
+ps=95.22
+nrd=0.0036 nrs=0.0036
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 220 -420 0 1 {name=l16 lab=gate}
 C {lab_pin.sym} 180 -450 0 0 {name=l17 lab=IBIAS}
 C {lab_pin.sym} 220 -480 0 1 {name=l18 lab=vdd_sw}
 C {lab_pin.sym} 220 -450 0 1 {name=l19 lab=VDDA}
-T {95 um in 5 um fingers like the replica, about 1 mA through RF holds the drain 0.2 V below the NMOS gate, for PMOS headroom at 1.62 V. L = 0.18 against the replica L = 0.17 makes the current fall as RF rises over the res corners, so the shift holds} 140 -400 0 0 0.22 0.22 {layer=4}
+T {80 um in 5 um fingers like the replica, about 0.85 mA through RF holds the drain 0.15 V below the NMOS gate: PMOS headroom at 1.62 V against NMOS headroom at ss_hot and ff_hot, where the drawn source and drain wiring takes 10 to 20 mV (doc/notes/driver-wiring-resistance.md). L = 0.18 against the replica L = 0.17 makes the current fall as RF rises over the res corners, so the shift holds} 140 -400 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_high_po.sym} 500 -100 0 0 {name=RF
 W=5.73
 L=1.6

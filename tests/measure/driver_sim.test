@@ -103,3 +103,60 @@ test driver_sim-8 {a netlist cut before .ends fails} -body {
     lassign [run_driver_sim [driver_case_edited driver_cut.spice ".ends" ""]] code text
     set code
 } -result 1
+
+# ---- wiring resistance: tests/cases/driver_wires.spice ----
+
+proc wires_case_edited {name from to} {
+    global cases_dir
+    set case [file join $cases_dir driver_wires.spice]
+    set channel [open $case]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} { error "$from is not in $case" }
+    set copy [scratch_path $name]
+    set channel [open $copy w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $copy
+}
+
+# the reduced resistors as a sorted list of {node node ohm}, each pair in name order
+proc reduced {text} {
+    set result {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match RR* [lindex $words 0]]} {
+            lappend result [list {*}[lsort [lrange $words 1 2]] [format %.4g [lindex $words 3]]]
+        }
+    }
+    return [lsort $result]
+}
+
+test driver_sim-9 {a net's resistors reduce exactly to its port and terminals} -body {
+    lassign [run_driver_sim [file join $cases_dir driver_wires.spice]] code text
+    # VSS: 1 ohm to n0, then 2 || 2 to MN's sources and 4 to its body: a star of 1, 1 and
+    # 4 ohm whose delta is 2.25, 9 and 9 ohm; OUT: 3 + 2 + 3 in series
+    list $code [reduced $text]
+} -result {0 {{OUT OUT_x2_2 8} {VSS VSS_n11 2.25} {VSS VSS_n11b 9} {VSS_n11 VSS_n11b 9}}}
+
+test driver_sim-10 {the fingers' sources are one terminal, the body another, named by kind and width} -body {
+    lassign [run_driver_sim [file join $cases_dir driver_wires.spice]] code text
+    set n [merged $text sky130_fd_pr__nfet_01v8]
+    list [dict get $n nf] [lsort [dict get $n nets]]
+} -result {2 {VSS_n11 VSS_n11b drain gate}}
+
+test driver_sim-11 {a capacitor on an inner node lands on the terminal fewest resistors away} -body {
+    lassign [run_driver_sim [file join $cases_dir driver_wires.spice]] code text
+    regexp -line {^C0 .*$} $text line
+    set line
+} -result {C0 OUT VSS_n11b 1f}
+
+test driver_sim-12 {a garbled wiring resistor fails} -body {
+    lassign [run_driver_sim [wires_case_edited wires_garbled.spice "VSS__t0 4.0" "VSS__t0 four"]] code text message
+    list $code [string match "*wiring resistor*" $message]
+} -result {1 1}
+
+test driver_sim-13 {two ports joined by wiring fail} -body {
+    lassign [run_driver_sim [wires_case_edited wires_short.spice "Rw7 VSS__t0 VSS__n3" "Rw7 VSS__t0 IN"]] code text message
+    list $code [string match "*one net*" $message]
+} -result {1 1}

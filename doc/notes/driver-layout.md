@@ -257,8 +257,8 @@ With the driver's schematic (driver-output-match.md, attempt 3) they read -9.47 
 and -9.99 dB. output_match still misses at ss_cold, ss_hot and ff_hot, as it did on the
 schematic at ss_cold and ss_hot, and accuracy misses at ff_hot through the attenuator.
 
-This model leaves out the driver's wiring resistance (signoff/pending,
-driver_wiring_resistance). To check that the redrawn stage still comes out ahead with it, the
+The whole macro of these runs left out the driver's wiring resistance, which it now carries
+(driver-wiring-resistance.md). To check that the redrawn stage still comes out ahead with it, the
 sparam decks of run after were simulated again with ngspice outside the sign-off, with the
 driver's extraction with resistance from each tree (build/signoff/driver_base and
 build/signoff/driver_after) in place of driver_sim.spice:
@@ -276,7 +276,7 @@ The compress deck was started the same way at ss_cold and stopped after 54 minut
 a result, so OP1dB with the wiring resistance was not measured. Against the capacitance
 extraction alone, the resistance costs the whole macro 1.0 to 1.2 dB of gain and 0.6 to 0.75 dB
 of S22 and gives it 0.7 to 1.3 dB of S11 at these two corners, for both drawings. That is for
-the pending row to settle.
+the reduced netlist of driver-wiring-resistance.md to settle.
 
 ## Planted fault
 
