@@ -211,3 +211,75 @@ with the kit cells extracted from their layouts.
      - The driver's 15 to 32 ohm output turns the res corner's shift of the 8 dB pad's input resistance into gain error, and that pad's series arm carried 9% contact heads (rcp1 moves -58%/+47%). The 8 dB Rs is redrawn as 8 stripes of 4.10 x 33.94 um, 5.6% heads (doc/notes/atten-series-heads-crossings.md, five netlist variants and the drawn one)
      - make crossings; accuracy, accuracy_mismatch and atten_accuracy at every corner
      - Met at every crossing (make crossings at c2af620, extracted attenuator, schematic driver and bias): accuracy 0.556 dB worst, function 0.553 dB; atten_accuracy at ff_hot rises from 0.479 to 0.5475 dB (CI run)
+   * - W1
+     - Accuracy under mismatch at ff_hot, then the worst nominal corner: 10 samples reached 0.496 dB, and CI ran mismatch only at tt and ss_cold
+     - unjudged margin of 0.1 dB
+     - accuracy_mismatch is locked at every corner (signoff/ovastep.limits.toml copied from the lock)
+     - accuracy_mismatch, 10 samples at every corner
+     - @W1@
+   * - W2
+     - The start bench could not show start-up under mismatch: copies stopped at the 0.25 mA floor, lost a measure or read settle_ns = 10000, because each copy was compared with another instance's current
+     - row missing, bench unfit under mismatch
+     - benches/start_body.inc compares each copy with its own awake operating point (the same deck with EN held high, .param awake), with a floor of 0.1 mA; own row startup_mismatch with 10 fixed-seed samples at ss_cold and ff_hot
+     - startup_mismatch
+     - @W2@
+   * - W3
+     - The driver's output was 15 to 32 ohm, S22 -7.6 dB at ff_hot, and the attenuator was centred off its 50 ohm optimum to cancel it
+     - thin margin, load sensitivity
+     - Driver reworked in three recorded attempts (RF about 180 ohm, MN and MP at longer channels, MLS at L = 0.18, doc/notes/driver-output-match.md); the attenuator centred alone in 50 ohm, then for the macro (atten-centring-50ohm.md, atten-centring-macro.md); own row output_match at most -10 dB
+     - output_match, atten_accuracy, accuracy
+     - @W3@
+   * - W4
+     - The driver and bias were schematics: coupling-cap plates, the stage current's wiring and the 28:1 mirror were in no netlist
+     - signed-off figures that silicon will not show
+     - Both drawn by Magic scripts (layout/driver.tcl, layout/bias.tcl) with the replica and its header in the driver; the whole macro simulates the bias's capacitance extraction and the driver's resistance extraction, reduced (scripts/driver_sim.tcl)
+     - signoff/driver.toml, signoff/bias.toml; every row of signoff/ovastep.toml
+     - @W4@
+   * - W5
+     - The circuit fault driver_rf_narrow sat in a block about to be drawn, where a schematic slip reaches only LVS
+     - planted fault not caught by its row
+     - RF ten times too narrow is planted in layout/driver.tcl and the schematic together (driver_rf_narrow_extracted) and in the script alone for the block (driver_rf_narrow_layout); the second circuit fault is in the top netlist, the bias current net misspelt where the core connects the driver (top_bias_net)
+     - [[fault]] entries on input_match, lvs and gain
+     - @W5@
+   * - X2
+     - None of the named reworks keeps OP1dB and headroom: a cascode needs a third Vdsat, a series output resistance costs OP1dB
+     - breaks op1db, driver_headroom, supply_current
+     - No cascode and no series resistance; longer channels and more feedback resistance within the headroom (driver-output-match.md, attempts 1 to 3)
+     - output_match, op1db, driver_headroom, supply_current
+     - @X2@
+   * - X4
+     - Comparing each copy with its own operating point alone left the 0.25 mA floor 3% under the nominal at ss_cold
+     - the new row would fail on its floor
+     - Floor at 0.1 mA
+     - startup_mismatch
+     - @X4@
+   * - Y1
+     - Magic's sky130A tech leaves resistor bodies out of its parasitic capacitance, so the attenuator's pads had no capacitance to the substrate in the simulated extraction
+     - figures better than silicon
+     - scripts/extracted.tcl adds each pad stripe's body to VSS with the kit's poly area and perimeter capacitance (doc/notes/atten-centring-50ohm.md)
+     - every bench of signoff/ovastep.toml and signoff/atten.toml
+     - In place in build/layout/atten_sim.spice and atten_heads.spice
+   * - Y2
+     - The bypass switches' gate drivers kicked the RF line through R_g when a bit changed: function 0.687 dB at ss_cold
+     - breaks function
+     - Bypass R_g lengthened from 7.07 to 12.72 um in the schematics and layout/atten.tcl (doc/notes/atten-gate-injection.md)
+     - function at every corner
+     - @Y2@
+   * - Y3
+     - Magic extracts each of the driver's 350 fingers as a device, which made the whole-macro transients four to six times slower, and its resistance extraction (some 11,000 resistors) slower again
+     - rows miss CI's time
+     - scripts/driver_sim.tcl merges each device's fingers and reduces each net's resistors exactly to the devices' terminals; tested in tests/measure/driver_sim.test, and checked on the driver alone within 0.08 dB of gain and 0.13 dB of S11 of the full extraction (doc/notes/driver-wiring-resistance.md)
+     - the CI run's time
+     - @Y3@
+   * - Y4
+     - The drawn driver's wiring resistance (2.44 ohm between the drains, 1.2 ohm under MN's sources) cost the macro 1.3 dB of gain, left accuracy_mismatch 0.02 dB under its limit at ss_hot and missed driver_headroom (0.095 V at ss_hot and ff_hot)
+     - thin margin; own row missed
+     - The 8 dB section's shunt MIMs from 5.5 to 8.5 um; MLS from 95 to 80 um, which raises the drain some 25 mV (doc/notes/driver-wiring-resistance.md)
+     - accuracy_mismatch and driver_headroom at every corner
+     - @Y4@
+   * - Y5
+     - At the crossings on the three extracted blocks: accuracy 0.630 dB at ff, 1.98 V, -40 C and driver_headroom 0.055 V for MP at ff, 1.62 V, 85 C with low passives
+     - own figures missed outside the locked corners
+     - Not repaired: the levers are the driver's drain join along MP's whole row and the spread between the two accuracy crossings (doc/notes/driver-wiring-resistance.md)
+     - make crossings (doc/crossings.md); signoff/pending, crossings
+     - Open

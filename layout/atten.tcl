@@ -15,7 +15,7 @@ set sections {
                rp {0.65 5.85 4} cp 2.71 mp {7 10} mp_res {44.26 39.24 69.39}}
 }
 # gate driver stages in chain order: name, pfet w, nfet w
-set stages {IN {0.84 0.42} BUF {2 1} GB {6 3} MID {2 1} G {6 3}}
+set stages {IN {0.84 0.42} BUF {2 1} GB {6 0.8} MID {2 1} G {1.5 3}}
 set bleed_length 24.16
 
 # placement

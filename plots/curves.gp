@@ -3,7 +3,7 @@
 set terminal pngcairo size 640,400 font ",9" noenhanced
 set grid
 set key outside right
-source_note = "make plots: signoff sim, extracted attenuator, schematic driver and bias"
+source_note = "make plots: signoff sim, extracted attenuator, driver and bias"
 
 # S21 of every state
 set output out."/s21_states.png"
