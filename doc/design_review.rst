@@ -8,12 +8,19 @@ from a second reading of the same architecture and are handled the same way. Cas
 came from the review of the first circuit (its netlists, benches, measurement code and a
 clean-clone CI run) and are the items of the second round of work.
 
-Results are from ``signoff run`` on signoff/ovastep.toml and signoff/atten.toml in one
-clean-clone CI run (``make test``, 2026-12-23, commit f4c0d6b, SIGNOFF PASS on both) at tt,
-ss_cold, ss_hot and ff_hot, unless a row says otherwise. The whole macro simulates the
-attenuator as its extraction with the pad heads, the well diodes and the wiring resistance
-(build/layout/atten_sim.spice), the driver and bias as schematics, and the routed sequencer
-with the kit cells extracted from their layouts.
+Results of R1 to V14 are from ``signoff run`` on signoff/ovastep.toml and signoff/atten.toml in
+one clean-clone CI run (``make test``, 2026-12-23, commit f4c0d6b, SIGNOFF PASS on both) at tt,
+ss_cold, ss_hot and ff_hot, unless a row says otherwise; the whole macro then simulated the
+attenuator as its extraction (build/layout/atten_sim.spice), the driver and bias as
+schematics, and the routed sequencer with the kit cells extracted from their layouts.
+
+Cases W1 to W5 came from the review of the signed-off macro and X2 and X4 from the reading
+of the plan beyond the specification (../shared/design-review.md keeps the cases; X1, X3 and
+X5 belong to the differential mode, which is not built yet). Cases Y1 to Y6 were found while
+building them. Their results are from the clean-clone CI run of 2026-12-24 at commit
+e54bfc5 (``make test``, four configurations, SIGNOFF PASS on the attenuator, driver and bias
+alone, SIGNOFF OPEN on the whole macro for its own row output_match), in which the whole macro
+simulates all three analog blocks from their drawn layouts, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -216,43 +223,43 @@ with the kit cells extracted from their layouts.
      - unjudged margin of 0.1 dB
      - accuracy_mismatch is locked at every corner (signoff/ovastep.limits.toml copied from the lock)
      - accuracy_mismatch, 10 samples at every corner
-     - @W1@
+     - Met: worst of 10 samples 0.386, 0.403, 0.399 and 0.531 dB at tt, ss_cold, ss_hot and ff_hot
    * - W2
      - The start bench could not show start-up under mismatch: copies stopped at the 0.25 mA floor, lost a measure or read settle_ns = 10000, because each copy was compared with another instance's current
      - row missing, bench unfit under mismatch
      - benches/start_body.inc compares each copy with its own awake operating point (the same deck with EN held high, .param awake), with a floor of 0.1 mA; own row startup_mismatch with 10 fixed-seed samples at ss_cold and ff_hot
      - startup_mismatch
-     - @W2@
+     - Met: startup_mismatch 27.8 ns at ss_cold and 20.2 ns at ff_hot over 10 samples each, against 150 ns
    * - W3
      - The driver's output was 15 to 32 ohm, S22 -7.6 dB at ff_hot, and the attenuator was centred off its 50 ohm optimum to cancel it
      - thin margin, load sensitivity
      - Driver reworked in three recorded attempts (RF about 180 ohm, MN and MP at longer channels, MLS at L = 0.18, doc/notes/driver-output-match.md); the attenuator centred alone in 50 ohm, then for the macro (atten-centring-50ohm.md, atten-centring-macro.md); own row output_match at most -10 dB
      - output_match, atten_accuracy, accuracy
-     - @W3@
+     - output_match missed: -8.82 dB at ss_cold, -9.20 dB at ss_hot, -9.88 dB at tt, -10.48 dB at ff_hot; in signoff/pending after three recorded attempts. atten_accuracy 0.514 dB worst (ff_hot) alone, accuracy 0.396 dB worst (ff_hot)
    * - W4
      - The driver and bias were schematics: coupling-cap plates, the stage current's wiring and the 28:1 mirror were in no netlist
      - signed-off figures that silicon will not show
      - Both drawn by Magic scripts (layout/driver.tcl, layout/bias.tcl) with the replica and its header in the driver; the whole macro simulates the bias's capacitance extraction and the driver's resistance extraction, reduced (scripts/driver_sim.tcl)
      - signoff/driver.toml, signoff/bias.toml; every row of signoff/ovastep.toml
-     - @W4@
+     - Met: signoff/driver.toml and signoff/bias.toml SIGNOFF PASS (DRC clean, LVS match; driver_gain 6.41 dB worst, bias_startup 28.0 ns worst); every row of signoff/ovastep.toml simulated on the three extracted blocks. A three by three bank of stacked pairs has 129 fF from its plates to the substrate (doc/notes/driver-layout.md)
    * - W5
      - The circuit fault driver_rf_narrow sat in a block about to be drawn, where a schematic slip reaches only LVS
      - planted fault not caught by its row
      - RF ten times too narrow is planted in layout/driver.tcl and the schematic together (driver_rf_narrow_extracted) and in the script alone for the block (driver_rf_narrow_layout); the second circuit fault is in the top netlist, the bias current net misspelt where the core connects the driver (top_bias_net)
      - [[fault]] entries on input_match, lvs and gain
-     - @W5@
+     - Caught: driver_rf_narrow_extracted by input_match and top_bias_net by gain in signoff/ovastep.toml (5 of 5 faults), driver_rf_narrow_layout by lvs in signoff/driver.toml
    * - X2
      - None of the named reworks keeps OP1dB and headroom: a cascode needs a third Vdsat, a series output resistance costs OP1dB
      - breaks op1db, driver_headroom, supply_current
      - No cascode and no series resistance; longer channels and more feedback resistance within the headroom (driver-output-match.md, attempts 1 to 3)
      - output_match, op1db, driver_headroom, supply_current
-     - @X2@
+     - op1db -1.46 dBm at ss_cold, driver_headroom 0.117 V worst (ss_hot), supply_current 10.25 mA at tt; output_match still missed (W3)
    * - X4
      - Comparing each copy with its own operating point alone left the 0.25 mA floor 3% under the nominal at ss_cold
      - the new row would fail on its floor
      - Floor at 0.1 mA
      - startup_mismatch
-     - @X4@
+     - Met as W2
    * - Y1
      - Magic's sky130A tech leaves resistor bodies out of its parasitic capacitance, so the attenuator's pads had no capacitance to the substrate in the simulated extraction
      - figures better than silicon
@@ -264,22 +271,28 @@ with the kit cells extracted from their layouts.
      - breaks function
      - Bypass R_g lengthened from 7.07 to 12.72 um in the schematics and layout/atten.tcl (doc/notes/atten-gate-injection.md)
      - function at every corner
-     - @Y2@
+     - Function 0.480 dB at ss_cold on the driver's capacitance extraction (doc/notes/atten-gate-injection.md); missed again with the wiring resistance (Y6)
    * - Y3
      - Magic extracts each of the driver's 350 fingers as a device, which made the whole-macro transients four to six times slower, and its resistance extraction (some 11,000 resistors) slower again
      - rows miss CI's time
      - scripts/driver_sim.tcl merges each device's fingers and reduces each net's resistors exactly to the devices' terminals; tested in tests/measure/driver_sim.test, and checked on the driver alone within 0.08 dB of gain and 0.13 dB of S11 of the full extraction (doc/notes/driver-wiring-resistance.md)
      - the CI run's time
-     - @Y3@
+     - Met: func at tt took 12 min 57 s on the reduced netlist (one run beside two others) and 12 min 10 s on the merged capacitance netlist in the last full run before it; the whole CI run took 32.0 minutes
    * - Y4
      - The drawn driver's wiring resistance (2.44 ohm between the drains, 1.2 ohm under MN's sources) cost the macro 1.3 dB of gain, left accuracy_mismatch 0.02 dB under its limit at ss_hot and missed driver_headroom (0.095 V at ss_hot and ff_hot)
      - thin margin; own row missed
      - The 8 dB section's shunt MIMs from 5.5 to 8.5 um; MLS from 95 to 80 um, which raises the drain some 25 mV (doc/notes/driver-wiring-resistance.md)
      - accuracy_mismatch and driver_headroom at every corner
-     - @Y4@
+     - Met: accuracy_mismatch 0.531 dB worst (ff_hot); driver_headroom 0.117 V worst (ss_hot, MN)
    * - Y5
      - At the crossings on the three extracted blocks: accuracy 0.630 dB at ff, 1.98 V, -40 C and driver_headroom 0.055 V for MP at ff, 1.62 V, 85 C with low passives
      - own figures missed outside the locked corners
      - Not repaired: the levers are the driver's drain join along MP's whole row and the spread between the two accuracy crossings (doc/notes/driver-wiring-resistance.md)
      - make crossings (doc/crossings.md); signoff/pending, crossings
      - Open
+   * - Y6
+     - With the wiring resistance in the whole macro, the same kick read 0.680 dB at ss_cold and 0.497 dB at ss_hot in function, and R_g could not grow past the plan's 10 ns
+     - breaks function
+     - The gate drivers' edges that set a bit are slower but under 1 ns at ss_cold: GB pull-down 0.8 um, G pull-up 1.5 um (doc/notes/atten-gate-edges.md)
+     - function at every corner
+     - Met: function 0.184, 0.250, 0.194 and 0.399 dB at tt, ss_cold, ss_hot and ff_hot; settling 0.0024 dB and wake 0.063 dB worst

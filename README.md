@@ -24,75 +24,89 @@ instead of clamping it.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` (`make test`) on 2026-12-23, at
-commit f4c0d6b, which ran `signoff run` on signoff/ovastep.toml (the whole macro) and
-signoff/atten.toml (the drawn attenuator alone) side by side in 23.8 minutes on 8 cores. Both
-gave SIGNOFF PASS. The table is scripts/corner_table.tcl over that run's values.csv, the worst
-value of each row at each corner. In the whole macro the attenuator is its extraction with the
-pad heads, each switch's well diodes at their drawn areas and the wiring resistance
-(build/layout/atten_sim.spice), the driver and bias are xschem schematics, and the sequencer is
-its routed netlist from the stock OpenROAD flow with the flow's wire capacitance. Corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ss_hot (1.62 V, 85 C) with high passives, and
-ff_hot (1.98 V, 85 C) with low passives; the power-down rows are at 85 C, with VDDD at 1.62 and
-1.98 V for powerdown_current.
+The figures below come from one clean-clone run of `.ci/run` (`make test`) on 2026-12-24, at
+commit e54bfc5, which ran `signoff run` on the four configurations side by side in 32.0
+minutes on 8 cores and 207 CPU-minutes of user time (the clean-clone run at commit 2b020f3,
+before the last change to the gate drivers, took 23.8 and 150): signoff/ovastep.toml (the
+whole macro), signoff/atten.toml, signoff/driver.toml and signoff/bias.toml (each drawn block
+alone). The three blocks gave
+SIGNOFF PASS and the whole macro SIGNOFF OPEN, its one failure being the project's own row
+output_match, which stands in signoff/pending. The table is scripts/corner_table.tcl over that
+run's values.csv files, the worst value of each row at each corner over its mismatch samples
+and extra points. Every block is simulated from its drawn layout: in the whole macro the
+attenuator is its extraction with the pad heads, each switch's well diodes at their drawn
+areas and the wiring resistance (build/layout/atten_sim.spice), the driver is its resistance
+and capacitance extraction with each device's fingers merged and each net's wiring reduced to
+the devices' terminals (build/layout/driver_sim.spice, doc/notes/driver-wiring-resistance.md),
+the bias is its capacitance extraction, and the sequencer is its routed netlist from the stock
+OpenROAD flow with the flow's wire capacitance. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C) and ss_hot (1.62 V, 85 C) with high passives, and ff_hot (1.98 V, 85 C) with low
+passives; the power-down rows are at 85 C, with VDDD at 1.62 and 1.98 V for
+powerdown_current.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| accuracy | at most 0.6 dB | 0.1454 | 0.1633 | 0.1396 | 0.441 | extracted attenuator, schematic driver and bias |
-| accuracy_mismatch | at most 0.6 dB | 0.2015 | 0.2145 |  |  | extracted attenuator, schematic driver and bias |
-| gain | at least 0 dB | 4.85 | 4.646 | 5.085 | 3.121 | extracted attenuator, schematic driver and bias |
-| input_match | at most -8 dB | -10.68 | -11.42 | -11.74 | -9.959 | extracted attenuator, schematic driver and bias |
-| op1db | at least -2 dBm | 2.762 | -1.552 | 1.132 | 4.734 | extracted attenuator, schematic driver and bias |
-| settling | at most 0.2 dB | 0.0008 | 0.0016 | 0.001 | 0.0004 | extracted attenuator, schematic driver and bias |
-| wake | at most 0.5 dB | 0.0275 | 0.0047 | 0.0119 | 0.0244 | extracted attenuator, schematic driver and bias |
-| supply_current | at most 17 mA | 11.23 |  |  |  | extracted attenuator, schematic driver and bias |
-| powerdown_current | at most 5 uA | 1.171 | 1.02 | 1.02 | 3.247 | extracted attenuator, schematic driver and bias |
-| function_tt | at most 0.6 dB | 0.1099 |  |  |  | extracted attenuator, schematic driver and bias |
-| function | at most 0.6 dB | 0.1099 | 0.4179 | 0.1372 | 0.4193 | extracted attenuator, schematic driver and bias |
-| stability | at least 45 deg | 143.2 | 135.4 | 141.1 | 141.5 | extracted attenuator, schematic driver and bias |
-| startup | at most 150 ns | 41.82 | 69.13 | 55.3 | 26.41 | extracted attenuator, schematic driver and bias |
-| model | at most 0.2 dB | 0.0182 | 0.0163 | 0.0142 | 0.0207 | model against the extracted attenuator |
+| accuracy | at most 0.6 dB | 0.2601 | 0.348 | 0.2814 | 0.3961 | extracted attenuator, driver and bias |
+| accuracy_mismatch | at most 0.6 dB | 0.3861 | 0.4027 | 0.3991 | 0.5305 | extracted attenuator, driver and bias |
+| gain | at least 0 dB | 4.949 | 4.265 | 4.255 | 4.743 | extracted attenuator, driver and bias |
+| input_match | at most -8 dB | -9.921 | -8.963 | -8.989 | -9.91 | extracted attenuator, driver and bias |
+| op1db | at least -2 dBm | 2.241 | -1.457 | 0.952 | 3.261 | extracted attenuator, driver and bias |
+| settling | at most 0.2 dB | 0.0013 | 0.0024 | 0.0016 | 0.0005 | extracted attenuator, driver and bias |
+| wake | at most 0.5 dB | 0.0634 | 0.0299 | 0.0422 | 0.0468 | extracted attenuator, driver and bias |
+| supply_current | at most 17 mA | 10.25 |  |  |  | extracted attenuator, driver and bias |
+| powerdown_current | at most 5 uA | 1.13 | 1.028 | 1.028 | 2.767 | extracted attenuator, driver and bias |
+| function_tt | at most 0.6 dB | 0.1835 |  |  |  | extracted attenuator, driver and bias |
+| function | at most 0.6 dB | 0.1835 | 0.2501 | 0.1941 | 0.3986 | extracted attenuator, driver and bias |
+| stability | at least 45 deg | 130.7 | 125.3 | 126.5 | 131.9 | extracted attenuator, driver and bias |
+| startup | at most 150 ns | 22.76 | 25.7 | 28 | 18.95 | extracted attenuator, driver and bias |
+| model | at most 0.2 dB | 0.0178 | 0.015 | 0.0147 | 0.0213 | model against the extracted attenuator, driver and bias |
 | logic_bench | at most 0  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0  | 0 |  |  |  | RTL in Icarus |
 | flow_violations | at most 0  | 0 |  |  |  | OpenROAD, routed sequencer |
 | flow_setup | at least 0 ns | 15.33 |  |  |  | OpenROAD, routed sequencer |
 | flow_hold | at least 0 ns | 0.0979 |  |  |  | OpenROAD, routed sequencer |
-| powerdown_clock_stopped | at most 5 uA | 0.6572 | 0.5188 | 0.5188 | 2.709 | extracted attenuator, schematic driver and bias |
-| wake_late | at most 0.5 dB | 0.0242 | 0.0295 | 0.0256 | 0.0164 | extracted attenuator, schematic driver and bias |
-| driver_headroom | at least 0.1 V | 0.202 | 0.2358 | 0.1509 | 0.1257 | extracted attenuator, schematic driver and bias |
-| powerdown_reset_held | at most 5 uA | 0.7044 | 0.427 | 0.427 | 2.95 | extracted attenuator, schematic driver and bias |
+| powerdown_clock_stopped | at most 5 uA | 0.617 | 0.5276 | 0.5276 | 2.23 | extracted attenuator, driver and bias |
+| wake_late | at most 0.5 dB | 0.0463 | 0.0495 | 0.0438 | 0.0504 | extracted attenuator, driver and bias |
+| driver_headroom | at least 0.1 V | 0.1771 | 0.2247 | 0.117 | 0.1242 | extracted attenuator, driver and bias |
+| powerdown_reset_held | at most 5 uA | 0.6239 | 0.4161 | 0.4161 | 2.4 | extracted attenuator, driver and bias |
+| output_match | at most -10 dB | -9.875 | -8.819 | -9.2 | -10.48 | extracted attenuator, driver and bias |
+| startup_mismatch | at most 150 ns |  | 27.82 |  | 20.16 | extracted attenuator, driver and bias |
 | atten_p1db | at least 12 dBm | 22 | 22 | 22 | 22 | extracted attenuator alone |
-| atten_accuracy | at most 0.6 dB | 0.4371 | 0.401 | 0.1902 | 0.5475 | extracted attenuator alone |
-| atten_settling | at most 0.2 dB | 0.0012 | 0.002 | 0.0006 | 0.0006 | extracted attenuator alone |
+| atten_accuracy | at most 0.6 dB | 0.4492 | 0.4781 | 0.2627 | 0.5143 | extracted attenuator alone |
+| atten_settling | at most 0.2 dB | 0.0011 | 0.0019 | 0.0011 | 0.0004 | extracted attenuator alone |
+| driver_gain | at least 3.5 dB | 6.833 | 6.412 | 6.61 | 6.494 | extracted driver alone (with resistance), bias schematic |
+| bias_startup | at most 150 ns | 22.65 | 25.87 | 27.97 | 18.89 | extracted bias alone, driver schematic as load |
 
-`signoff run --release` on each configuration, run in the built tree of that same clean clone
-at commit f4c0d6b, gave SIGNOFF PASS for both. The clone has no ../shared, so its lock check
-read N/A there; `signoff lock` in the working tree gave LOCK PASS. signoff/pending lists only
-the tool row for the well diodes.
+`signoff lock` in the working tree gave LOCK PASS (the four locked files unchanged); the
+clone has no ../shared, so its lock check read N/A. signoff/pending holds the tool row for the
+well diodes, output_match with its best figure after three recorded attempts, the crossings
+below, and the two parts not built yet (the differential mode and the hard macro).
 
+output_match, the project's own row on S22, misses at three corners: the driver's output
+stays at 20 to 37 ohm within its headroom and S11 (doc/notes/driver-output-match.md).
 atten_p1db is a lower bound: the attenuator has not compressed by 1 dB at the bench's top step
 of +22 dBm at any corner (doc/notes/attp1db-well-junctions.md).
 
-The six planted faults were caught in that run: the driver's RF ten times too narrow by
-input_match, the 8 dB gate resistors ten times too long in layout/atten.tcl (redrawn and
-re-extracted) by settling, the 4 dB and 8 dB code bits swapped in the top netlist by model,
-a new code applied in one step in the sequencer by logic_bench, and in signoff/atten.toml the
-same gate-resistor slip and the deep n-well left out under one switch by lvs.
+The planted faults were caught in that run: in the whole macro, the driver's RF drawn ten
+times too narrow in layout/driver.tcl and its schematic by input_match, the 8 dB gate
+resistors ten times too long in layout/atten.tcl by settling, the bias current net misspelt in
+the top netlist by gain, the 4 dB and 8 dB code bits swapped in the top netlist by model, and
+a new code applied in one step in the sequencer by logic_bench; in signoff/atten.toml the same
+gate-resistor slip and the deep n-well left out under one switch, and in signoff/driver.toml
+the narrow RF in the script alone, each by lvs.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges
-(doc/crossings.md, doc/notes/crossings-fast-high-supply.md), all 32 runs to a figure, on the
-extracted attenuator with the schematic driver and bias and the routed sequencer. Every
-row holds at every crossing: accuracy 0.556 dB worst (ff, 1.62 V, 85 C with low passives),
-function 0.553 dB there, driver_headroom 0.101 V there, and at most 3.32 uA asleep. The
-accuracy at the low-passive crossings had missed by up to 0.021 dB until the 8 dB series pad
-was redrawn with fewer contact heads for its value
-(doc/notes/atten-series-heads-crossings.md). signoff/pending holds only the tool row for the
-well diodes.
+on the three extracted blocks (doc/crossings.md, 36 runs, all to a figure, 39.6 minutes on 8
+cores, at commit 2b020f3 with the gate drivers of that commit). Two figures miss there:
+accuracy 0.630 dB at ff, 1.98 V, -40 C, where every section attenuates too much, and
+driver_headroom 0.055 V for MP at ff, 1.62 V, 85 C with low passives. Both stand in
+signoff/pending (crossings), with their analysis in doc/notes/driver-wiring-resistance.md.
+function there read 0.589 dB at worst, before the gate drivers of doc/notes/atten-gate-edges.md.
 
 ### Drawn attenuator
 
 layout/atten.tcl draws the attenuator with its gate drivers from the kit's device generators,
-466.4 by 380.1 um. Each switch sits in its own deep n-well with a p-tap ring for the body and
+367.9 by 375.3 um. Each switch sits in its own deep n-well with a p-tap ring for the body and
 an n-tap ring for the deep n-well, the shunt arms are mirrored about the series switch, and
 each pad is drawn as the schematic's stripes, every stripe with its own contact heads. It is
 clean in the KLayout deck and Magic's full rules and matches its schematic in LVS, with the
@@ -101,37 +115,41 @@ rails and shunt grounds from the drawn metal and via cuts.
 
 ![Attenuator layout, drawn by layout/atten.tcl; picture by plots/layout.py (KLayout) from build/layout/atten.gds](doc/plots/layout.png)
 
+scripts/extracted.tcl adds to signoff's capacitance extraction what Magic leaves out: the
+contact heads of each pad stripe (rcp1 over the counted contacts), each stripe's body
+capacitance, each switch's pw2dn and ps2dn well diodes with their drawn areas (the kit's
+cards, read from PDK_ROOT, with their 1e-12 ohm series resistance left out,
+doc/notes/bench-integration.md), and the wiring resistance. signoff/atten.toml simulates the
+extraction with the heads and the wells as Magic's plate capacitance, because signoff
+requires its extracted netlist to match a schematic that cannot hold the well diodes
+(signoff/pending, atten_well_diodes).
+
 ### Drawn bias
 
 layout/bias.tcl draws the bias from the kit's device generators, 32.8 by 25.1 um. The
 constant-gm pair and the output copy M5 share one centroid in a row of equal fingers with a
 dummy at each end, M3 and M4 are interleaved, and RB is the middle stripe of three.
 signoff/bias.toml judges the drawn bias alone on its capacitance extraction, with the
-driver's schematic as its load (doc/notes/bias-layout.md). The whole macro still simulates
-the bias schematic.
+driver's schematic as its load (doc/notes/bias-layout.md), and the whole macro simulates the
+same extraction.
 
 ![Bias layout, drawn by layout/bias.tcl; picture by plots/layout.py (KLayout) from build/layout/bias.gds](doc/plots/bias_layout.png)
 
-scripts/extracted.tcl adds to signoff's capacitance extraction what Magic leaves out: the
-contact heads of each pad stripe (rcp1 over the counted contacts), each switch's pw2dn and
-ps2dn well diodes with their drawn areas (the kit's cards, read from PDK_ROOT, with their
-1e-12 ohm series resistance left out, doc/notes/bench-integration.md), and the wiring
-resistance. signoff/atten.toml simulates the extraction with the heads and the wells as
-Magic's plate capacitance, because signoff requires its extracted netlist to match a
-schematic that cannot hold the well diodes (signoff/pending, atten_well_diodes).
-
 ### Drawn driver
 
-layout/driver.tcl draws the driver from the kit's device generators, 308.7 by 108.2 um. Each
+layout/driver.tcl draws the driver from the kit's device generators, 313.5 by 108.2 um. Each
 coupling cap is drawn as stacked pairs, a cap_mim_m3_2 over a cap_mim_m3_1 on each footprint
-with the outer plates on the port, which halves the metal3 plate on IN and OUT. The stage
-current runs on metal2 plates and metal3 bands between the header, MP and MN rows, and the
-decoupling bank under the core carries vdd_sw and VSS on its plates. signoff/driver.toml
-judges the drawn driver alone on Magic's resistance extraction, with the bias schematic as
-the source of IBIAS. In `signoff run signoff/driver.toml` (SIGNOFF PASS) its own row, S21
-between 50 ohm ports, reads 6.28 dB at worst (ss_cold, extracted) against 3.5 dB, 1.2 to
-1.6 dB under the schematic (doc/notes/driver-layout.md). The whole macro still simulates the
-driver's schematic, which no longer carries wire estimates.
+with the outer plates on the port, which halves the metal3 plate on IN and OUT. The replica
+of MP and its header sit in the driver beside MP and the header, so the bias hands the driver
+a current. The stage current runs on metal2 plates and metal3 bands between the header, MP
+and MN rows, and the decoupling bank under the core carries vdd_sw and VSS on its plates.
+signoff/driver.toml judges the drawn driver alone on Magic's resistance extraction, with the
+bias schematic as the source of IBIAS (doc/notes/driver-layout.md). The whole macro simulates
+the same extraction reduced by scripts/driver_sim.tcl: 347 fingers as 13 devices and some
+11,000 wiring resistors as about 250 among the devices' terminals. On the driver alone at tt
+the reduced netlist reads S21 0.08 dB lower and S11 0.13 dB higher than the full extraction,
+where the capacitance extraction alone read S21 1.07 dB higher and S11 1.5 dB higher
+(doc/notes/driver-wiring-resistance.md).
 
 ![Driver layout, drawn by layout/driver.tcl; picture by plots/layout.py (KLayout) from build/layout/driver.gds](doc/plots/driver_layout.png)
 
@@ -166,7 +184,7 @@ means that everything that failed stands in `signoff/pending`.
 
 ```
 make          # netlists, synthesis, the sequencer's flow and the datasheet benches at typical, with a results table
-make layout   # the attenuator, the bias and the driver drawn in Magic, the attenuator's LVS netlist and its two simulated netlists
+make layout   # the attenuator, the bias and the driver drawn in Magic, the attenuator's LVS netlist and its two simulated netlists, the driver's reduced netlist
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
 make plots    # the datasheet's plots from tt and corner runs (outside CI; gnuplot and KLayout)
 make test     # measurement tests, then signoff run on each configuration in signoff/
@@ -183,7 +201,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
 | flow/ | the sequencer's configuration, constraints and hook for the stock OpenROAD flow |
-| scripts/ | synthesis, the sequencer's flow run, checks and routed SPICE view, netlist collection, results and corner tables, the attenuator's LVS and extracted netlists |
+| scripts/ | synthesis, the sequencer's flow run, checks and routed SPICE view, netlist collection, results and corner tables, the attenuator's LVS and extracted netlists, the driver's reduced netlist (driver_sim.tcl) |
 | benches/ | ngspice decks, the stability and model benches, the post scripts, the sequencer's Icarus bench and reset test (benches/logic.tcl, benches/logic/), the flow bench |
 | model/ | ovastep_model.sv, the real-number model |
 | plots/ | the datasheet's plot decks and scripts (`make plots`) |

@@ -57,7 +57,7 @@ with low ones. VDDD equals VDDA there, and the sleep current is also judged with
 
 | Event | What happens | Timing |
 |---|---|---|
-| EN rises | BIAS_EN rises with it, the bias starts, B stays 1111 (15 dB) | bias within 2% in 41.8 ns at tt, 69.1 ns at ss_cold (CI run) |
+| EN rises | BIAS_EN rises with it, the bias starts, B stays 1111 (15 dB) | bias within 2% in 22.8 ns at tt, 25.7 ns at ss_cold (CI run) |
 | fifth rising CLK edge after EN | B takes D | 125 to 156 ns after EN, depending on its phase |
 | 250 ns after EN | gain within 0.5 dB of its final value | |
 | D changes while awake | bits that D adds are set at one edge, the others cleared at the next | one or two CLK periods |
@@ -71,52 +71,62 @@ the reset synchroniser.
 
 ## Electrical characteristics
 
-Every figure below is from one clean-clone CI run (`.ci/run`, `make test`, 2026-12-23, commit f4c0d6b), which
-ran `signoff run` on signoff/ovastep.toml and signoff/atten.toml; both gave SIGNOFF PASS. The table
-was written by scripts/corner_table.tcl from that run's values.csv files, the worst value of
-each row at each corner over its mismatch samples and extra points. Sources: the rows from
-accuracy to driver_headroom simulate the whole macro with the attenuator as its extraction
-(pad heads, well diodes, wiring resistance), the driver and bias as schematics and the
-sequencer as its routed netlist; model compares the real-number model with that circuit;
-logic_bench and logic_reset run the RTL in Icarus; the flow rows come from OpenROAD on the
-routed sequencer; the atten_ rows simulate the extracted attenuator alone between 50 ohm
-ports. Supply current is stated at tt only, the power-down rows at 85 C, and atten_p1db is
-a lower bound (no 1 dB compression up to the bench's top step of +22 dBm).
+Every figure below is from one clean-clone CI run (`.ci/run`, `make test`, 2026-12-24, commit
+e54bfc5), which ran `signoff run` on signoff/ovastep.toml, signoff/atten.toml,
+signoff/driver.toml and signoff/bias.toml. The three blocks gave SIGNOFF PASS and the whole
+macro SIGNOFF OPEN, its one failure the project's own row output_match (signoff/pending). The
+table was written by scripts/corner_table.tcl from that run's values.csv files, the worst
+value of each row at each corner over its mismatch samples and extra points. Sources: the rows
+from accuracy to startup_mismatch simulate the whole macro on its three drawn blocks, the
+attenuator as its extraction (pad heads, pad bodies, well diodes, wiring resistance), the
+driver as its resistance and capacitance extraction reduced to its devices' terminals, the
+bias as its capacitance extraction, and the sequencer as its routed netlist; model compares
+the real-number model with that circuit; logic_bench and logic_reset run the RTL in Icarus;
+the flow rows come from OpenROAD on the routed sequencer; the atten_ rows simulate the
+extracted attenuator alone between 50 ohm ports, driver_gain the extracted driver alone with
+the bias schematic, and bias_startup the extracted bias alone. Supply current is stated at tt
+only, the power-down rows at 85 C, and atten_p1db is a lower bound (no 1 dB compression up to
+the bench's top step of +22 dBm). output_match is a row of the project's own that misses
+after three recorded attempts (doc/notes/driver-output-match.md).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| accuracy | at most 0.6 dB | 0.1454 | 0.1633 | 0.1396 | 0.441 |
-| accuracy_mismatch | at most 0.6 dB | 0.2015 | 0.2145 |  |  |
-| gain | at least 0 dB | 4.85 | 4.646 | 5.085 | 3.121 |
-| input_match | at most -8 dB | -10.68 | -11.42 | -11.74 | -9.959 |
-| op1db | at least -2 dBm | 2.762 | -1.552 | 1.132 | 4.734 |
-| settling | at most 0.2 dB | 0.0008 | 0.0016 | 0.001 | 0.0004 |
-| wake | at most 0.5 dB | 0.0275 | 0.0047 | 0.0119 | 0.0244 |
-| supply_current | at most 17 mA | 11.23 |  |  |  |
-| powerdown_current | at most 5 uA | 1.171 | 1.02 | 1.02 | 3.247 |
-| function_tt | at most 0.6 dB | 0.1099 |  |  |  |
-| function | at most 0.6 dB | 0.1099 | 0.4179 | 0.1372 | 0.4193 |
-| stability | at least 45 deg | 143.2 | 135.4 | 141.1 | 141.5 |
-| startup | at most 150 ns | 41.82 | 69.13 | 55.3 | 26.41 |
-| model | at most 0.2 dB | 0.0182 | 0.0163 | 0.0142 | 0.0207 |
+| accuracy | at most 0.6 dB | 0.2601 | 0.348 | 0.2814 | 0.3961 |
+| accuracy_mismatch | at most 0.6 dB | 0.3861 | 0.4027 | 0.3991 | 0.5305 |
+| gain | at least 0 dB | 4.949 | 4.265 | 4.255 | 4.743 |
+| input_match | at most -8 dB | -9.921 | -8.963 | -8.989 | -9.91 |
+| op1db | at least -2 dBm | 2.241 | -1.457 | 0.952 | 3.261 |
+| settling | at most 0.2 dB | 0.0013 | 0.0024 | 0.0016 | 0.0005 |
+| wake | at most 0.5 dB | 0.0634 | 0.0299 | 0.0422 | 0.0468 |
+| supply_current | at most 17 mA | 10.25 |  |  |  |
+| powerdown_current | at most 5 uA | 1.13 | 1.028 | 1.028 | 2.767 |
+| function_tt | at most 0.6 dB | 0.1835 |  |  |  |
+| function | at most 0.6 dB | 0.1835 | 0.2501 | 0.1941 | 0.3986 |
+| stability | at least 45 deg | 130.7 | 125.3 | 126.5 | 131.9 |
+| startup | at most 150 ns | 22.76 | 25.7 | 28 | 18.95 |
+| model | at most 0.2 dB | 0.0178 | 0.015 | 0.0147 | 0.0213 |
 | logic_bench | at most 0  | 0 |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |
 | flow_setup | at least 0 ns | 15.33 |  |  |  |
 | flow_hold | at least 0 ns | 0.0979 |  |  |  |
-| powerdown_clock_stopped | at most 5 uA | 0.6572 | 0.5188 | 0.5188 | 2.709 |
-| wake_late | at most 0.5 dB | 0.0242 | 0.0295 | 0.0256 | 0.0164 |
-| driver_headroom | at least 0.1 V | 0.202 | 0.2358 | 0.1509 | 0.1257 |
-| powerdown_reset_held | at most 5 uA | 0.7044 | 0.427 | 0.427 | 2.95 |
+| powerdown_clock_stopped | at most 5 uA | 0.617 | 0.5276 | 0.5276 | 2.23 |
+| wake_late | at most 0.5 dB | 0.0463 | 0.0495 | 0.0438 | 0.0504 |
+| driver_headroom | at least 0.1 V | 0.1771 | 0.2247 | 0.117 | 0.1242 |
+| powerdown_reset_held | at most 5 uA | 0.6239 | 0.4161 | 0.4161 | 2.4 |
+| output_match | at most -10 dB | -9.875 | -8.819 | -9.2 | -10.48 |
+| startup_mismatch | at most 150 ns |  | 27.82 |  | 20.16 |
 | atten_p1db | at least 12 dBm | 22 | 22 | 22 | 22 |
-| atten_accuracy | at most 0.6 dB | 0.4371 | 0.401 | 0.1902 | 0.5475 |
-| atten_settling | at most 0.2 dB | 0.0012 | 0.002 | 0.0006 | 0.0006 |
+| atten_accuracy | at most 0.6 dB | 0.4492 | 0.4781 | 0.2627 | 0.5143 |
+| atten_settling | at most 0.2 dB | 0.0011 | 0.0019 | 0.0011 | 0.0004 |
+| driver_gain | at least 3.5 dB | 6.833 | 6.412 | 6.61 | 6.494 |
+| bias_startup | at most 150 ns | 22.65 | 25.87 | 27.97 | 18.89 |
 
 ## Curves
 
-The plots come from `make plots`, which runs the benches through `signoff sim` with the
-attenuator as its extraction (pad heads, well diodes and wiring resistance) and the driver and
-bias as schematics. plots/curves.tcl turns the runs into tables and plots/curves.gp draws them.
+The plots come from `make plots`, which runs the benches through `signoff sim` on the same
+netlists as the whole macro's rows above: the attenuator, driver and bias from their drawn
+layouts. plots/curves.tcl turns the runs into tables and plots/curves.gp draws them.
 
 ![S21 of all states](plots/s21_states.png)
 
@@ -132,12 +142,26 @@ bias as schematics. plots/curves.tcl turns the runs into tables and plots/curves
 
 ## Layout
 
-The attenuator with its gate drivers is drawn by layout/atten.tcl in Magic, 466.4 by 380.1 um
-(0.177 mm2). Its four sections sit side by side from IN on the left to OUT on the right, each
+The attenuator with its gate drivers is drawn by layout/atten.tcl in Magic, 367.9 by 375.3 um
+(0.138 mm2). Its four sections sit side by side from IN on the left to OUT on the right, each
 with its series switch on the RF rail, its shunt arms mirrored above and below, its gate,
-body and well resistors in columns on the left and its gate driver under them. VSS and VDDA
-run on metal5 trunks along the top and bottom edges.
+body and well resistors in columns and its gate driver beside them. VSS and VDDA run on
+metal5 trunks along the top and bottom edges.
 
 ![Attenuator layout](plots/layout.png)
 
-The driver, the bias and the sequencer are not drawn yet. The plots above were drawn by `make plots` (plots/curves.tcl and plots/curves.gp over `signoff sim` runs at tt and the corners; the layout by plots/layout.py in KLayout) on 2026-12-23 at commit c2af620 (the legend set without gnuplot's enhanced text, so that corner names print as written).
+The driver is drawn by layout/driver.tcl, 313.5 by 108.2 um: the input and output coupling
+banks of stacked MIM pairs at the two ends, the header, MP, its replica and MN in rows in the
+middle over the decoupling bank.
+
+![Driver layout](plots/driver_layout.png)
+
+The bias is drawn by layout/bias.tcl, 32.8 by 25.1 um, the constant-gm pair and its output
+copy on one centroid.
+
+![Bias layout](plots/bias_layout.png)
+
+The sequencer is placed and routed by the stock OpenROAD flow as a block of its own; the macro
+is not assembled yet. The plots above were drawn by `make plots` (plots/curves.tcl and
+plots/curves.gp over `signoff sim` runs at tt and the corners; the layouts by plots/layout.py
+in KLayout) on 2026-12-24 on the tree of commit e54bfc5.

@@ -89,7 +89,8 @@ Values are at tt with the heads, stack Ron not included. The MIM sides are now 5
 3.80 and 2.71 um for the 8, 2, 1 and 4 dB sections (8.25, 4.68, 3.55 and 2.61 um before).
 The smaller 8 dB MIM cuts the output capacitance in the states with only the 8 dB section
 set, which set S22 at ss_hot. The series pads rose in value by 1% to 10%, and the block is
-138,110 um2 by signoff's area figure (137,790 um2 before).
+138,110 um2 by signoff's area figure (137,790 um2 before). The 8 dB MIM went back up to 8.5 um
+once the driver's wiring resistance reached the whole macro (driver-wiring-resistance.md).
 
 ## Failure: rpm.1a in the 8 dB section
 

@@ -12,8 +12,9 @@ They are switches only and the NMOS source sits directly on VSS, because a foote
 same drop would degenerate the NMOS, and the header alone already cuts the only DC path. The
 11 pF bypass CD returns the PMOS signal current locally.
 
-MLS sources about 1 mA from the switched supply into `gate`. That current flows through RF
-into the drain, so the drain sits about 0.2 V below the NMOS gate. Without it the drain
+MLS sources about 0.85 mA from the switched supply into `gate` (1 mA before the drawn wiring
+was simulated, driver-wiring-resistance.md). That current flows through RF into the drain, so
+the drain sits about 0.15 V below the NMOS gate. Without it the drain
 follows the NMOS Vgs, which rises at ss_cold while the supply falls, and MP runs out of
 headroom. MLS has a channel 0.01 um longer than the replica it mirrors, so its current falls
 where RF rises over the res corners and the shift holds.
@@ -53,7 +54,7 @@ the header.
 | MN | 264/0.18 um, 48 fingers | L = 0.18 for a lower output conductance at ff_hot; its Vgs sets the drain, so the width trades NMOS against PMOS headroom at the crossings |
 | MP | 700/0.17 um, 140 fingers | 28 times M6 (25/0.17 um), wide for a low Vdsat at ss_hot; L between output conductance and Vdsat |
 | RF | res_high_po 5.73 x 1.6 um | about 180 ohm at tt, the output match against S11 at 2.5 GHz; tracks RB over the res corners |
-| MLS | 95/0.18 um, 19 fingers of 5 um | level shift of about 0.2 V through RF at every corner |
+| MLS | 80/0.18 um, 16 fingers of 5 um | level shift of about 0.15 V through RF at every corner; 95 um until the drawn wiring took NMOS headroom (driver-wiring-resistance.md) |
 | CP, RPB | 1.8 pF, 1.8 kohm | one MIM piece, so wake-up stays short |
 | MH1, MH2, MH3 | 3 x 672/0.15 um | switch header, about 30 mV at ff, 1.62 V, 85 C; MHR is 72 um, 1/28 of it |
 | CIN, COUT | 14 and 18 pieces of 30 x 30 um, stacked in pairs | 0.15 dB or less each at 0.4 GHz at cap low; COUT sets S22 at 0.4 GHz |

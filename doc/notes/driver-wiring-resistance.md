@@ -33,9 +33,9 @@ ngspice outside the sign-off on three netlists of the layout at commit 93697f3:
 | capacitance extraction, fingers merged (the whole macro's netlist before this change) | 7.900 | -8.00 | -9.18 |
 
 The reduced netlist errs by 0.08 dB of gain and 0.13 dB of S11, both on the pessimistic side,
-where the capacitance extraction alone was 1.07 dB optimistic in gain and 1.5 dB in S11. A
+where the capacitance extraction alone read 1.07 dB more gain and an S11 1.5 dB higher. A
 whole-macro sparam run at tt with its ten samples took 5 s of wall time (17 s of CPU), and the func run at tt took 12 m 57 s
-against 12 m 10 s for the capacitance netlist in the last full run.
+(one run beside two others) against 12 m 10 s for the capacitance netlist in the last full run.
 
 The DC resistance of the paths that carry the stage current, from the reduced netlist (the
 nodes at each end, all other terminals open):
