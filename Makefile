@@ -7,12 +7,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export TMPDIR := /tmp
 
 SECTIONS := atten_1db atten_2db atten_4db atten_8db
-LEAVES := $(SECTIONS) gatedrv driver bias
+LEAVES := $(SECTIONS) gatedrv driver bias balun
 BENCHES := sparam compress settle wake wake_late current stab start func headroom model
 ATTEN_BENCHES := attsp attp1db
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/atten.spice
+NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/balun.spice build/netlist/atten.spice
 ROUTED := build/seq/ovastep_seq_routed.spice
 
 .PHONY: all views layout extracted datasheet plots test measure-test signoff crossings clean
@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-build/netlist/driver.spice build/netlist/bias.spice: build/netlist/%.spice: build/xschem/%.spice scripts/leaf.tcl
+build/netlist/driver.spice build/netlist/bias.spice build/netlist/balun.spice: build/netlist/%.spice: build/xschem/%.spice scripts/leaf.tcl
 	@mkdir -p build/netlist
 	tclsh scripts/leaf.tcl $@ $<
 

@@ -29,7 +29,12 @@ Bsrc src 0 v = v(amp)*sin(2*pi*fc*time)
 Rsrc src rfin 50
 Rload rfout 0 50
 
-Xdut rfin rfout en b0 b1 b2 b3 vdda 0 ovastep_core
+* balun asleep, the PA's inputs on its outputs
+Rbal low bal_en 1k
+Cpa_p outp 0 0.3p
+Cpa_n outn 0 0.3p
+
+Xdut rfin rfout outp outn en bal_en b0 b1 b2 b3 vdda 0 ovastep_core
 
 .save v(src) v(rfout)
 .tran 5p 520n 0 10p

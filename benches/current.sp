@@ -47,20 +47,26 @@ Rd3 low d3 1k
 Ren_c low en_c 1k
 Rrst_c low rst_n_c 1k
 
-* RF ports terminated, no tone
+* Differential mode: awake, the balun draws its current on top of the single-ended path's,
+* and asleep it is the same in both modes. RFOUT is left open, the PA's inputs sit on OUTP
+* and OUTN, and RFIN is terminated, with no tone.
+Rdiff vdrv diff 1k
 Rsrc_a rfin_a 0 50
-Rload_a rfout_a 0 50
+Cpa_p_a outp_a 0 0.3p
+Cpa_n_a outn_a 0 0.3p
 Rsrc_b rfin_b 0 50
-Rload_b rfout_b 0 50
+Cpa_p_b outp_b 0 0.3p
+Cpa_n_b outn_b 0 0.3p
 Rsrc_c rfin_c 0 50
-Rload_c rfout_c 0 50
+Cpa_p_c outp_c 0 0.3p
+Cpa_n_c outn_c 0 0.3p
 
-Xa rfin_a rfout_a en clk rst_n d0 d1 d2 d3 vdda_a vddd_a 0 ovastep
-Xb rfin_b rfout_b en clk_stop rst_n d0 d1 d2 d3 vdda_b vddd_b 0 ovastep
-Xc rfin_c rfout_c en_c clk rst_n_c d0 d1 d2 d3 vdda_c vddd_c 0 ovastep
+Xa rfin_a rfout_a outp_a outn_a en clk rst_n d0 d1 d2 d3 diff vdda_a vddd_a 0 ovastep
+Xb rfin_b rfout_b outp_b outn_b en clk_stop rst_n d0 d1 d2 d3 diff vdda_b vddd_b 0 ovastep
+Xc rfin_c rfout_c outp_c outn_c en_c clk rst_n_c d0 d1 d2 d3 diff vdda_c vddd_c 0 ovastep
 
 .save i(vdda_a) i(vddd_a) i(vdda_b) i(vddd_b) i(vdda_c) i(vddd_c)
-.save v(clk) v(en) v(xa.bias_en) v(xa.b3) v(xa.b0_d) v(xa.xseq.core_clock_gate_gclk)
+.save v(clk) v(en) v(xa.bias_en) v(xa.bal_en) v(xa.b3) v(xa.b0_d) v(xa.xseq.core_clock_gate_gclk)
 .save v(xc.bias_en) v(xc.b3) v(xc.xseq.core_clock_gate_gclk)
 
 * Without a floor on breakpoint spacing the run stopped at a clock edge with a timestep
@@ -96,6 +102,6 @@ echo "ipd_vdda_ua = $&ipd_vdda"
 echo "ipd_vddd_ua = $&ipd_vddd"
 
 set filetype=binary
-write current.raw v(clk) v(en) v(xa.bias_en) v(xa.b3) v(xa.b0_d) v(xa.xseq.core_clock_gate_gclk) v(xc.bias_en) v(xc.b3) v(xc.xseq.core_clock_gate_gclk) i(vdda_a) i(vddd_a) i(vdda_c) i(vddd_c)
+write current.raw v(clk) v(en) v(xa.bias_en) v(xa.bal_en) v(xa.b3) v(xa.b0_d) v(xa.xseq.core_clock_gate_gclk) v(xc.bias_en) v(xc.b3) v(xc.xseq.core_clock_gate_gclk) i(vdda_a) i(vddd_a) i(vdda_c) i(vddd_c)
 .endc
 .end

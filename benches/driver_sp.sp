@@ -9,7 +9,7 @@ Ven en_src 0 {vdd}
 Ren en_src en 1k
 
 * bias, with the top level's routing estimates on IBIAS and EN
-Xbias en ibias vdda 0 bias
+Xbias en ibias ibal vdda 0 bias
 Cw_ibias ibias 0 20f
 Cw_en en 0 20f
 

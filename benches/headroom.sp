@@ -19,7 +19,12 @@ Vsrc src 0 sin(0 0.3 {fc})
 Rsrc src rfin 50
 Rload rfout 0 50
 
-Xdut rfin rfout en b0 b1 b2 b3 vdda 0 ovastep_core
+* balun asleep, the PA's inputs on its outputs
+Rbal low bal_en 1k
+Cpa_p outp 0 0.3p
+Cpa_n outn 0 0.3p
+
+Xdut rfin rfout outp outn en bal_en b0 b1 b2 b3 vdda 0 ovastep_core
 
 * Monitor fingers, one of MN and one of MP, held at the terminal voltages of the stage's
 * own devices by sensing sources that draw nothing from the stage. The driver's netlist

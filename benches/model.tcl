@@ -98,7 +98,7 @@ foreach awake {1 0} {
         lappend deck "Ren_$tag $level en_$tag 1k" \
             "Vs_$tag src_$tag 0 dc 0 ac [expr {$kind eq "v" ? 1 : 0}]" \
             "Rs_$tag src_$tag in_$tag 50" "Cin_$tag in_$tag 0 $c_in" \
-            "Xbias_$tag en_$tag ibias_$tag vdda 0 bias" \
+            "Xbias_$tag en_$tag ibias_$tag ibal_$tag vdda 0 bias" \
             "Xdrv_$tag in_$tag out_$tag ibias_$tag en_$tag vdda 0 driver" \
             "Rl_$tag out_$tag 0 50"
         if {$kind eq "i"} {
@@ -202,7 +202,7 @@ set stop 400e-9
 set deck [deck_head "bias start-up and switch gates"]
 lappend deck "Ven en_src 0 pwl(0 0 $rise 0 [expr {$rise + 100e-12}] {vdd} $fall {vdd} [expr {$fall + 100e-12}] 0)" \
     "Ren en_src en 1k" "Vm ibias_drv ibias 0" \
-    "Xbias en ibias vdda 0 bias" \
+    "Xbias en ibias ibal vdda 0 bias" \
     "Xdrv rfin rfout ibias_drv en vdda 0 driver" "Rs rfin 0 50" "Rl rfout 0 50" \
     "Rin_g in_g 0 50" "Rout_g out_g 0 50" \
     "Xatt_g in_g out_g b0_g b1_g b2_g b3_g vdda 0 atten"
@@ -297,7 +297,8 @@ for {set state 0} {$state < 16} {incr state} {
     set tag s$state
     lappend deck {*}[bit_sources $tag $state] "Ren_$tag high en_$tag 1k" \
         "Vs_$tag src_$tag 0 dc 0 ac 1" "Rs_$tag src_$tag rfin_$tag 50" "Rl_$tag rfout_$tag 0 50" \
-        "Xcore_$tag rfin_$tag rfout_$tag en_$tag b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 ovastep_core"
+        "Cpa_p_$tag outp_$tag 0 0.3p" "Cpa_n_$tag outn_$tag 0 0.3p" \
+        "Xcore_$tag rfin_$tag rfout_$tag outp_$tag outn_$tag en_$tag low b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 ovastep_core"
     lappend saves v(rfout_$tag)
 }
 lappend deck ".control" "set num_threads=1" "save $saves" "ac lin 1 $frequency $frequency" \

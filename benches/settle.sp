@@ -31,9 +31,18 @@ Rload rfout 0 50
 Rload_lo rfout_lo 0 50
 Rload_hi rfout_hi 0 50
 
-Xdut rfin rfout en b0 b1 b2 b3 vdda 0 ovastep_core
-Xref_lo rfin_lo rfout_lo en b0 b1 b2 b3_lo vdda 0 ovastep_core
-Xref_hi rfin_hi rfout_hi en b0 b1 b2 b3_hi vdda 0 ovastep_core
+* baluns asleep, the PA's inputs on their outputs
+Rbal low bal_en 1k
+Cpa_p outp 0 0.3p
+Cpa_n outn 0 0.3p
+Cpa_p_lo outp_lo 0 0.3p
+Cpa_n_lo outn_lo 0 0.3p
+Cpa_p_hi outp_hi 0 0.3p
+Cpa_n_hi outn_hi 0 0.3p
+
+Xdut rfin rfout outp outn en bal_en b0 b1 b2 b3 vdda 0 ovastep_core
+Xref_lo rfin_lo rfout_lo outp_lo outn_lo en bal_en b0 b1 b2 b3_lo vdda 0 ovastep_core
+Xref_hi rfin_hi rfout_hi outp_hi outn_hi en bal_en b0 b1 b2 b3_hi vdda 0 ovastep_core
 
 .save v(b3) v(rfout) v(rfout_lo) v(rfout_hi)
 

@@ -82,7 +82,7 @@ foreach state {0 15} {
         set tag s${state}$suffix
         lappend deck \
             "Rsrc_$tag rfin_$tag 0 50" \
-            "Xbias_$tag en ibias_$tag vdda 0 bias" \
+            "Xbias_$tag en ibias_$tag ibal_$tag vdda 0 bias" \
             "Xdrv_$tag rfin_$tag drv_$tag ibias_$tag en vdda 0 driver_$suffix" \
             "Xatt_$tag drv_$tag rfout_$tag b0_s$state b1_s$state b2_s$state b3_s$state vdda 0 atten" \
             "Rload_$tag rfout_$tag 0 50"

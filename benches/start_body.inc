@@ -12,7 +12,7 @@ Vhalf half 0 {vdd/2}
 Ven en_in 0 pwl(0 {vdd*awake} 20n {vdd*awake} 20.1n {vdd})
 Xen en_in 0 0 vdrv vdrv en_a sky130_fd_sc_hd__buf_4
 Vs_a vdda sup_a 0
-Xbias_a en_a ibias_a sup_a 0 bias
+Xbias_a en_a ibias_a ibal_a sup_a 0 bias
 Vm_a idrv_a ibias_a 0
 Vd_a vdda dsup_a 0
 Xdrv_a rfin_a rfout_a idrv_a en_a dsup_a 0 driver
@@ -20,14 +20,14 @@ Xdrv_a rfin_a rfout_a idrv_a en_a dsup_a 0 driver
 * b: EN high, supply ramps in 10 ns from 20 ns
 Vsup_b sup_b 0 pwl(0 {vdd*awake} 20n {vdd*awake} 30n {vdd})
 Ren_b sup_b en_b 1k
-Xbias_b en_b ibias_b sup_b 0 bias
+Xbias_b en_b ibias_b ibal_b sup_b 0 bias
 Vm_b idrv_b ibias_b 0
 Xdrv_b rfin_b rfout_b idrv_b en_b sup_b 0 driver
 
 * c: EN high, supply ramps in 1 us from 20 ns
 Vsup_c sup_c 0 pwl(0 {vdd*awake} 20n {vdd*awake} 1020n {vdd})
 Ren_c sup_c en_c 1k
-Xbias_c en_c ibias_c sup_c 0 bias
+Xbias_c en_c ibias_c ibal_c sup_c 0 bias
 Vm_c idrv_c ibias_c 0
 Xdrv_c rfin_c rfout_c idrv_c en_c sup_c 0 driver
 

@@ -38,12 +38,20 @@ Rsrc_ref src rfin_ref 50
 Rload rfout 0 50
 Rload_ref rfout_ref 0 50
 
-Xdut rfin rfout en clk rst_n d0 d1 d2 d3 vdda vddd 0 ovastep
+* single-ended mode, the PA's inputs on the sleeping baluns' outputs
+Rdiff low diff 1k
+Rref_bal low ref_bal_en 1k
+Cpa_p outp 0 0.3p
+Cpa_n outn 0 0.3p
+Cpa_p_ref outp_ref 0 0.3p
+Cpa_n_ref outn_ref 0 0.3p
+
+Xdut rfin rfout outp outn en clk rst_n d0 d1 d2 d3 diff vdda vddd 0 ovastep
 Rref_b0 low ref_b0 1k
 Rref_b1 low ref_b1 1k
 Rref_b2 low ref_b2 1k
 Rref_b3 low ref_b3 1k
-Xref rfin_ref rfout_ref ref_en ref_b0 ref_b1 ref_b2 ref_b3 vdda 0 ovastep_core
+Xref rfin_ref rfout_ref outp_ref outn_ref ref_en ref_bal_en ref_b0 ref_b1 ref_b2 ref_b3 vdda 0 ovastep_core
 
 .save v(en) v(rfout) v(rfout_ref)
 

@@ -2,7 +2,8 @@
 
 set ports {
     driver {IN OUT IBIAS EN VDDA VSS}
-    bias {EN IBIAS VDDA VSS}
+    bias {EN IBIAS IBAL VDDA VSS}
+    balun {IN OUTP OUTN BAL_EN IBAL VDDA VSS}
     gatedrv {B G GB VDDA VSS}
     atten_1db {IN OUT G GB VDDA VSS}
     atten_2db {IN OUT G GB VDDA VSS}
