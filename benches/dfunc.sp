@@ -61,8 +61,8 @@ Rsrc_ref src rfin_ref 50
 * RFOUT's 50 ohm load is there in single-ended mode and taken away at 495 ns, while the macro
 * sleeps; the PA's inputs stay on OUTP and OUTN throughout
 Vload load_on 0 pwl(0 1 495n 1 495.1n 0)
-Sload rfout rfout_load load_on 0 load_switch
-Sload_ref rfout_ref rfout_load_ref load_on 0 load_switch
+Sload rfout rfout_load load_on 0 load_switch ON
+Sload_ref rfout_ref rfout_load_ref load_on 0 load_switch ON
 .model load_switch sw(vt=0.5 ron=1m roff=1e12)
 Rload rfout_load 0 50
 Rload_ref rfout_load_ref 0 50
