@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := build/netlist/driver.spice build/netlist/bias.spice build/netlist/balun.spice build/netlist/atten.spice
 ROUTED := build/seq/ovastep_seq_routed.spice
 
-.PHONY: all views layout extracted datasheet plots test measure-test signoff crossings clean
+.PHONY: all views layout extracted datasheet plots test measure-test signoff crossings diff-corners clean
 .DELETE_ON_ERROR:
 
 all: views datasheet
@@ -141,6 +141,22 @@ crossings: views layout
 	  echo "crossings/crossings.toml. A bench that gave no figure is named"; \
 	  echo "under the table."; echo; \
 	  tclsh scripts/results.tcl $(foreach r,$(CROSS_RUNS),build/crossings/$(r)/spec/values.csv) 2>&1; } > doc/crossings.md
+
+# the differential transient at every locked corner, outside CI, where it runs at tt and ff_hot;
+# its figures are recorded whether they pass or fail
+DIFF_CORNERS := tt ss_cold ss_hot ff_hot
+
+diff-corners: views layout
+	@rm -rf build/diff-corners
+	@for corner in $(DIFF_CORNERS); do echo "$$corner"; done | xargs -P 4 -L 1 sh -c \
+	  'signoff sim signoff/ovastep.toml dfunc --corner $$0 --samples 0 --out build/diff-corners/dfunc.$$0 > build/diff-corners.dfunc.$$0.log 2>&1; true'
+	@{ echo "# Differential transient at every corner"; echo; \
+	  echo "Written by \`make diff-corners\` (scripts/results.tcl over signoff's values.csv): the bench"; \
+	  echo "dfunc of signoff/ovastep.toml, a single-ended wake with DIFF raised while awake, then a"; \
+	  echo "differential wake with codes, at every locked corner on the netlists that the configuration"; \
+	  echo "names (the balun on its schematic, the attenuator and driver extracted). CI runs it at tt"; \
+	  echo "and ff_hot only. A bench that gave no figure is named under the table."; echo; \
+	  tclsh scripts/results.tcl $(foreach c,$(DIFF_CORNERS),build/diff-corners/dfunc.$(c)/spec/values.csv) 2>&1; } > doc/diff-corners.md
 
 # datasheet plots from tt and corner runs, outside CI; needs Debian's gnuplot and KLayout
 PLOT_CORNERS := tt ss_cold ss_hot ff_hot

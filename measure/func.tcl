@@ -28,10 +28,10 @@ proc func::changes {plot times level} {
     return [lsort -real -unique $changes]
 }
 
-# Gain of an output relative to its reference, one value per carrier period
-proc func::relative {times output reference carrier} {
+# Gain of an output relative to its reference, one value per carrier period from start
+proc func::relative {times output reference carrier {start ""}} {
     set relative {}
-    foreach pair [envelope::series $times $output $carrier] pair_ref [envelope::series $times $reference $carrier] {
+    foreach pair [envelope::series $times $output $carrier $start] pair_ref [envelope::series $times $reference $carrier $start] {
         lassign $pair t amplitude
         set amplitude_ref [lindex $pair_ref 1]
         if {!($amplitude_ref > 0)} {

@@ -82,7 +82,8 @@ puts [format "idd_se_ma = %.3f" [expr {1e3*[average $times $supply {*}$single_wi
 puts [format "idd_diff_ma = %.3f" [expr {1e3*[average $times $supply {*}$wake_window]}]]
 
 # codes in differential mode
-set relative [func::relative $times $vdiff $vdiff_ref $carrier]
+# The reference's balun starts at 495 ns, so the envelopes start at the differential wake.
+set relative [func::relative $times $vdiff $vdiff_ref $carrier $on_diff]
 set result [func::judge $plot $times $level $relative $on_diff $off_diff $stop]
 foreach line [dict get $result lines] { puts $line }
 puts [format "settled_db = %.4f" [dict get $result settled_db]]
