@@ -6,13 +6,14 @@ namespace eval logic {
     variable groups {
         wake_bias hold_code hold_count wake_load code_step one_direction update_change
         random_codes en_fall clock_stop gate_idle gate_reset reset_update gain_code
-        gain_settled gain_overshoot model_match
+        gain_settled gain_overshoot model_match mode_wake mode_fall mode_awake mode_rewake
+        mode_reset mode_gate mode_edge mode_model
     }
     variable points {
         asserted held release_1 release_2 idle en hold loaded update
         asserted_awake release_awake reloaded asleep idle_end
     }
-    variable outputs {BIAS_EN B3 B2 B1 B0}
+    variable outputs {BIAS_EN BAL_EN B3 B2 B1 B0}
 }
 
 # Failed checks of logic_bench. A group that is missing or ran no check counts as one

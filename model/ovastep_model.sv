@@ -430,7 +430,9 @@ module ovastep_model #(
   input  logic       rst_n,
   input  logic       en,
   input  logic [3:0] d,
+  input  logic       diff,
   output logic       bias_en,
+  output logic       bal_en,
   output logic [3:0] b,
   output real        gain_db
 );
@@ -446,12 +448,20 @@ module ovastep_model #(
       held_edges <= 0;
       awake <= 1'b0;
       bias_hold <= 1'b0;
+      bal_en <= 1'b0;
       b <= 4'b1111;
     end else if (release_edges < 2) begin
       release_edges <= release_edges + 1;
     end else begin
       awake <= en;
       bias_hold <= en || awake;
+
+      // Balun mode, taken at wake and dropped with the bias
+      if (en && !awake)
+        bal_en <= diff;
+      else if (!en && !awake)
+        bal_en <= 1'b0;
+
       if (!en) begin
         held_edges <= 0;
         b <= 4'b1111;

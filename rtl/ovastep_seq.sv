@@ -1,9 +1,9 @@
-// Sequencer of the ovastep driver and step attenuator.
-// EN starts the bias at once and holds full attenuation (B = 1111) for N_HOLD gated
-// clock edges, after which B follows D. A new code sets any added attenuation bits first
-// and clears the others at the next edge, so the gain never overshoots. When EN falls,
-// B returns to 1111, BIAS_EN drops one edge later and the clock is gated off in idle
-// or while RST_N is held low.
+// Sequencer of the ovastep driver, step attenuator and balun.
+// EN starts the bias at once, takes DIFF into BAL_EN at the first gated clock edge and holds
+// full attenuation (B = 1111) for N_HOLD gated edges, after which B follows D. A new code
+// sets any added attenuation bits first and clears the others at the next edge, so the gain
+// never overshoots. When EN falls, B returns to 1111, BIAS_EN and BAL_EN drop one edge later
+// and the clock is gated off in idle or while RST_N is held low.
 
 module ovastep_seq #(
   parameter int N_HOLD = 4
@@ -12,7 +12,9 @@ module ovastep_seq #(
   input  logic       RST_N,
   input  logic       EN,
   input  logic [3:0] D,
+  input  logic       DIFF,
   output logic       BIAS_EN,
+  output logic       BAL_EN,
   output logic [3:0] B
 );
 
@@ -32,7 +34,7 @@ module ovastep_seq #(
   // EN already counts. EN is launched on a rising edge and is stable while CLK is low.
   // RST_N low closes the gate, because every flop is then held by its asynchronous reset
   // and a macro kept in reset must sleep as deeply as an idle one.
-  assign idle = rst_n_sync && !awake && !bias_hold && count == '0 && B == 4'b1111;
+  assign idle = rst_n_sync && !awake && !bias_hold && !BAL_EN && count == '0 && B == 4'b1111;
 
   ovastep_clkgate clock_gate (.CLK(CLK), .GATE(EN || (RST_N && !idle)), .GCLK(gated_clk));
 
@@ -65,6 +67,14 @@ module ovastep_seq #(
     end
 
   assign BIAS_EN = EN || bias_hold;
+
+  // Balun enable
+  // DIFF is taken at the wake edge, the first with EN high and awake low, and cleared at the
+  // edge that drops bias_hold. Both are edges with awake low, so BAL_EN holds while awake and
+  // falls together with BIAS_EN.
+  always_ff @(posedge gated_clk or negedge rst_n_sync)
+    if (!rst_n_sync)  BAL_EN <= 1'b0;
+    else if (!awake)  BAL_EN <= EN && DIFF;
 
   // Attenuation code
   always_ff @(posedge gated_clk or negedge rst_n_sync)

@@ -1,9 +1,9 @@
 # SPICE view of the routed sequencer: tclsh scripts/flow_spice.tcl OUT.spice IN.cdl IN.spef KIT.spice
 
 set subckt ovastep_seq
-set ports {CLK RST_N EN D0 D1 D2 D3 BIAS_EN B0 B1 B2 B3 VDDD VSS}
-set port_nets {CLK CLK RST_N RST_N EN EN D[0] D0 D[1] D1 D[2] D2 D[3] D3
-    BIAS_EN BIAS_EN B[0] B0 B[1] B1 B[2] B2 B[3] B3 VDD VDDD VSS VSS}
+set ports {CLK RST_N EN D0 D1 D2 D3 DIFF BIAS_EN BAL_EN B0 B1 B2 B3 VDDD VSS}
+set port_nets {CLK CLK RST_N RST_N EN EN D[0] D0 D[1] D1 D[2] D2 D[3] D3 DIFF DIFF
+    BIAS_EN BIAS_EN BAL_EN BAL_EN B[0] B0 B[1] B1 B[2] B2 B[3] B3 VDD VDDD VSS VSS}
 set supplies {VDD VSS}
 
 proc fail {message} {

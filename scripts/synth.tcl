@@ -27,18 +27,21 @@ yosys read_slang -D SYNTHESIS --top ovastep_seq \
     [file join $root rtl ovastep_seq.sv] [file join $root rtl ovastep_clkgate.sv]
 
 # Output buffers
-# The core is wrapped so that BIAS_EN and B leave through kit buffers strong enough for
-# the bias enable and the four gate drivers, without naming a kit cell in the RTL.
+# The core is wrapped so that BIAS_EN, BAL_EN and B leave through kit buffers strong enough
+# for the bias enable, the balun enable and the four gate drivers, without naming a kit cell
+# in the RTL.
 yosys rename ovastep_seq ovastep_seq_core
 set wrapper [file join /tmp ovastep_seq_wrapper_[pid].v]
 set channel [open $wrapper w]
-puts $channel "module ovastep_seq (input CLK, input RST_N, input EN, input \[3:0\] D,
-  output BIAS_EN, output \[3:0\] B);
+puts $channel "module ovastep_seq (input CLK, input RST_N, input EN, input \[3:0\] D, input DIFF,
+  output BIAS_EN, output BAL_EN, output \[3:0\] B);
   wire bias_en_core;
+  wire bal_en_core;
   wire \[3:0\] b_core;
-  ovastep_seq_core core (.CLK(CLK), .RST_N(RST_N), .EN(EN), .D(D),
-    .BIAS_EN(bias_en_core), .B(b_core));
-  $output_buffer bias_en_buffer (.A(bias_en_core), .X(BIAS_EN));"
+  ovastep_seq_core core (.CLK(CLK), .RST_N(RST_N), .EN(EN), .D(D), .DIFF(DIFF),
+    .BIAS_EN(bias_en_core), .BAL_EN(bal_en_core), .B(b_core));
+  $output_buffer bias_en_buffer (.A(bias_en_core), .X(BIAS_EN));
+  $output_buffer bal_en_buffer (.A(bal_en_core), .X(BAL_EN));"
 for {set bit 0} {$bit < 4} {incr bit} {
     puts $channel "  $output_buffer b${bit}_buffer (.A(b_core\[$bit\]), .X(B\[$bit\]));"
 }

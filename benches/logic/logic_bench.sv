@@ -28,7 +28,15 @@ module logic_bench;
   localparam int GAIN_SETTLED = 14;
   localparam int GAIN_OVERSHOOT = 15;
   localparam int MODEL_MATCH = 16;
-  localparam int GROUPS = 17;
+  localparam int MODE_WAKE = 17;
+  localparam int MODE_FALL = 18;
+  localparam int MODE_AWAKE = 19;
+  localparam int MODE_REWAKE = 20;
+  localparam int MODE_RESET = 21;
+  localparam int MODE_GATE = 22;
+  localparam int MODE_EDGE = 23;
+  localparam int MODE_MODEL = 24;
+  localparam int GROUPS = 25;
 
   string group_name [GROUPS];
   int    ran [GROUPS];
@@ -39,22 +47,26 @@ module logic_bench;
   logic       rst_n;
   logic       en;
   logic [3:0] d;
+  logic       diff;
   logic       bias_en;
+  logic       bal_en;
   logic [3:0] b;
   real        gain_db;
   logic       model_bias_en;
+  logic       model_bal_en;
   logic [3:0] model_b;
   real        model_gain_db;
 
   ovastep_seq #(.N_HOLD(N_HOLD)) seq (
-    .CLK(clk), .RST_N(rst_n), .EN(en), .D(d), .BIAS_EN(bias_en), .B(b)
+    .CLK(clk), .RST_N(rst_n), .EN(en), .D(d), .DIFF(diff),
+    .BIAS_EN(bias_en), .BAL_EN(bal_en), .B(b)
   );
 
   ovastep_core_model core (.bias_en(bias_en), .b(b), .gain_db(gain_db));
 
   ovastep_model #(.N_HOLD(N_HOLD)) model (
-    .clk(clk), .rst_n(rst_n), .en(en), .d(d),
-    .bias_en(model_bias_en), .b(model_b), .gain_db(model_gain_db)
+    .clk(clk), .rst_n(rst_n), .en(en), .d(d), .diff(diff),
+    .bias_en(model_bias_en), .bal_en(model_bal_en), .b(model_b), .gain_db(model_gain_db)
   );
 
   function automatic void expect_that(input int group, input bit ok, input string text);
@@ -77,8 +89,22 @@ module logic_bench;
   end
 
   // Gated clock edges
-  int gated_edges = 0;
-  always @(posedge seq.gated_clk) gated_edges++;
+  int      gated_edges = 0;
+  realtime gated_edge_time = -1.0;
+  always @(posedge seq.gated_clk) begin
+    gated_edges++;
+    gated_edge_time = $realtime;
+  end
+
+  // BAL_EN moves only at a gated edge or when RST_N falls
+  // A BAL_EN set by hand in idle (upset) is left out until the edge that clears it.
+  realtime reset_time = -1.0;
+  bit      upset = 0;
+  always @(negedge rst_n) reset_time = $realtime;
+  always @(bal_en)
+    if (!upset)
+      expect_that(MODE_EDGE, $realtime == gated_edge_time || $realtime == reset_time,
+                  $sformatf("BAL_EN went to %b between gated edges", bal_en));
 
   // No edge sets and clears bits at once
   logic [3:0] b_last = 4'bxxxx;
@@ -95,6 +121,12 @@ module logic_bench;
     expect_that(MODEL_MATCH, model_b === b && model_bias_en === bias_en,
                 $sformatf("RTL B = %b BIAS_EN = %b, model B = %b BIAS_EN = %b",
                           b, bias_en, model_b, model_bias_en));
+    if (!upset) begin
+      expect_that(MODE_MODEL, model_bal_en === bal_en,
+                  $sformatf("RTL BAL_EN = %b, model BAL_EN = %b", bal_en, model_bal_en));
+      expect_that(MODE_EDGE, bal_en !== 1'b1 || bias_en === 1'b1,
+                  $sformatf("BAL_EN = %b with BIAS_EN = %b", bal_en, bias_en));
+    end
   end
 
   // Highest gain in a window
@@ -102,9 +134,10 @@ module logic_bench;
   real window_max;
   always #0.25 if (tracking && gain_db > window_max) window_max = gain_db;
 
-  int  seed = 20260;
-  real gain_zero;
-  bit  have_gain_zero = 0;
+  int   seed = 20260;
+  real  gain_zero;
+  bit   have_gain_zero = 0;
+  logic mode = 1'b0;
 
   task automatic edge_after();
     @(posedge clk);
@@ -143,22 +176,30 @@ module logic_bench;
     tracking = 1;
   endtask
 
-  // EN rises with code, just after an edge or 2 ns before the next one
-  task automatic wake(input logic [3:0] code, input bit early);
+  // EN rises with code and mode, just after an edge or 2 ns before the next one
+  // DIFF moves away at once after the wake edge, which must not reach BAL_EN.
+  task automatic wake(input logic [3:0] code, input bit early, input logic diff_at_wake);
     real g_before;
     int  gated_before;
     edge_after();
     d = code;
+    diff = diff_at_wake;
     if (early) #(PERIOD - 3.0);
     open_window(g_before);
     gated_before = gated_edges;
     en = 1'b1;
     #0.1;
     expect_that(WAKE_BIAS, bias_en === 1'b1, $sformatf("BIAS_EN = %b just after EN", bias_en));
+    expect_that(MODE_WAKE, bal_en === 1'b0,
+                $sformatf("BAL_EN = %b just after EN, before the wake edge", bal_en));
     for (int count = 1; count <= N_HOLD; count++) begin
       edge_after();
+      if (count == 1) diff = ~diff_at_wake;
       expect_that(HOLD_CODE, b === 4'b1111,
                   $sformatf("B = %b at edge %0d after EN, early = %0d", b, count, early));
+      expect_that(MODE_WAKE, bal_en === diff_at_wake,
+                  $sformatf("BAL_EN = %b at edge %0d after EN, DIFF at wake %b, early = %0d",
+                            bal_en, count, diff_at_wake, early));
     end
     expect_that(HOLD_COUNT, gated_edges - gated_before == N_HOLD,
                 $sformatf("%0d gated edges in the hold, early = %0d", gated_edges - gated_before, early));
@@ -166,6 +207,42 @@ module logic_bench;
     expect_that(WAKE_LOAD, b === code && bias_en === 1'b1,
                 $sformatf("B = %b BIAS_EN = %b at edge %0d after EN, D = %b, early = %0d",
                           b, bias_en, N_HOLD + 1, code, early));
+    expect_that(MODE_WAKE, bal_en === diff_at_wake,
+                $sformatf("BAL_EN = %b at edge %0d after EN, DIFF at wake %b", bal_en, N_HOLD + 1,
+                          diff_at_wake));
+    mode = diff_at_wake;
+    settle(g_before, 1, code);
+  endtask
+
+  // EN falls for one edge and rises again before BIAS_EN drops, which is a new wake
+  task automatic rewake(input logic [3:0] code, input bit early, input logic diff_at_wake);
+    real g_before;
+    edge_after();
+    open_window(g_before);
+    en = 1'b0;
+    edge_after();
+    expect_that(MODE_REWAKE, b === 4'b1111 && bias_en === 1'b1 && bal_en === mode,
+                $sformatf("B = %b BIAS_EN = %b BAL_EN = %b at the edge after EN fell, mode %b",
+                          b, bias_en, bal_en, mode));
+    d = code;
+    diff = diff_at_wake;
+    if (early) #(PERIOD - 3.0);
+    en = 1'b1;
+    #0.1;
+    expect_that(MODE_REWAKE, bias_en === 1'b1 && bal_en === mode,
+                $sformatf("BIAS_EN = %b BAL_EN = %b just after EN rose again, mode %b",
+                          bias_en, bal_en, mode));
+    for (int count = 1; count <= N_HOLD; count++) begin
+      edge_after();
+      expect_that(MODE_REWAKE, b === 4'b1111 && bias_en === 1'b1 && bal_en === diff_at_wake,
+                  $sformatf("B = %b BIAS_EN = %b BAL_EN = %b at edge %0d after EN rose again, DIFF %b",
+                            b, bias_en, bal_en, count, diff_at_wake));
+    end
+    edge_after();
+    expect_that(MODE_REWAKE, b === code && bias_en === 1'b1 && bal_en === diff_at_wake,
+                $sformatf("B = %b BIAS_EN = %b BAL_EN = %b at edge %0d after EN rose again, D = %b",
+                          b, bias_en, bal_en, N_HOLD + 1, code));
+    mode = diff_at_wake;
     settle(g_before, 1, code);
   endtask
 
@@ -184,6 +261,8 @@ module logic_bench;
       edge_after();
     end
     expect_that(CODE_STEP, b === code, $sformatf("%b to %b: B = %b at the last edge", from, code, b));
+    expect_that(MODE_AWAKE, bal_en === mode,
+                $sformatf("BAL_EN = %b after %b to %b, mode %b, DIFF %b", bal_en, from, code, mode, diff));
     settle(g_before, 1, code);
   endtask
 
@@ -208,37 +287,47 @@ module logic_bench;
     edge_after();
     expect_that(UPDATE_CHANGE, b === second,
                 $sformatf("%b to %b then %b: B = %b after the update", from, first, second, b));
+    expect_that(MODE_AWAKE, bal_en === mode,
+                $sformatf("BAL_EN = %b after %b to %b then %b, mode %b", bal_en, from, first, second, mode));
     settle(g_before, 1, second);
   endtask
 
-  // EN falls just after an edge; the clock may stop after the second edge
+  // EN falls just after an edge, DIFF with it; the clock may stop after the second edge
   task automatic sleep(input bit stop_clock);
     real g_before;
     edge_after();
     open_window(g_before);
     en = 1'b0;
+    diff = ~diff;
     edge_after();
     expect_that(EN_FALL, b === 4'b1111 && bias_en === 1'b1,
                 $sformatf("B = %b BIAS_EN = %b at the first edge after EN fell", b, bias_en));
+    expect_that(MODE_FALL, bal_en === mode,
+                $sformatf("BAL_EN = %b at the first edge after EN fell, mode %b", bal_en, mode));
     edge_after();
     if (stop_clock) clock_run = 1'b0;
     expect_that(EN_FALL, b === 4'b1111 && bias_en === 1'b0,
                 $sformatf("B = %b BIAS_EN = %b at the second edge after EN fell", b, bias_en));
+    expect_that(MODE_FALL, bal_en === 1'b0,
+                $sformatf("BAL_EN = %b at the second edge after EN fell, mode %b", bal_en, mode));
     settle(g_before, 0, 4'b1111);
   endtask
 
-  // Idle with CLK running and D moving
+  // Idle with CLK running and D and DIFF moving
   task automatic idle_check(input int edges);
     int gated_before;
     gated_before = gated_edges;
     repeat (edges) begin
       edge_after();
-      d = $urandom(seed);
+      {diff, d} = $urandom(seed);
     end
     edge_after();
     expect_that(GATE_IDLE, gated_edges == gated_before && b === 4'b1111 && bias_en === 1'b0,
                 $sformatf("%0d gated edges in %0d idle edges, B = %b BIAS_EN = %b",
                           gated_edges - gated_before, edges, b, bias_en));
+    expect_that(MODE_GATE, gated_edges == gated_before && bal_en === 1'b0,
+                $sformatf("%0d gated edges in %0d idle edges, BAL_EN = %b, last mode %b",
+                          gated_edges - gated_before, edges, bal_en, mode));
   endtask
 
   logic [0:2][3:0] steps;
@@ -250,13 +339,15 @@ module logic_bench;
     group_name = '{"wake_bias", "hold_code", "hold_count", "wake_load", "code_step",
                    "one_direction", "update_change", "random_codes", "en_fall", "clock_stop",
                    "gate_idle", "gate_reset", "reset_update", "gain_code", "gain_settled",
-                   "gain_overshoot", "model_match"};
+                   "gain_overshoot", "model_match", "mode_wake", "mode_fall", "mode_awake",
+                   "mode_rewake", "mode_reset", "mode_gate", "mode_edge", "mode_model"};
     for (int group = 0; group < GROUPS; group++) begin
       ran[group] = 0;
       failed[group] = 0;
     end
     en = 1'b0;
     d = 4'b0000;
+    diff = 1'b1;
     rst_n = 1'bx;
     clock_run = 1'b1;
 
@@ -268,6 +359,7 @@ module logic_bench;
     expect_that(GATE_RESET, gated_edges == gated_before && b === 4'b1111 && bias_en === 1'b0,
                 $sformatf("%0d gated edges in 20 edges of reset, B = %b BIAS_EN = %b",
                           gated_edges - gated_before, b, bias_en));
+    expect_that(MODE_RESET, bal_en === 1'b0, $sformatf("BAL_EN = %b in reset, DIFF high", bal_en));
     rst_n = 1'b1;
     gated_before = gated_edges;
     repeat (20) edge_after();
@@ -275,23 +367,24 @@ module logic_bench;
                 $sformatf("%0d gated edges in 20 edges after reset release", gated_edges - gated_before));
     idle_check(32);
 
-    // Wake at both EN phases
-    wake(4'd0, 0);
+    // Wake at both EN phases in both modes
+    wake(4'd0, 0, 1'b0);
     sleep(0);
-    wake(4'd0, 1);
+    wake(4'd0, 1, 1'b1);
     sleep(0);
-    wake(4'd15, 0);
+    wake(4'd15, 0, 1'b1);
     sleep(0);
-    wake(4'd5, 1);
+    wake(4'd5, 1, 1'b0);
     sleep(0);
-    wake(4'd10, 0);
+    wake(4'd10, 0, 1'b0);
     sleep(0);
-    wake(4'd7, 1);
+    wake(4'd7, 1, 1'b1);
     sleep(0);
     idle_check(16);
 
     // Every code change, both directions
-    wake(4'd0, 0);
+    // DIFF is low from the first edge of the hold on, and the mode stays high throughout.
+    wake(4'd0, 0, 1'b1);
     for (int from = 0; from < 16; from++) begin
       if (b !== from) change(from);
       for (int code = from + 1; code < 16; code++) begin
@@ -313,59 +406,98 @@ module logic_bench;
     steps = {4'b0011, 4'b0000, 4'b0000};
     change_during_update(4'd1, 4'd0, steps, 1);
 
-    // Random code at every edge
+    // Random code and DIFF at every edge
     edge_after();
     for (int count = 0; count < 200; count++) begin
-      d = $urandom(seed);
+      {diff, d} = $urandom(seed);
       expected = ((d & ~b) != 4'b0000) ? (b | d) : d;
       edge_after();
       expect_that(RANDOM_CODES, b === expected, $sformatf("B = %b, expected %b", b, expected));
+      expect_that(MODE_AWAKE, bal_en === mode,
+                  $sformatf("BAL_EN = %b with DIFF = %b while awake, mode %b", bal_en, diff, mode));
     end
+    diff = 1'b0;
     change(4'd3);
 
-    // Clock stopped two edges after EN falls
+    // EN falling and rising again before BIAS_EN drops takes DIFF again
+    rewake(4'd6, 0, 1'b0);
+    rewake(4'd12, 1, 1'b1);
+    rewake(4'd9, 0, 1'b1);
+    rewake(4'd3, 1, 1'b0);
+
+    // Clock stopped two edges after EN falls, DIFF high while awake in mode 0
+    diff = 1'b1;
+    change(4'd3);
     sleep(1);
     gated_before = gated_edges;
     expect_that(CLOCK_STOP, b === 4'b1111 && bias_en === 1'b0,
                 $sformatf("B = %b BIAS_EN = %b with the clock stopped", b, bias_en));
     #2000.0;
     d = 4'd9;
+    diff = 1'b1;
     #1000.0;
     expect_that(CLOCK_STOP, b === 4'b1111 && bias_en === 1'b0 && gated_edges == gated_before,
                 $sformatf("B = %b BIAS_EN = %b and %0d gated edges after 3 us stopped",
                           b, bias_en, gated_edges - gated_before));
+    expect_that(MODE_GATE, bal_en === 1'b0 && gated_edges == gated_before,
+                $sformatf("BAL_EN = %b and %0d gated edges after 3 us stopped",
+                          bal_en, gated_edges - gated_before));
     clock_run = 1'b1;
     idle_check(8);
-    wake(4'd9, 1);
+    wake(4'd9, 1, 1'b1);
     expect_that(CLOCK_STOP, b === 4'd9, $sformatf("B = %b after the clock restarted, D = 1001", b));
 
-    // Reset in the middle of an update
+    // Reset in the middle of an update, DIFF moving while it is held
     change(4'd1);
     edge_after();
     open_window(g_before_reset);
     d = 4'd6;
     edge_after();
     expect_that(RESET_UPDATE, b === 4'b0111, $sformatf("B = %b at the first edge of 0001 to 0110", b));
+    expect_that(MODE_RESET, bal_en === 1'b1, $sformatf("BAL_EN = %b before reset, mode high", bal_en));
     #10.0;
     rst_n = 1'b0;
     #0.1;
     expect_that(RESET_UPDATE, b === 4'b1111 && bias_en === 1'b1,
                 $sformatf("B = %b BIAS_EN = %b just after RST_N fell with EN high", b, bias_en));
-    repeat (8) begin
+    expect_that(MODE_RESET, bal_en === 1'b0, $sformatf("BAL_EN = %b just after RST_N fell", bal_en));
+    for (int count = 1; count <= 8; count++) begin
       edge_after();
+      diff = count < 4 ? 1'b0 : 1'b1;
       expect_that(RESET_UPDATE, b === 4'b1111, $sformatf("B = %b with RST_N low", b));
+      expect_that(MODE_RESET, bal_en === 1'b0, $sformatf("BAL_EN = %b with RST_N low", bal_en));
     end
     rst_n = 1'b1;
     for (int count = 1; count <= N_HOLD + 2; count++) begin
       edge_after();
       expect_that(RESET_UPDATE, b === 4'b1111 && bias_en === 1'b1,
                   $sformatf("B = %b BIAS_EN = %b at edge %0d after release", b, bias_en, count));
+      expect_that(MODE_RESET, bal_en === (count > 2),
+                  $sformatf("BAL_EN = %b at edge %0d after release, DIFF high", bal_en, count));
     end
     edge_after();
     expect_that(RESET_UPDATE, b === 4'd6,
                 $sformatf("B = %b at edge %0d after release, D = 0110", b, N_HOLD + 3));
+    expect_that(MODE_RESET, bal_en === 1'b1,
+                $sformatf("BAL_EN = %b at edge %0d after release, DIFF high", bal_en, N_HOLD + 3));
+    mode = 1'b1;
     settle(g_before_reset, 1, 4'd6);
     sleep(0);
+    idle_check(16);
+
+    // BAL_EN set by hand in idle opens the gate until the next edge clears it
+    edge_after();
+    gated_before = gated_edges;
+    upset = 1;
+    force seq.BAL_EN = 1'b1;
+    #1.0;
+    release seq.BAL_EN;
+    expect_that(MODE_GATE, bal_en === 1'b1, $sformatf("BAL_EN = %b after it was set by hand", bal_en));
+    edge_after();
+    upset = 0;
+    expect_that(MODE_GATE, bal_en === 1'b0 && gated_edges - gated_before == 1,
+                $sformatf("BAL_EN = %b and %0d gated edges at the edge after it was set by hand",
+                          bal_en, gated_edges - gated_before));
     idle_check(16);
 
     for (int group = 0; group < GROUPS; group++)

@@ -10,11 +10,14 @@ module logic_reset;
   logic       rst_n;
   logic       en = 1'b0;
   logic [3:0] d = 4'b0101;
+  logic       diff = 1'b1;
   logic       bias_en;
+  logic       bal_en;
   logic [3:0] b;
 
   ovastep_seq #(.N_HOLD(4)) seq (
-    .CLK(clk), .RST_N(rst_n), .EN(en), .D(d), .BIAS_EN(bias_en), .B(b)
+    .CLK(clk), .RST_N(rst_n), .EN(en), .D(d), .DIFF(diff),
+    .BIAS_EN(bias_en), .BAL_EN(bal_en), .B(b)
   );
 
   initial forever begin
@@ -31,6 +34,7 @@ module logic_reset;
 
   task automatic sample(input string point);
     $display("output %s BIAS_EN %s", point, state(bias_en));
+    $display("output %s BAL_EN %s", point, state(bal_en));
     for (int bit_index = 3; bit_index >= 0; bit_index--)
       $display("output %s B%0d %s", point, bit_index, state(b[bit_index]));
   endtask

@@ -2,8 +2,8 @@
 
 *.BUSDELIMITER [
 
-.SUBCKT ovastep_seq BIAS_EN B[0] B[1] B[2] B[3] CLK D[0] D[1]
-+ D[2] D[3] EN RST_N VSS VDD
+.SUBCKT ovastep_seq BAL_EN BIAS_EN B[0] B[1] B[2] B[3] CLK
++ DIFF D[0] D[1] D[2] D[3] EN RST_N VSS VDD
 Xcore.gate CLK core.gate_enable VSS VSS
 + VDD VDD core.gclk sky130_fd_sc_hd__dlclkp_1
 X_10_ EN D[1] VSS VSS VDD VDD core.gate_enable sky130_fd_sc_hd__or2_0

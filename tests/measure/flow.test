@@ -119,7 +119,7 @@ test flow-2.1 {the view keeps the benches' ports and leaves out the tap cells} -
     lassign [run_flow_spice $case_cdl $case_spef] code view
     list $code [regexp -line -inline {^\.subckt .*$} $view] [regexp -all -line {^X} $view] \
         [regexp {2 sky130_fd_sc_hd__tapvpwrvgnd_1} $view]
-} -result {0 {{.subckt ovastep_seq CLK RST_N EN D0 D1 D2 D3 BIAS_EN B0 B1 B2 B3 VDDD VSS}} 5 1}
+} -result {0 {{.subckt ovastep_seq CLK RST_N EN D0 D1 D2 D3 DIFF BIAS_EN BAL_EN B0 B1 B2 B3 VDDD VSS}} 5 1}
 
 test flow-2.2 {instances in the kit's pin order on the benches' nets} -body {
     lassign [run_flow_spice $case_cdl $case_spef] code view

@@ -49,6 +49,19 @@ test logic-1.9 {empty output} -body {
     logic::failures ""
 } -returnCodes error -match glob -result {*no end line*}
 
+# Groups of the mode bit
+test logic-1.10 {failures in the mode groups are counted} -body {
+    logic::failures [case_text logic_bench_mode_fail.log]
+} -result 3
+
+test logic-1.11 {garbled mode group summary} -body {
+    logic::failures [case_text logic_bench_mode_garbled.log]
+} -returnCodes error -match glob -result {*unparsed line 'check mode_gate*}
+
+test logic-1.12 {a bench without the mode groups fails once for each} -body {
+    logic::failures [case_text logic_bench_mode_missing.log]
+} -result 8
+
 # Reset test output
 test logic-2.1 {every output known at every point} -body {
     logic::unknown_outputs [case_text logic_reset_pass.log]
@@ -64,7 +77,7 @@ test logic-2.3 {two outputs, first and last point} -body {
 
 test logic-2.4 {a point not sampled leaves every output unknown} -body {
     logic::unknown_outputs [case_text logic_reset_missing_point.log]
-} -result 5
+} -result 6
 
 test logic-2.5 {truncated output} -body {
     logic::unknown_outputs [case_text logic_reset_truncated.log]
@@ -73,6 +86,19 @@ test logic-2.5 {truncated output} -body {
 test logic-2.6 {garbled sample} -body {
     logic::unknown_outputs [case_text logic_reset_garbled.log]
 } -returnCodes error -match glob -result {*unparsed line*}
+
+# BAL_EN in the reset test
+test logic-2.7 {BAL_EN unknown at the first two points} -body {
+    logic::unknown_outputs [case_text logic_reset_mode_one.log]
+} -result 1
+
+test logic-2.8 {a misspelt BAL_EN sample} -body {
+    logic::unknown_outputs [case_text logic_reset_mode_garbled.log]
+} -returnCodes error -match glob -result {*unknown sample 'idle BAL_ENABLE'*}
+
+test logic-2.9 {a reset test without BAL_EN counts it unknown} -body {
+    logic::unknown_outputs [case_text logic_reset_mode_missing.log]
+} -result 1
 
 # Driver in a scratch copy of the project, with a model file from tests/cases or none
 proc driver_run {model {bench ""}} {

@@ -13,11 +13,13 @@ Verilator's lint.
 | ovastep_core_model | bias_en | input | bias and driver enable |
 | | b[3:0] | input | switch bits, b[3] the 8 dB section |
 | | gain_db | output real | S21 in dB, NaN while bias_en or b is unknown |
-| ovastep_model | clk, rst_n, en, d[3:0] | input | as CLK, RST_N, EN and D of the macro |
-| | bias_en, b[3:0] | output | as BIAS_EN and B of the sequencer |
+| ovastep_model | clk, rst_n, en, d[3:0], diff | input | as CLK, RST_N, EN, D and DIFF of the macro |
+| | bias_en, bal_en, b[3:0] | output | as BIAS_EN, BAL_EN and B of the sequencer |
 | | gain_db | output real | the core model's gain |
 
-`ovastep_model` has the parameter N_HOLD (default 4), as the RTL. The core model reads its
+`ovastep_model` has the parameter N_HOLD (default 4), as the RTL. Its bal_en takes diff at
+the wake edge and drops at the edge that drops the bias, as in the RTL. The core model does
+not see it, so gain_db is that of the single-ended path in either mode. The core model reads its
 parameters at time 0 from the file named by `+model_params=PATH`. Without it, it uses
 defaults pasted from the tt run of the model bench.
 

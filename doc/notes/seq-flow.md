@@ -23,16 +23,16 @@ figure adds the detailed router's last count and the antenna check's violating p
 | Item | Setting |
 |---|---|
 | Die | 80 by 80 um |
-| Core | 60 by 60 um at (10, 10), 698 um2 of cells, 20% used |
+| Core | 60 by 60 um at (10, 10), 756 um2 of cells, 22% used |
 | Placement density | 0.4 |
 | Clock | CLK, 31.25 ns (32 MHz), propagated after the tree is built |
-| Inputs | EN, D and RST_N at 10 ns (late) and 0.5 ns (early) after the CLK edge, driven by buf_2 |
-| Outputs | BIAS_EN and B with 5 ns (late) and 0 ns (early) after the edge, 20 fF each |
+| Inputs | EN, D, DIFF and RST_N at 10 ns (late) and 0.5 ns (early) after the CLK edge, driven by buf_2 |
+| Outputs | BIAS_EN, BAL_EN and B with 5 ns (late) and 0 ns (early) after the edge, 20 fF each |
 | Derate | 0.95 early, 1.05 late |
 | Hold margin | 0.1 ns |
 | Cells not used | the platform's list, and the delay cells (dlygate, clkdlybuf, dlymetal) |
 
-The flow starts from the Yosys netlist (SYNTH_NETLIST_FILES), so the five buf_4 output
+The flow starts from the Yosys netlist (SYNTH_NETLIST_FILES), so the six buf_4 output
 buffers of scripts/synth.tcl are in it from the start. They are marked dont_touch and the
 flow does not buffer the ports (DONT_BUFFER_PORTS), because in the first run the flow dropped
 the buf_4 cells and drove the outputs with clkdlybuf4s15_1 delay cells instead.
@@ -51,17 +51,18 @@ kit's fastest view, 30 mV short of 1.98 V.
 
 ## What the flow inserted
 
-The routed sequencer has 67 cells with devices, against 45 after synthesis.
+The routed sequencer has 72 cells with devices, against 48 after synthesis. Before BAL_EN
+it had 67 against 45, with a clkbuf_1 as the tree's dummy load and 18 hold buffers.
 
 | Cells | Where | Why |
 |---|---|---|
-| 3 clkbuf_8 | behind the clock gate, a root and two leaves for the 11 flops | clock tree |
-| 1 clkbuf_1 | on one leaf, output open | the tree builder's dummy load that balances the leaves |
-| 18 clkbuf_2 | RST_N (seven in series), EN (three), D0 to D3, and the D input of each B flop | hold repair at the fast corner |
-| 46 tapvpwrvgnd_1, 394 fill cells | rows | well taps and filler |
+| 3 clkbuf_8 | behind the clock gate, a root and two leaves for the 12 flops | clock tree |
+| 1 clkinv_1 | on one leaf, output open | the tree builder's dummy load that balances the leaves |
+| 20 clkbuf_2 | RST_N (eight in series), EN (two), D0 to D3, DIFF, the D input of each B flop and one internal net | hold repair at the fast corner |
+| 46 tapvpwrvgnd_1, 373 fill cells | rows | well taps and filler |
 
 The tree builder reported `Net "CLK" has 1 sinks. Skipping...`, so CLK goes from its pin to
-the dlclkp's CLK pin on one wire (4.4 fF) with nothing in between. scripts/flow_spice.tcl
+the dlclkp's CLK pin on one wire (5.0 fF) with nothing in between. scripts/flow_spice.tcl
 stops the build unless CLK reaches that pin and no other. The tree behind the gate toggles
 only while the gate is open. No antenna diode was needed.
 
@@ -69,20 +70,23 @@ The tap and fill cells hold no device in the kit's SPICE library, so the view le
 out (write_cdl drops the fill cells itself, and flow_spice.tcl drops every cell whose kit
 netlist is empty and lists them in the view's header). Every other cell is a [[cell]] with
 parasitics = "c" in signoff/ovastep.toml. Each net gets its total capacitance from the SPEF
-as one capacitor to VSS, coupling included, 162 fF over 73 nets. The synthesised view's
+as one capacitor to VSS, coupling included, 186 fF over 79 nets (162 fF over 73 nets
+before BAL_EN). The synthesised view's
 estimate was 110 fF over 52 nets, with 1.5 fF on CLK.
 
 ## Results
 
-From `tclsh scripts/flow.tcl` (OpenSTA on the routed layout with the flow's own extraction)
-and `signoff sim signoff/ovastep.toml flow --corner tt --out build/flow_bench`:
+From `tclsh scripts/flow.tcl` (OpenSTA on the routed layout with the flow's own extraction,
+run by `make build/seq/ovastep_seq_routed.spice`) and `signoff sim signoff/ovastep.toml flow
+--corner tt` on the design with DIFF and BAL_EN. The figures before them are those of the
+previous routed build, read by the same flow bench.
 
-| Figure | slow | fast | Row |
-|---|---|---|---|
-| Worst setup slack | 15.33 ns | 15.96 ns | flow_setup, at least 0 |
-| Worst hold slack | 0.137 ns | 0.098 ns | flow_hold, at least 0 |
-| Router DRC violations | 0 | | flow_violations, at most 0 |
-| Antenna violations | 0 | | flow_violations |
+| Figure | slow | fast | Before, slow | Before, fast | Row |
+|---|---|---|---|---|---|
+| Worst setup slack | 15.34 ns | 15.96 ns | 15.33 ns | 15.96 ns | flow_setup, at least 0 |
+| Worst hold slack | 0.141 ns | 0.102 ns | 0.137 ns | 0.098 ns | flow_hold, at least 0 |
+| Router DRC violations | 0 | | 0 | | flow_violations, at most 0 |
+| Antenna violations | 0 | | 0 | | flow_violations |
 
 The worst hold path is the reset synchroniser's second stage into the removal check of a
 flop's RESET_B at the fast corner.

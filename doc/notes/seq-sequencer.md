@@ -1,9 +1,10 @@
 # Sequencer
 
-The sequencer turns EN and the attenuation code D into the bias enable and the four switch
-bits of the attenuator. It runs on the radio's 32 MHz clock, but only while it has
-something to do. In sleep a single latch clock gate (sky130_fd_sc_hd__dlclkp_1) is the
-only cell that sees CLK, so the logic costs almost nothing in power-down.
+The sequencer turns EN, the attenuation code D and the mode bit DIFF into the bias enable,
+the balun enable and the four switch bits of the attenuator. It runs on the radio's 32 MHz
+clock, but only while it has something to do. In sleep a single latch clock gate
+(sky130_fd_sc_hd__dlclkp_1) is the only cell that sees CLK, so the logic costs almost nothing
+in power-down.
 
 ## Ports
 
@@ -13,7 +14,9 @@ only cell that sees CLK, so the logic costs almost nothing in power-down.
 | RST_N | input | reset, asserted asynchronously, released through a two-flop synchroniser |
 | EN | input | high is awake, launched on a rising edge of CLK |
 | D[3:0] | input | attenuation code, D3 is the 8 dB bit |
+| DIFF | input | differential output mode, launched on a rising edge of CLK, taken at wake |
 | BIAS_EN | output | bias enable, through sky130_fd_sc_hd__buf_4 |
+| BAL_EN | output | balun enable, a register output, through sky130_fd_sc_hd__buf_4 |
 | B[3:0] | output | switch bits (1 attenuates), each through sky130_fd_sc_hd__buf_4 |
 
 | Parameter | Default | Meaning |
@@ -25,7 +28,7 @@ it reaches the bias or a gate driver (see level-shifters.md).
 
 ## Operation
 
-Idle is the reset state: B = 1111, BIAS_EN low, hold counter clear, and the reset
+Idle is the reset state: B = 1111, BIAS_EN and BAL_EN low, hold counter clear, and the reset
 synchroniser released. The clock gate is enabled by EN, or by RST_N high together with any
 state other than idle.
 Because EN itself (not a registered copy) opens the gate and EN is stable while CLK is low,
@@ -45,6 +48,29 @@ then idle and the gate closes. The reset synchroniser sits behind the same gate,
 open from the release of RST_N until the synchroniser has released, so it gets exactly the
 two edges it needs. While RST_N is low every flop is held by its asynchronous reset and the
 gate stays closed, so a macro kept in reset with CLK running sleeps like an idle one.
+
+BAL_EN switches the balun on in differential mode. DIFF is taken at the wake edge, the first
+gated edge with EN high while the register `awake` is still low, which is also the edge that
+starts the hold count. BAL_EN therefore rises at the first edge after BIAS_EN, four periods
+(125 ns) before B takes D. It then holds while awake, so a change of DIFF waits for the next
+wake, and it is cleared at the edge that drops BIAS_EN. EN falling and rising again before
+that edge is a new wake and takes DIFF again. BAL_EN is a register output with no gate after
+it but its buffer, so it cannot glitch. It is part of the idle term, so a stray BAL_EN keeps
+the gate open until an edge has cleared it. In reset it is low, and with EN high through a
+reset the first wake is the third edge after the release.
+
+| Edge | EN | DIFF | BIAS_EN | BAL_EN | B |
+|---|---|---|---|---|---|
+| asleep | 0 | any | 0 | 0 | 1111 |
+| EN rises, between edges | 1 | 1 | 1 | 0 | 1111 |
+| 1 (wake) | 1 | 1 | 1 | 1 | 1111 |
+| 2 to 4 (hold) | 1 | any | 1 | 1 | 1111 |
+| 5 | 1 | any | 1 | 1 | D |
+| first after EN falls | 0 | any | 1 | 1 | 1111 |
+| second after EN falls | 0 | any | 0 | 0 | 1111 |
+
+Each row gives the outputs just after that edge. With DIFF low at the wake edge, BAL_EN stays
+low throughout.
 
 The update rule is fixed in the RTL. The one-step update that the logic bench must catch is
 a patch applied to a copy (tests/faults/seq_one_step.patch), never a parameter of the product.
@@ -67,15 +93,16 @@ simulate `build/seq/ovastep_seq_routed.spice`, written from the routed netlist a
 extracted wire capacitance (seq-flow.md). Earlier the benches simulated the synthesised
 netlist with a wire estimate on each net, from a hand-written writer that is now gone. The
 view is
-`.subckt ovastep_seq CLK RST_N EN D0 D1 D2 D3 BIAS_EN B0 B1 B2 B3 VDDD VSS`, with VPWR and
-VPB on VDDD and VGND and VNB on VSS. The deck must include the kit cells itself.
+`.subckt ovastep_seq CLK RST_N EN D0 D1 D2 D3 DIFF BIAS_EN BAL_EN B0 B1 B2 B3 VDDD VSS`, with
+VPWR and VPB on VDDD and VGND and VNB on VSS. The deck must include the kit cells itself.
 
-Synthesis maps the design to 45 cells: 7 dfrtp_1, 4 dfstp_1, 1 dlclkp_1, 5 buf_4, 1 conb_1
-(the synchroniser's constant) and 27 gates (a211o_1, a21oi_1, clkinv_1, nand2_1, nand2b_1,
-nand3_1, nand3b_1, nand4b_1, nor2_1, nor2b_1, nor3b_1, nor4_1, o2111ai_1, o21ai_0, or2_0,
-or4_1). The flow adds its clock tree behind the gate and hold buffers (seq-flow.md). Every
-cell of the routed view is a [[cell]] with parasitics = "c" in signoff/ovastep.toml, so a
-change in the mapping must be carried there.
+Synthesis maps the design to 48 cells: 8 dfrtp_1, 4 dfstp_1, 1 dlclkp_1, 6 buf_4, 1 conb_1
+(the synchroniser's constant) and 28 gates (a211o_1, a21o_1, a21oi_1, and2_0, and4b_1,
+clkinv_1, nand2_1, nand2b_1, nand3_1, nand3b_1, nor2_1, nor2b_1, nor3b_1, nor4b_1, o2111ai_1,
+o21ai_0, or2_0), 553 um2 by the tt Liberty (`make build/seq/ovastep_seq.v` with BAL_EN in
+the RTL; the design before it took 45 cells and 505 um2). The flow adds its clock tree behind
+the gate and hold buffers (seq-flow.md). Every cell of the routed view is a [[cell]] with
+parasitics = "c" in signoff/ovastep.toml, so a change in the mapping must be carried there.
 
 ## First-cut results
 
