@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 SECTIONS := atten_1db atten_2db atten_4db atten_8db
 LEAVES := $(SECTIONS) gatedrv driver bias balun
-BENCHES := sparam compress settle wake wake_late current stab start func headroom model
+BENCHES := sparam compress settle wake current stab start func headroom model diffsp dcompress dfunc
 ATTEN_BENCHES := attsp attp1db
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
