@@ -1,9 +1,11 @@
 # Model bench: block runs to model parameters, the model in Icarus, the whole core at 2.45 GHz
+# in both modes
 
 set root [pwd]
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure raw.tcl]
 source [file join $here .. measure edges.tcl]
+source [file join $here .. measure envelope.tcl]
 source [file join $here .. measure twoport.tcl]
 
 proc fail {message} {
@@ -18,6 +20,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     set env($name) [file normalize $env($name)]
 }
 set frequency 2.45e9
+set pa_load 0.3e-12
 set top_path [file join $root spice ovastep.spice]
 set model_path [file join $root model ovastep_model.sv]
 set states_path [file join $root benches model_states.sv]
@@ -45,6 +48,10 @@ if {[catch {
     set c_in [twoport::shunt_capacitance $top ovastep_core RFIN VSS]
     set c_mid [twoport::shunt_capacitance $top ovastep_core drv_out VSS]
     set c_out [twoport::shunt_capacitance $top ovastep_core RFOUT VSS]
+    set c_outp [twoport::shunt_capacitance $top ovastep_core OUTP VSS]
+    set c_outn [twoport::shunt_capacitance $top ovastep_core OUTN VSS]
+    set c_ibal [twoport::shunt_capacitance $top ovastep_core ibal VSS]
+    set c_bal_en [twoport::shunt_capacitance $top ovastep_core BAL_EN VSS]
 } message]} {
     fail $message
 }
@@ -85,10 +92,24 @@ proc bit_sources {tag state} {
     return $lines
 }
 
+# Balun with its bias awake and the driver as the bias's load, BAL_EN from a 1k source, the PA's
+# inputs and the wire estimates on OUTP and OUTN
+proc balun_lines {tag bal_en source} {
+    global c_ibal c_bal_en c_outp c_outn pa_load
+    return [list "Ren_$tag high en_$tag 1k" "Rbal_$tag $bal_en bal_$tag 1k" "Cbal_$tag bal_$tag 0 $c_bal_en" \
+                "Xbias_$tag en_$tag ibias_$tag ibal_$tag vdda 0 bias" "Cibal_$tag ibal_$tag 0 $c_ibal" \
+                "Xdrv_$tag rfin_$tag rfout_$tag ibias_$tag en_$tag vdda 0 driver" \
+                "Rdi_$tag rfin_$tag 0 50" "Rdo_$tag rfout_$tag 0 50" \
+                "Vs_$tag src_$tag 0 $source" "Rs_$tag src_$tag in_$tag 50" \
+                "Cp_$tag outp_$tag 0 [expr {$pa_load + $c_outp}]" "Cn_$tag outn_$tag 0 [expr {$pa_load + $c_outn}]" \
+                "Xbal_$tag in_$tag outp_$tag outn_$tag bal_$tag ibal_$tag vdda 0 balun"]
+}
+
 # Blocks at 2.45 GHz
 # The driver with its bias, awake and asleep, from a 50 ohm source with the input wire estimate
 # and into 50 ohm: once driven, once with a current into its output. The attenuator with no bit,
-# one bit and two bits set, driven from each end in turn.
+# one bit and two bits set, driven from each end in turn. The balun asleep and awake, driven
+# from 50 ohm.
 set deck [deck_head "driver and attenuator at 2.45 GHz"]
 set saves {}
 foreach awake {1 0} {
@@ -124,6 +145,11 @@ foreach state $attenuator_states {
             lappend saves v(xatt_$tag.$node) v(xatt_$tag.$tap)
         }
     }
+}
+foreach awake {1 0} {
+    set tag l$awake
+    lappend deck {*}[balun_lines $tag [expr {$awake ? "high" : "low"}] "dc 0 ac 1"]
+    lappend saves v(in_$tag) v(outp_$tag) v(outn_$tag)
 }
 lappend deck ".control" "set num_threads=1" "save $saves" "ac lin 1 $frequency $frequency" \
     "set filetype=binary" "write blocks.raw $saves" ".endc" ".end"
@@ -193,6 +219,19 @@ foreach {step bit} $bits {
     }
 }
 
+# Balun as a load on RFOUT, asleep and awake, and awake its ratios OUTP / RFOUT and OUTN / RFOUT
+set balun [dict create]
+foreach awake {1 0} {
+    set vin [phasor $blocks v(in_l$awake)]
+    if {[catch {
+        dict set balun $awake admittance [twoport::admittance {1.0 0.0} $vin 50.0]
+        dict set balun $awake outp [twoport::div [phasor $blocks v(outp_l$awake)] $vin]
+        dict set balun $awake outn [twoport::div [phasor $blocks v(outn_l$awake)] $vin]
+    } message]} {
+        fail "balun: $message"
+    }
+}
+
 # Start-up
 # Bias output current into the driver after EN rises and falls through 1k, loaded by the driver, and
 # each section's series and shunt gate after B rises and falls through 1k.
@@ -249,6 +288,59 @@ if {[catch {
     fail "start-up: $message"
 }
 
+# Balun start-up
+# A small tone through 50 ohm into the balun; the envelope of OUTP - OUTN, one carrier period a
+# point, after BAL_EN rises and falls with the bias already awake.
+set tone 0.02
+set bal_rise 10e-9
+set bal_fall 310e-9
+set bal_stop 460e-9
+set deck [deck_head "balun start-up"]
+lappend deck "Vbal bal_src 0 pwl(0 0 $bal_rise 0 [expr {$bal_rise + 100e-12}] {vdd} $bal_fall {vdd} [expr {$bal_fall + 100e-12}] 0)" \
+    {*}[balun_lines t bal_src "dc 0 sin(0 $tone $frequency)"]
+set saves {v(outp_t) v(outn_t)}
+lappend deck ".control" "set num_threads=1" "save $saves" \
+    "tran 5p $bal_stop 0 [expr {0.025/$frequency}]" \
+    "set filetype=binary" "write balun_start.raw $saves" ".endc" ".end"
+set balun_start [raw::plot [run_deck balun_start $deck] tran*]
+
+if {[catch {
+    set times [raw::scale $balun_start]
+    set difference [lmap p [raw::vector $balun_start v(outp_t)] n [raw::vector $balun_start v(outn_t)] {
+        expr {$p - $n}
+    }]
+    set centers {}
+    set amplitudes {}
+    foreach point [envelope::series $times $difference $frequency] {
+        lassign $point center amplitude
+        lappend centers $center
+        lappend amplitudes $amplitude
+    }
+
+    # A balun that never starts would read a settling time from noise
+    set awake_amplitude 0.0
+    foreach t $centers amplitude $amplitudes {
+        if {$t <= $bal_fall} { set awake_amplitude $amplitude }
+    }
+    set expected [expr {$tone * [twoport::magnitude [twoport::sub [phasor $blocks v(outp_l1)] [phasor $blocks v(outn_l1)]]]}]
+    if {$awake_amplitude < 0.1 * $expected} {
+        error "OUTP - OUTN reaches [format %.3g $awake_amplitude] V before BAL_EN falls, under a tenth of\
+               the AC run's [format %.3g $expected] V; the balun did not start"
+    }
+
+    set period [expr {1.0 / $frequency}]
+    set balun_tau [twoport::time_constant $centers $amplitudes $bal_rise $bal_fall $period]
+    set balun_tau_off [twoport::time_constant $centers $amplitudes $bal_fall [lindex $centers end] $period]
+
+    # The last fifth of each window must be settled, or the final value is not yet final
+    if {$balun_tau * log(50.0) > 0.8 * ($bal_fall - $bal_rise) ||
+            $balun_tau_off * log(50.0) > 0.8 * ([lindex $centers end] - $bal_fall)} {
+        error "the balun does not settle within its window"
+    }
+} message]} {
+    fail "balun start-up: $message"
+}
+
 # Parameters
 set params [file join $env(SIGNOFF_DIR) model_params.txt]
 set lines [list "# ovastep model parameters at $env(SIGNOFF_CORNER), written by benches/model.tcl from its block runs"]
@@ -275,6 +367,9 @@ lappend lines [format "bias %.6g %.6g" [expr {$tau*1e9}] [expr {$tau_off*1e9}]]
 foreach step $order {
     lappend lines [format "switch %d %.6g" $step [expr {[dict get $switch $step]*1e9}]]
 }
+lappend lines "balun off [join [dict get $balun 0 admittance]]"
+lappend lines "balun on [join [dict get $balun 1 admittance]] [join [dict get $balun 1 outp]] [join [dict get $balun 1 outn]]"
+lappend lines [format "balun_start %.6g %.6g" [expr {$balun_tau*1e9}] [expr {$balun_tau_off*1e9}]]
 set handle [open $params w]
 puts $handle [join $lines \n]
 close $handle
@@ -288,18 +383,32 @@ if {[catch {exec vvp -n $vvp +model_params=$params 2>@1} output]} {
     fail "vvp: $output"
 }
 if {[catch {twoport::model_gains $output 16} model_db]} { fail $model_db }
+if {[catch {twoport::model_gains $output 16 diff_gain_db} model_diff_db]} { fail $model_diff_db }
 
-# Whole core at 2.45 GHz, all 16 states
+# Whole core at 2.45 GHz, all 16 states in both modes
+# Single-ended: 50 ohm on RFOUT, the balun asleep. Differential: RFOUT open, the balun awake.
+# The source's incident wave is 0.5 V.
 set deck [deck_head "whole core at 2.45 GHz"]
 lappend deck ".include $top_path"
 set saves {}
 for {set state 0} {$state < 16} {incr state} {
-    set tag s$state
-    lappend deck {*}[bit_sources $tag $state] "Ren_$tag high en_$tag 1k" \
-        "Vs_$tag src_$tag 0 dc 0 ac 1" "Rs_$tag src_$tag rfin_$tag 50" "Rl_$tag rfout_$tag 0 50" \
-        "Cpa_p_$tag outp_$tag 0 0.3p" "Cpa_n_$tag outn_$tag 0 0.3p" \
-        "Xcore_$tag rfin_$tag rfout_$tag outp_$tag outn_$tag en_$tag low b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 ovastep_core"
-    lappend saves v(rfout_$tag)
+    foreach mode {s d} {
+        set tag $mode$state
+        lappend deck {*}[bit_sources $tag $state] "Ren_$tag high en_$tag 1k" \
+            "Vs_$tag src_$tag 0 dc 0 ac 1" "Rs_$tag src_$tag rfin_$tag 50" \
+            "Cpa_p_$tag outp_$tag 0 $pa_load" "Cpa_n_$tag outn_$tag 0 $pa_load"
+        if {$mode eq "s"} {
+            lappend deck "Rl_$tag rfout_$tag 0 50"
+            set bal_en low
+            lappend saves v(rfout_$tag)
+        } else {
+            lappend deck "Rbal_$tag high bal_$tag 1k"
+            set bal_en bal_$tag
+            lappend saves v(outp_$tag) v(outn_$tag)
+        }
+        lappend deck "Xcore_$tag rfin_$tag rfout_$tag outp_$tag outn_$tag en_$tag $bal_en\
+                      b0_$tag b1_$tag b2_$tag b3_$tag vdda 0 ovastep_core"
+    }
 }
 lappend deck ".control" "set num_threads=1" "save $saves" "ac lin 1 $frequency $frequency" \
     "set filetype=binary" "write core.raw $saves" ".endc" ".end"
@@ -307,12 +416,16 @@ set core [raw::plot [run_deck core $deck] AC*]
 
 # Attenuation against state 0
 set core_db {}
+set core_diff_db {}
 for {set state 0} {$state < 16} {incr state} {
     set gain [expr {2*[twoport::magnitude [phasor $core v(rfout_s$state)]]}]
-    if {$gain <= 0} { fail "core gain is zero in state $state" }
+    set diff_gain [expr {2*[twoport::magnitude [twoport::sub [phasor $core v(outp_d$state)] [phasor $core v(outn_d$state)]]]}]
+    if {$gain <= 0 || $diff_gain <= 0} { fail "core gain is zero in state $state" }
     lappend core_db [expr {20*log10($gain)}]
+    lappend core_diff_db [expr {20*log10($diff_gain)}]
 }
 lassign [twoport::worst_step_error $model_db $core_db] worst worst_state
+lassign [twoport::worst_step_error $model_diff_db $core_diff_db] diff_worst diff_worst_state
 set included {}
 foreach {line path} [regexp -all -line -inline {^\.include\s+"?([^"\s]+)} [slurp $env(SIGNOFF_NETLIST)]] {
     lappend included [string map [list "$root/" ""] $path]
@@ -322,3 +435,7 @@ puts [format "gain0_model_db = %.4f" [lindex $model_db 0]]
 puts [format "gain0_core_db = %.4f" [lindex $core_db 0]]
 puts [format "err_state = %d" $worst_state]
 puts [format "err_db = %.4f" $worst]
+puts [format "diff_gain0_model_db = %.4f" [lindex $model_diff_db 0]]
+puts [format "diff_gain0_core_db = %.4f" [lindex $core_diff_db 0]]
+puts [format "diff_err_state = %d" $diff_worst_state]
+puts [format "diff_err_db = %.4f" $diff_worst]

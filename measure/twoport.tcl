@@ -2,7 +2,8 @@
 
 namespace eval twoport {
     namespace export add sub mul div magnitude abcd thevenin spice_number \
-        matrix_sub port_currents model_gains worst_step_error wire_current expanded cut_resistor shunt_capacitance settle_time
+        matrix_sub port_currents model_gains worst_step_error wire_current expanded cut_resistor shunt_capacitance settle_time \
+        admittance time_constant
 }
 
 proc twoport::check {value} {
@@ -87,6 +88,17 @@ proc twoport::port_currents {direction source vin vout load} {
         }
     }
     return [list $iin $iout]
+}
+
+# Admittance to ground at node, driven by source through a resistor of ohms
+proc twoport::admittance {source node ohms} {
+    if {![string is double -strict $ohms] || $ohms <= 0} {
+        error "twoport: source resistance '$ohms' is not positive"
+    }
+    if {[magnitude $node] == 0.0} {
+        error "twoport: no voltage at the node, so no admittance"
+    }
+    return [div [sub $source $node] [mul [list [expr {double($ohms)}] 0.0] $node]]
 }
 
 # Current from node to tap through a wire resistor of ohms
@@ -245,16 +257,30 @@ proc twoport::settle_time {times values start stop tolerance} {
     return [expr {$entered - $start}]
 }
 
-# Gains by state from the model bench's "state N gain_db X" lines, every state once
-proc twoport::model_gains {text count} {
+# Exponential time constant of a settling record from its 2% point after start, read no finer
+# than resolution
+proc twoport::time_constant {times values start stop resolution} {
+    if {![string is double -strict $resolution] || $resolution <= 0} {
+        error "twoport: resolution '$resolution' is not positive"
+    }
+    set settled [settle_time $times $values $start $stop 0.02]
+    return [expr {max($settled, $resolution)/log(50.0)}]
+}
+
+# Gains by state from the model bench's "state N NAME X" lines with the given name, every
+# state once
+proc twoport::model_gains {text count {name gain_db}} {
     set gains [dict create]
     foreach line [split $text \n] {
         if {![string match "state *" $line]} {
             continue
         }
-        if {![regexp {^state (\d+) gain_db (\S+)$} $line -> state value] ||
-                ![string is double -strict $value] || $value != $value} {
+        if {![regexp {^state (\d+) (\w+) (\S+)$} $line -> state kind value] ||
+                ![string is double -strict $value] || $value != $value || abs($value) > 1e300} {
             error "twoport: unparsed model line '$line'"
+        }
+        if {$kind ne $name} {
+            continue
         }
         if {[dict exists $gains $state] || $state >= $count} {
             error "twoport: model line '$line' repeats a state or is out of range"
@@ -263,7 +289,7 @@ proc twoport::model_gains {text count} {
     }
     for {set state 0} {$state < $count} {incr state} {
         if {![dict exists $gains $state]} {
-            error "twoport: the model printed no gain for state $state"
+            error "twoport: the model printed no $name for state $state"
         }
     }
     return [lmap state [lsort -integer [dict keys $gains]] {dict get $gains $state}]

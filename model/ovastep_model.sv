@@ -2,15 +2,21 @@
 
 `timescale 1ns / 1ps
 
-// S21 of the RF core at 2.45 GHz between 50 ohm ports. The driver is a Thevenin source and
-// each attenuator section an ABCD matrix in either state, plus a first-order term for every
-// other set section that shares its ground return, chained in the drawn order (8, 2, 1, 4 dB).
-// The bias start-up moves the source from its asleep to its awake value, and a changed bit
-// moves the matrices with its gates' time constant.
+// S21 of the RF core at 2.45 GHz between 50 ohm ports, and in differential mode OUTP - OUTN
+// over the incident wave at RFIN. The driver is a Thevenin source and each attenuator section
+// an ABCD matrix in either state, plus a first-order term for every other set section that
+// shares its ground return, chained in the drawn order (8, 2, 1, 4 dB). The balun is a load on
+// RFOUT, asleep beside the 50 ohm load or awake as the termination in its place, and awake it
+// passes RFOUT to OUTP and OUTN by two complex ratios. The bias and the balun start-ups move the
+// source and the balun between their asleep and awake values, and a changed bit moves the
+// matrices with its gates' time constant.
 module ovastep_core_model (
   input  logic       bias_en,
   input  logic [3:0] b,
-  output real        gain_db
+  output real        gain_db,
+  // an instance without bal_en stays in single-ended mode
+  input  logic       bal_en = 1'b0,
+  output real        diff_gain_db
 );
 
   localparam real PI = 3.14159265358979;
@@ -27,6 +33,9 @@ module ovastep_core_model (
   real coupling [4][2][4][8];
   real bias_tau_ns, bias_off_tau_ns;
   real switch_tau_ns [4];
+  real balun_y_re [2], balun_y_im [2];
+  real outp_re, outp_im, outn_re, outn_im;
+  real balun_tau_ns, balun_off_tau_ns;
 
   // Section order from the driver, as bit numbers (8, 2, 1 and 4 dB)
   function automatic int order(input int position);
@@ -38,8 +47,11 @@ module ovastep_core_model (
     endcase
   endfunction
 
-  // Records seen in the parameter file, one flag each
-  localparam int RECORDS = 41;
+  // Records seen in the parameter file, one flag each: frequency, source, wire, sections,
+  // bias and switches from 0 to 16, coupling from 17 to 48, the balun from 49
+  localparam int COUPLING = 17;
+  localparam int BALUN = 49;
+  localparam int RECORDS = 52;
   bit seen [RECORDS];
 
   function automatic int bit_of_step(input int step);
@@ -104,7 +116,7 @@ module ovastep_core_model (
           !(word == "ref" || word == "att"))
         $fatal(1, "ovastep_core_model: bad record: %s", line);
       for (int k = 0; k < 8; k++) coupling[index][word == "att"][other_index][k] = v[k];
-      mark(17 + 8 * index + 4 * (word == "att") + other_index, line);
+      mark(COUPLING + 8 * index + 4 * (word == "att") + other_index, line);
     end else if (keyword == "bias") begin
       count = $sscanf(line, "%s %f %f %s", keyword, v[0], v[1], rest);
       if (count != 3 || v[0] <= 0.0 || v[1] <= 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
@@ -117,20 +129,46 @@ module ovastep_core_model (
       if (count != 3 || index < 0 || v[0] <= 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
       switch_tau_ns[index] = v[0];
       mark(13 + index, line);
+    end else if (keyword == "balun") begin
+      count = $sscanf(line, "%s %s %f %f %f %f %f %f %s", keyword, word,
+                      v[0], v[1], v[2], v[3], v[4], v[5], rest);
+      if (!(word == "on" && count == 8 || word == "off" && count == 4))
+        $fatal(1, "ovastep_core_model: bad record: %s", line);
+      index = (word == "on") ? 1 : 0;
+      balun_y_re[index] = v[0];
+      balun_y_im[index] = v[1];
+      if (index == 1) begin
+        outp_re = v[2];
+        outp_im = v[3];
+        outn_re = v[4];
+        outn_im = v[5];
+      end
+      mark(BALUN + index, line);
+    end else if (keyword == "balun_start") begin
+      count = $sscanf(line, "%s %f %f %s", keyword, v[0], v[1], rest);
+      if (count != 3 || v[0] <= 0.0 || v[1] <= 0.0) $fatal(1, "ovastep_core_model: bad record: %s", line);
+      balun_tau_ns = v[0];
+      balun_off_tau_ns = v[1];
+      mark(BALUN + 2, line);
     end else $fatal(1, "ovastep_core_model: unknown record: %s", line);
   endfunction
 
   // A section has no coupling record of its own
   function automatic void check_complete(input string source);
-    for (int k = 0; k < RECORDS; k++)
-      if (!seen[k] && !(k >= 17 && (k - 17) / 8 == (k - 17) % 4))
+    int slot;
+    for (int k = 0; k < RECORDS; k++) begin
+      slot = k - COUPLING;
+      if (!seen[k] && !(k >= COUPLING && k < BALUN && slot / 8 == slot % 4))
         $fatal(1, "ovastep_core_model: %s lacks record %0d", source, k);
+    end
   endfunction
 
   // Defaults
   // Pasted from model_params.txt of the model bench's tt run (signoff sim
   // signoff/ovastep.toml model --corner tt), rounded to six digits. Nothing regenerates them,
-  // so they must be pasted again when a block changes.
+  // so they must be pasted again when a block changes. The balun's three records are an ideal
+  // balun (no load asleep, a 50 ohm termination awake, OUTP - OUTN = RFOUT) and were not
+  // pasted from a run, since the bench has not yet run on the balun's circuit.
   function automatic void load_defaults();
     parse("frequency 2.45e+09");
     parse("source on -1.41653 0.561019 23.5465 -1.11181");
@@ -205,6 +243,9 @@ module ovastep_core_model (
     parse("switch 2 6.79688");
     parse("switch 1 6.79688");
     parse("switch 4 6.79688");
+    parse("balun off 0 0");
+    parse("balun on 0.02 0 0.5 0 -0.5 0");
+    parse("balun_start 10 10");
   endfunction
 
   function automatic void load_file(input string path);
@@ -263,8 +304,11 @@ module ovastep_core_model (
   real matrix_from [4][8];
   realtime switch_edge [4];
   real blend_tau_ns [4];
+  real balun_share;
+  real balun_from = 0.0;
+  realtime balun_edge = 0.0;
+  logic balun_state = 1'b0;
   bit chain_settled = 1'b0;
-  real zin_r, zin_i, transfer_r, transfer_i;
   logic [3:0] b_state = 4'b1111;
   logic known = 1'b0;
 
@@ -285,24 +329,36 @@ module ovastep_core_model (
     for (int e = 0; e < 8; e++) next[e] += weight * (matrix_from[k][e] - next[e]);
   endtask
 
-  // Share of the awake bias at time now
-  function automatic real bias_now();
+  // Awake share of a block that started up or fell asleep at time since, from its share then
+  function automatic real share_now(input logic state, input real from, input realtime since,
+                                    input real tau_ns, input real off_tau_ns);
     real elapsed, share;
-    elapsed = $realtime - bias_edge;
-    share = bias_state ? 1.0 - (1.0 - bias_from) * $exp(-elapsed / bias_tau_ns)
-                       : bias_from * $exp(-elapsed / bias_off_tau_ns);
+    elapsed = $realtime - since;
+    share = state ? 1.0 - (1.0 - from) * $exp(-elapsed / tau_ns)
+                  : from * $exp(-elapsed / off_tau_ns);
     if (share > 1.0 - SETTLED) share = 1.0;
     if (share < SETTLED) share = 0.0;
     return share;
   endfunction
 
-  task automatic evaluate(output real db, output bit settled);
+  function automatic real bias_now();
+    return share_now(bias_state, bias_from, bias_edge, bias_tau_ns, bias_off_tau_ns);
+  endfunction
+
+  function automatic real balun_now();
+    return share_now(balun_state, balun_from, balun_edge, balun_tau_ns, balun_off_tau_ns);
+  endfunction
+
+  task automatic evaluate(output real db, output real diff_db, output bit settled);
     real weight, omega, voc_r, voc_i, zs_r, zs_i;
-    real nr, ni, v1_r, v1_i, v2_r, v2_i;
+    real yl_r, yl_i, by_r, by_i, dy_r, dy_i, zin_r, zin_i, transfer_r, transfer_i;
+    real nr, ni, v1_r, v1_i, v2_r, v2_i, vd_r, vd_i;
 
     settled = 1'b1;
     bias_share = bias_now();
     if (bias_share != (bias_state ? 1.0 : 0.0)) settled = 1'b0;
+    balun_share = balun_now();
+    if (balun_share != (balun_state ? 1.0 : 0.0)) settled = 1'b0;
 
     // Source
     voc_r = source_re[0] + bias_share * (source_re[1] - source_re[0]);
@@ -323,20 +379,29 @@ module ovastep_core_model (
       end
       shunt_next(omega * c_out);
       multiply();
-
-      // Zin = (A RL + B) / (C RL + D), V2 / V1 = 1 / (A + B / RL)
-      cdiv(product[0] * LOAD_OHM + product[2], product[1] * LOAD_OHM + product[3],
-           product[4] * LOAD_OHM + product[6], product[5] * LOAD_OHM + product[7], zin_r, zin_i);
-      cdiv(1.0, 0.0, product[0] + product[2] / LOAD_OHM, product[1] + product[3] / LOAD_OHM,
-           transfer_r, transfer_i);
     end
     if (!chain_settled) settled = 1'b0;
+
+    // Load on RFOUT: 50 ohm and the sleeping balun, or the balun's termination alone
+    yl_r = (1.0 - balun_share) * (1.0 / LOAD_OHM + balun_y_re[0]) + balun_share * balun_y_re[1];
+    yl_i = (1.0 - balun_share) * balun_y_im[0] + balun_share * balun_y_im[1];
+
+    // Zin = (A + B YL) / (C + D YL), V2 / V1 = 1 / (A + B YL)
+    cmul(product[2], product[3], yl_r, yl_i, by_r, by_i);
+    cmul(product[6], product[7], yl_r, yl_i, dy_r, dy_i);
+    cdiv(product[0] + by_r, product[1] + by_i, product[4] + dy_r, product[5] + dy_i, zin_r, zin_i);
+    cdiv(1.0, 0.0, product[0] + by_r, product[1] + by_i, transfer_r, transfer_i);
 
     // V1 = Voc Zin / (Zin + Zs)
     cmul(voc_r, voc_i, zin_r, zin_i, nr, ni);
     cdiv(nr, ni, zin_r + zs_r, zin_i + zs_i, v1_r, v1_i);
     cmul(v1_r, v1_i, transfer_r, transfer_i, v2_r, v2_i);
     db = 20.0 * $log10(2.0 * $sqrt(v2_r * v2_r + v2_i * v2_i));
+
+    // OUTP - OUTN, zero while the balun sleeps
+    cmul(v2_r, v2_i, balun_share * (outp_re - outn_re), balun_share * (outp_im - outn_im),
+         vd_r, vd_i);
+    diff_db = 20.0 * $log10(2.0 * $sqrt(vd_r * vd_r + vd_i * vd_i));
   endtask
 
   event changed;
@@ -346,6 +411,14 @@ module ovastep_core_model (
       bias_from = bias_now();
       bias_edge = $realtime;
       bias_state = bias_en;
+    end
+  endtask
+
+  task automatic take_bal_en();
+    if ((bal_en === 1'b1 || bal_en === 1'b0) && bal_en !== balun_state) begin
+      balun_from = balun_now();
+      balun_edge = $realtime;
+      balun_state = bal_en;
     end
   endtask
 
@@ -382,10 +455,15 @@ module ovastep_core_model (
     -> changed;
   end
 
+  always @(bal_en) begin
+    take_bal_en();
+    -> changed;
+  end
+
   // Parameters at time 0, then the output, stepped while anything moves
   initial begin
     string path;
-    real db;
+    real db, diff_db;
     bit settled;
 
     if ($value$plusargs("model_params=%s", path)) load_file(path);
@@ -397,14 +475,17 @@ module ovastep_core_model (
     // Inputs that were set before time 0 raise no event
     take_bias();
     take_b();
+    take_bal_en();
 
     forever begin
-      if ($isunknown(b) || $isunknown(bias_en)) begin
+      if ($isunknown(b) || $isunknown(bias_en) || $isunknown(bal_en)) begin
         gain_db = $bitstoreal(64'h7ff8000000000000);
+        diff_gain_db = gain_db;
         @(changed);
       end else begin
-        evaluate(db, settled);
+        evaluate(db, diff_db, settled);
         gain_db = db;
+        diff_gain_db = diff_db;
         if (settled) @(changed);
         else begin
           fork

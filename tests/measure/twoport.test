@@ -221,7 +221,7 @@ test twoport-8.2 {a missing, repeated or garbled state fails} -body {
         [catch {twoport::model_gains "state 0 gain_db nan" 1}] \
         [catch {twoport::model_gains "state 0 gain_db 1.2.3" 1}] \
         [catch {twoport::model_gains "state 0 gain 1" 1}]
-} -result {1 {twoport: the model printed no gain for state 1} 1 1 1 1}
+} -result {1 {twoport: the model printed no gain_db for state 1} 1 1 1 1}
 
 test twoport-8.3 {worst step error and its state, unequal errors in both orders} -body {
     # steps 1 and 2 dB against 1.3 and 1.9 dB: errors 0.3 in state 1, 0.1 in state 2
@@ -234,9 +234,76 @@ test twoport-8.4 {gains of unequal counts are refused} -body {
     twoport::worst_step_error {1 2 3} {1 2}
 } -returnCodes error -result {twoport: gains for 3 and 2 states}
 
+test twoport-8.5 {gains by name: each mode's own lines, the other's skipped} -body {
+    set text "state 0 gain_db 4.5\nstate 0 diff_gain_db 7.25\nstate 1 gain_db 3.5\nstate 1 diff_gain_db 6.0"
+    list [twoport::model_gains $text 2] [twoport::model_gains $text 2 diff_gain_db]
+} -result {{4.5 3.5} {7.25 6.0}}
+
+test twoport-8.6 {a missing differential state or an infinite gain fails} -body {
+    list [catch {twoport::model_gains "state 0 diff_gain_db 1\nstate 1 gain_db 0" 2 diff_gain_db} one] $one \
+        [catch {twoport::model_gains "state 0 diff_gain_db -inf" 1 diff_gain_db} two] $two \
+        [catch {twoport::model_gains "state 0 diff_gain_db Inf" 1 diff_gain_db}]
+} -result {1 {twoport: the model printed no diff_gain_db for state 1} 1 {twoport: unparsed model line 'state 0 diff_gain_db -inf'} 1}
+
+# Balun as a load with two ratios, tests/cases/model_balun.cir at 2.45 GHz
+set balun_omega [expr {2 * acos(-1) * 2.45e9}]
+
+proc balun_phasors {} {
+    set plot [raw::plot [raw::read [case_raw model_balun]] ac*]
+    return [lmap node {in outp outn} {lindex [raw::vector $plot v($node)] 0}]
+}
+
+test twoport-9.1 {admittance of 48 ohm with 40 fF behind a 50 ohm source} -body {
+    lassign [balun_phasors] vin
+    set y [twoport::admittance {1.0 0.0} $vin 50]
+    list [close_to $y [list [expr {1.0 / 48}] [expr {$balun_omega * 40e-15}]] 1e-6] \
+        [format "%.5f %.4e" {*}$y]
+} -result {1 {0.02083 6.1575e-04}}
+
+test twoport-9.2 {the ratios to OUTP and OUTN keep their own gain and phase} -body {
+    lassign [balun_phasors] vin vp vn
+    set expected_p [twoport::div {1.2 0.0} [list 1.0 [expr {$balun_omega * 30e-12}]]]
+    set expected_n [twoport::div {-0.9 0.0} [list 1.0 [expr {$balun_omega * 45e-12}]]]
+    list [close_to [twoport::div $vp $vin] $expected_p 1e-6] [close_to [twoport::div $vn $vin] $expected_n 1e-6]
+} -result {1 1}
+
+test twoport-9.3 {half the source resistance reads twice the admittance} -body {
+    lassign [balun_phasors] vin
+    set y [twoport::admittance {1.0 0.0} $vin 25]
+    format %.4f [expr {[twoport::magnitude $y] / hypot(1.0 / 48, $balun_omega * 40e-15)}]
+} -result 2.0000
+
+test twoport-9.4 {a dead node, a garbled phasor or no source resistance is refused} -body {
+    list [catch {twoport::admittance {1 0} {0 0} 50} one] $one \
+        [catch {twoport::admittance {1 0} {0.5 x} 50} two] $two \
+        [catch {twoport::admittance {1 0} {0.5 0} 0} three] $three \
+        [catch {twoport::admittance {1 0} {0.5 0} 5O}]
+} -result {1 {twoport: no voltage at the node, so no admittance} 1 {twoport: '0.5 x' is not a complex number} 1 {twoport: source resistance '0' is not positive} 1}
+
+# Time constants
+test twoport-10.1 {rising 10 ns and falling 20 ns exponentials read their time constants} -body {
+    lassign [exponential 10e-9 5e-9 200e-9 0.1e-9 0.0 1.8] times values
+    set rising [twoport::time_constant $times $values 5e-9 200e-9 0.4e-9]
+    lassign [exponential 20e-9 5e-9 300e-9 0.1e-9 1.8 0.0] times values
+    set falling [twoport::time_constant $times $values 5e-9 300e-9 0.4e-9]
+    list [expr {abs($rising - 10e-9) < 0.05e-9}] [expr {abs($falling - 20e-9) < 0.05e-9}]
+} -result {1 1}
+
+test twoport-10.2 {a step faster than the resolution reads the resolution} -body {
+    lassign [exponential 1e-12 5e-9 50e-9 0.1e-9 0.0 1.0] times values
+    format %.4g [expr {[twoport::time_constant $times $values 5e-9 50e-9 0.4e-9] * log(50.0)}]
+} -result 4e-10
+
+test twoport-10.3 {no step or no resolution is refused} -body {
+    lassign [exponential 10e-9 5e-9 50e-9 0.1e-9 0.0 1.0] times values
+    list [catch {twoport::time_constant $times $values 5e-9 50e-9 0} one] $one \
+        [catch {twoport::time_constant {0 1e-9 2e-9} {1 1 1} 0 2e-9 0.4e-9} two] $two
+} -result {1 {twoport: resolution '0' is not positive} 1 {twoport: no step between 0 and 2e-9}}
+
 # The model's parameter file, read by model/ovastep_model.sv in Icarus
 # Every section is a matched 50 ohm tee of its step and the driver a 50 ohm source of 1 V per
-# volt of EMF, so each state's gain is minus its code in dB.
+# volt of EMF, so each state's gain is minus its code in dB. The balun sleeps with no load and
+# awake is a 50 ohm termination with OUTP - OUTN = RFOUT, so both modes read alike.
 proc tee_pad {db} {
     set k [expr {pow(10.0, $db / 20.0)}]
     set z [expr {50.0 * ($k - 1) / ($k + 1)}]
@@ -262,6 +329,15 @@ proc pad_params {{coupled 0}} {
             }
         }
     }
+    lappend lines "balun off 0 0" "balun on 0.02 0 0.6 0 -0.4 0" "balun_start 20 5"
+    return $lines
+}
+
+# Parameter lines with the records that start with each key replaced
+proc replaced {lines args} {
+    foreach {key record} $args {
+        set lines [lmap line $lines {expr {[string match "$key *" $line] ? $record : $line}}]
+    }
     return $lines
 }
 
@@ -278,12 +354,16 @@ proc run_model {lines} {
     }
     set code [catch {exec vvp -n $vvp +model_params=$params 2>@1} output]
     set gains {}
+    set diff_gains {}
     foreach line [split $output \n] {
         if {[regexp {^state (\d+) gain_db (\S+)$} $line -> state value]} {
             lappend gains $value
         }
+        if {[regexp {^state (\d+) diff_gain_db (\S+)$} $line -> state value]} {
+            lappend diff_gains $value
+        }
     }
-    return [list $code $gains $output]
+    return [list $code $gains $output $diff_gains]
 }
 
 proc worst_against {gains expected} {
@@ -338,6 +418,72 @@ test twoport-6.6 {an unknown or repeated record fails} -body {
     list $code1 [string match {*unknown record: gain 12*} $output1] \
         $code2 [string match {*record repeated: wire*} $output2]
 } -result {1 1 1 1}
+
+test twoport-6.10 {matched pads, balun with OUTP - OUTN = RFOUT: state s reads -s dB in both modes} -body {
+    lassign [run_model [pad_params]] code gains output diff_gains
+    set expected {}
+    for {set state 0} {$state < 16} {incr state} { lappend expected [expr {-$state}] }
+    list $code [llength $diff_gains] [expr {[worst_against $gains $expected] < 1e-4}] \
+        [expr {[worst_against $diff_gains $expected] < 1e-4}]
+} -result {0 16 1 1}
+
+test twoport-6.11 {a sleeping 50 ohm balun loads RFOUT, a 100 ohm termination replaces the load} -body {
+    # state 0: 25 ohm reads 2/3 of the incident wave single-ended, 100 ohm 4/3 across OUTP - OUTN
+    lassign [run_model [replaced [pad_params] "balun off" "balun off 0.02 0" \
+                            "balun on" "balun on 0.01 0 0 0.6 0 -0.4"]] code gains output diff_gains
+    lassign [run_model [replaced [pad_params] "balun on" "balun on 0.01 0 0.6 0 0.4 0"]] \
+        code_swapped gains_swapped output_swapped diff_swapped
+    list $code [format %.4f [lindex $gains 0]] [format %.4f [lindex $diff_gains 0]] \
+        $code_swapped [format %.4f [lindex $diff_swapped 0]]
+} -result {0 -3.5218 2.4988 0 -11.4806}
+
+test twoport-6.12 {a missing, short or unknown balun record fails} -body {
+    lassign [run_model [lsearch -all -inline -not [pad_params] {balun_start *}]] code1 gains1 output1
+    lassign [run_model [replaced [pad_params] "balun on" "balun on 0.02 0 0.6 0 -0.4"]] code2 gains2 output2
+    lassign [run_model [replaced [pad_params] "balun off" "balun half 0 0"]] code3 gains3 output3
+    lassign [run_model [replaced [pad_params] "balun_start" "balun_start 0 5"]] code4 gains4 output4
+    list $code1 [string match {*lacks record*} $output1] \
+        $code2 [string match {*bad record: balun on*} $output2] \
+        $code3 [string match {*bad record: balun half*} $output3] \
+        $code4 [string match {*bad record: balun_start*} $output4]
+} -result {1 1 1 1 1 1 1 1}
+
+test twoport-6.13 {the 8 dB section's coupling records count too: a missing or repeated one fails} -body {
+    lassign [run_model [lsearch -all -inline -not [pad_params] {coupling 8 att 4 *}]] code1 gains1 output1
+    set lines [pad_params]
+    lassign [run_model [linsert $lines 3 [lsearch -inline $lines {coupling 8 att 4 *}]]] code2 gains2 output2
+    list $code1 [llength $gains1] [string match {*lacks record*} $output1] \
+        $code2 [string match {*record repeated: coupling 8 att 4*} $output2]
+} -result {1 0 1 1 1}
+
+test twoport-6.14 {in time: balun start-up 20 ns and fall 5 ns, then an unknown BAL_EN} -body {
+    global project_dir cases_dir
+    set params [scratch_path model_params.txt]
+    set channel [open $params w]
+    puts $channel [join [replaced [pad_params] "balun off" "balun off 0.02 0"] \n]
+    close $channel
+    set vvp [scratch_path mode.vvp]
+    exec iverilog -g2012 -o $vvp [file join $project_dir model ovastep_model.sv] \
+        [file join $cases_dir model_mode_tb.sv]
+    set values [dict create]
+    foreach line [split [exec vvp -n $vvp +model_params=$params 2>@1] \n] {
+        if {[regexp {^(\w+) (\S+)$} $line -> name value]} { dict set values $name $value }
+    }
+    # state 0, source 1 V behind 50 ohm: RFOUT = 1 / (1 + 50 YL), YL from 0.04 S asleep to 0.02 S
+    proc expected {share} {
+        set rfout [expr {1.0 / (1.0 + 50.0 * ((1.0 - $share) * 0.04 + $share * 0.02))}]
+        return [list [expr {20 * log10(2 * $rfout)}] [expr {20 * log10(2 * $rfout * $share)}]]
+    }
+    # the start read holds the step at 20 ns, the fall read the one at 4 ns
+    lassign [expected [expr {1 - exp(-1)}]] start_gain start_diff
+    lassign [expected [expr {exp(-0.8)}]] fall_gain fall_diff
+    list [format %.4f [dict get $values single_gain]] [dict get $values single_diff] \
+        [expr {abs([dict get $values start_gain] - $start_gain) < 1e-4}] \
+        [expr {abs([dict get $values start_diff] - $start_diff) < 1e-4}] \
+        [format %.4f [dict get $values awake_gain]] [format %.4f [dict get $values awake_diff]] \
+        [expr {abs([dict get $values fall_diff] - $fall_diff) < 1e-4}] \
+        [dict get $values unknown_gain] [dict get $values unknown_diff]
+} -result {-3.5218 -inf 1 1 0.0000 0.0000 1 nan nan}
 
 test twoport-6.7 {a missing file fails} -body {
     set vvp [scratch_path model.vvp]

@@ -1,10 +1,10 @@
 # Real-number model
 
 model/ovastep_model.sv holds two modules. `ovastep_core_model` gives the RF core's S21 at
-2.45 GHz between 50 ohm ports for a code B, following the bias start-up and the switches'
-settling. `ovastep_model` puts the sequencing rules of the macro around it, written as
-behaviour and not taken from rtl/ovastep_seq.sv. Both compile with `iverilog -g2012` and pass
-Verilator's lint.
+2.45 GHz between 50 ohm ports for a code B and, in differential mode, its gain at OUTP - OUTN,
+following the bias's and the balun's start-ups and the switches' settling. `ovastep_model`
+puts the sequencing rules of the macro around it, written as behaviour and not taken from
+rtl/ovastep_seq.sv. Both compile with `iverilog -g2012` and pass Verilator's lint.
 
 ## Ports
 
@@ -21,6 +21,17 @@ Verilator's lint.
 parameters at time 0 from the file named by `+model_params=PATH`. Without it, it uses
 defaults pasted from the tt run of the model bench.
 
+The core model's differential mode adds two ports after these:
+
+| Port | Direction | Meaning |
+|---|---|---|
+| bal_en | input, 0 when left unconnected | balun enable (BAL_EN) |
+| diff_gain_db | output real | OUTP - OUTN over the incident wave at RFIN in dB, -inf while the balun sleeps |
+
+With bal_en high, gain_db is RFOUT over the incident wave with RFOUT open and the balun
+terminating it. Both outputs are NaN while bal_en is unknown too. An instance that leaves
+bal_en unconnected stays in single-ended mode.
+
 ## Equations
 
 The driver with its bias is a Thevenin source. Its open-circuit voltage Voc (per volt of the
@@ -31,9 +42,18 @@ and 4 dB) between the two wire estimates of the top level (Cw_drv and Cw_rfout),
 shunt matrix [1 0; jwC 1]:
 
     T = S(Cmid) T8 T2 T1 T4 S(Cout)
-    Zin = (A RL + B) / (C RL + D)
+    Zin = (A + B YL) / (C + D YL)
     V1 = Voc Zin / (Zin + Zs)
-    S21 = 2 V1 / (A + B / RL),  RL = 50 ohm
+    V2 = V1 / (A + B YL)
+    S21 = 2 V2
+    (OUTP - OUTN) / incident wave = 2 V2 y (Hp - Hn)
+
+The balun on RFOUT is a load with two ratios. Asleep its admittance Ysleep sits beside the
+50 ohm load. Awake, RFOUT is open and the balun's termination Yawake is the whole load, and
+OUTP and OUTN are Hp V2 and Hn V2. Hp and Hn are complex and taken apart, so the amplitude
+and phase balance of the block run are carried. With y the share of the awake balun,
+
+    YL = (1 - y) (1/50 + Ysleep) + y Yawake
 
 All arithmetic is on real and imaginary parts. The input wire estimate (Cw_rfin) sits between
 the 50 ohm source and the driver, so it is in the driver's run and in Voc and Zs.
@@ -50,7 +70,10 @@ predicted from it, none is copied.
 
 The bias start-up is an exponential in the share x of the awake bias, x = 1 - exp(-t/tau_on)
 after bias_en rises and x = exp(-t/tau_off) after it falls, each starting from the share at
-the edge. Voc and Zs move linearly with x between their asleep and awake values. A changed bit
+the edge. Voc and Zs move linearly with x between their asleep and awake values. The balun's
+share y follows bal_en in the same way with its own two time constants, so the differential
+gain settles after BAL_EN rises. In the macro BAL_EN rises with BIAS_EN, and the two
+start-ups then multiply. A changed bit
 moves every section's matrix from where it was towards its new value as exp(-t/tau_switch)
 of the slowest changed bit, because the coupling terms move too. The output is stepped every
 2 ns while anything moves and held once everything has settled to 1e-6.
@@ -70,6 +93,8 @@ the driver and bias are their schematics.
 | coupling | change of each section's ABCD with each other section set | attenuator with each pair of bits set, driven from each end (AC) |
 | bias | tau_on from the 2% settling of the bias supply current, tau_off from its fall to 10% | bias loaded by the driver, EN through 1k, up at 5 ns and down at 205 ns (transient, 400 ns) |
 | switch | each section's gate time constant from the later 2% settling of its series and first shunt gate, both edges | attenuator with B through 1k in the same transient |
+| balun off, balun on | the balun's admittance at IN asleep and awake, and awake OUTP / IN and OUTN / IN | balun with its own bias awake (the driver as the bias's load), IN from 50 ohm, 0.3 pF with Cw_outp and Cw_outn on each output, BAL_EN through 1k low and high (AC, 2.45 GHz) |
+| balun_start | tau_on and tau_off from the 2% settling of the envelope of OUTP - OUTN, one carrier period a point, after BAL_EN rises and falls | the same balun with a 20 mV tone through 50 ohm, BAL_EN up at 10 ns and down at 310 ns (transient, 460 ns) |
 
 A section's port voltages are those at IN, n1, n2, n3 and OUT. Its port currents are the
 terminations' at IN and OUT, and between sections the current through the wire resistor
@@ -79,13 +104,24 @@ follows from [V1 V1'; I1 I1'] = T [V2 V2'; I2 I2']. The bench stops when a resis
 vector or a file it needs is missing, and the model stops on a missing, repeated, short or
 unknown record (tests/measure/twoport.test).
 
+The envelope cannot resolve a start-up shorter than one carrier period (0.41 ns), so
+balun_start reads no less than that over ln 50. The bench stops when OUTP - OUTN before
+BAL_EN falls is under a tenth of what the AC run predicts for the tone (a balun that never
+started), and when either edge settles only in the last fifth of its window.
+
 The cuts need the flat extraction's wire resistors. On the hierarchical schematic of the
 attenuator (`-D atten_netlist=build/netlist/atten.spice` or `--schematic`) the bench stops at
 the first missing resistor, and no model figure is made there.
 
-The bench then runs the model in Icarus for all 16 states (benches/model_states.sv), runs
-ovastep_core from spice/ovastep.spice in all 16 states at 2.45 GHz, and prints err_db, the
-worst difference of any state's attenuation against state 0. One corner takes about 30 s.
+The bench then runs the model in Icarus for all 16 states in both modes
+(benches/model_states.sv) and runs ovastep_core from spice/ovastep.spice in all 16 states at
+2.45 GHz in both modes. Single-ended, RFOUT has 50 ohm and the balun sleeps. Differential,
+RFOUT is open and BAL_EN is high. In both, OUTP and OUTN carry the PA's 0.3 pF and RFIN is
+driven from 50 ohm with a 0.5 V incident wave. The bench prints err_db, the worst difference
+of any state's attenuation against state 0 at RFOUT, and diff_err_db, the same at OUTP -
+OUTN, with each mode's gain in state 0 from the model and the core. Because ovastep_core holds
+the balun, the bench's `cell` list must name it beside driver, bias and atten. One corner
+takes about 50 s.
 
 ## Results
 
@@ -124,6 +160,12 @@ store the new state and then trigger an event on which the output process waits.
 Inputs given a value in their declaration, before time 0, raise no event, so the core model
 kept its initial B = 1111 and bias off until they first changed. It now takes both inputs once
 after reading its parameters (tests/cases/model_wake_tb.sv).
+
+The record flags stopped at 41 while the coupling records of the 8 dB section are numbered
+41 to 48. Icarus drops a write past the end of an array, so a missing or repeated coupling
+record of that section went unnoticed, and a missing one left its coupling at zero. The
+flags now cover every record, and tests/measure/twoport.test drops and repeats one of them
+(twoport-6.13).
 
 Icarus 13 takes no unpacked array as a task or function port and no unpacked array
 parameter, so the matrices are module arrays and the section order is a function.
