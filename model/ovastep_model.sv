@@ -515,7 +515,8 @@ module ovastep_model #(
   output logic       bias_en,
   output logic       bal_en,
   output logic [3:0] b,
-  output real        gain_db
+  output real        gain_db,
+  output real        diff_gain_db
 );
 
   int release_edges;
@@ -559,6 +560,8 @@ module ovastep_model #(
 
   assign bias_en = en || bias_hold;
 
-  ovastep_core_model core (.bias_en(bias_en), .b(b), .gain_db(gain_db));
+  ovastep_core_model core (
+    .bias_en(bias_en), .b(b), .gain_db(gain_db), .bal_en(bal_en), .diff_gain_db(diff_gain_db)
+  );
 
 endmodule
