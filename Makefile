@@ -164,6 +164,7 @@ PLOT_CORNERS := tt ss_cold ss_hot ff_hot
 plots: views layout
 	@rm -rf build/plots; mkdir -p build/plots doc/plots
 	@{ for corner in $(PLOT_CORNERS); do echo "plots/plots.toml curves_sp $$corner"; done; \
+	  echo "plots/plots.toml curves_diff tt"; \
 	  for bench in compress settle wake; do echo "signoff/ovastep.toml $$bench tt"; done; } | xargs -P 4 -L 1 sh -c \
 	  'signoff sim $$0 $$1 --corner $$2 --samples 0 --out build/plots/$$1.$$2 > build/plots/$$1.$$2.log 2>&1 || { tail -3 build/plots/$$1.$$2.log; exit 255; }'
 	tclsh plots/curves.tcl build/plots build/plots/tables

@@ -67,3 +67,18 @@ set title "Gain after EN against the macro started awake, tt\n".source_note
 set ylabel "gain error (dB)"
 set yrange [-40:5]
 plot data."/wake_tt.dat" using 1:2 with lines lw 1.5 title "EN just after a clock edge"
+
+# differential outputs
+set output out."/diff.png"
+set title "OUTP and OUTN over the incident wave at RFIN, state 0, tt, 0.3 pF each\n".source_note.", balun schematic"
+set xlabel "frequency (GHz)"
+set ylabel "dB"
+set y2label "phase of -OUTP/OUTN (deg)"
+set yrange [*:*]
+set y2range [-10:10]
+set y2tics
+set arrow 1 from 0.4, graph 0 to 0.4, graph 1 nohead dt 2
+set arrow 2 from 2.5, graph 0 to 2.5, graph 1 nohead dt 2
+plot data."/diff_tt.dat" using 1:2 with lines lw 1.5 title "OUTP", \
+     data."/diff_tt.dat" using 1:3 with lines dt 2 lw 1.5 title "OUTN", \
+     data."/diff_tt.dat" using 1:4 axes x1y2 with lines lw 1 title "phase"

@@ -86,6 +86,25 @@ foreach corner $corners {
     write_table [file join $out error_$corner.dat] "GHz, largest state error in dB, signed (attenuation minus code)" $error
 }
 
+# OUTP and OUTN in differential mode, state 0, at tt
+set path [file join [run_dir $runs curves_diff tt] diff.txt]
+if {[catch {open $path} handle]} { fail "cannot read $path" }
+gets $handle header
+if {[lrange $header 0 3] ne {frequency outp_db outn_db phase_deg}} { fail "unexpected columns in $path: $header" }
+set rows {}
+while {[gets $handle line] >= 0} {
+    if {[string trim $line] eq ""} continue
+    set row [string trim $line]
+    if {[llength $row] != 4} { fail "garbled line in $path: $line" }
+    foreach value $row {
+        if {![string is double -strict $value]} { fail "garbled value '$value' in $path" }
+    }
+    lappend rows [list [expr {[lindex $row 0] / 1e9}] {*}[lrange $row 1 end]]
+}
+close $handle
+if {[llength $rows] < 2} { fail "$path holds [llength $rows] points" }
+write_table [file join $out diff_tt.dat] "GHz, OUTP and OUTN over the incident wave at RFIN in dB, phase of -OUTP/OUTN in degrees" $rows
+
 # compression in state 0, from the compress bench's record
 set dir [run_dir $runs compress tt]
 set plot [raw::plot [raw::read [file join $dir compress.raw]] tran*]

@@ -17,7 +17,11 @@ Rb3 b3_src b3 1k
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-Xdut rfin rfout en b0 b1 b2 b3 vdda 0 ovastep_core
+Vbal bal_src 0 0
+Rbal bal_src bal_en 1k
+Cpa_p outp 0 0.3p
+Cpa_n outn 0 0.3p
+Xdut rfin rfout outp outn en bal_en b0 b1 b2 b3 vdda 0 ovastep_core
 
 .control
 set num_threads=1
