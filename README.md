@@ -13,14 +13,19 @@ instead of clamping it.
 
 ```
              Cin 25 pF               Cc 25 pF
-  RFIN ──||──┬─[ driver ]─┬──||──┬─[ 8 dB ]─[ 2 dB ]─[ 1 dB ]─[ 4 dB ]─┬── RFOUT (0 V DC)
-             └──── RF ────┘      │  body-floated nfet_01v8 in deep n-well │
-                  ▲ IBIAS        Rbl                                   Rbl
-   [ bias: constant-gm, start-up, power-down ]              [ gatedrv x4 ] ▲ B[3:0]
-                  ▲ BIAS_EN                                        │
-                  └───[ level shifters, VDDD to VDDA ]─────────────┘
-  EN, RST_N, D[3:0], CLK ──[ ovastep_seq on VDDD, sky130_fd_sc_hd ]──┘
+  RFIN ──||──┬─[ driver ]─┬──||──┬─[ 8 dB ]─[ 2 dB ]─[ 1 dB ]─[ 4 dB ]─┬──┬── RFOUT (0 V DC)
+             └──── RF ────┘      │  body-floated nfet_01v8 in deep n-well │  │
+                  ▲ IBIAS        Rbl                                   Rbl [ balun ]── OUTP
+   [ bias: constant-gm, start-up, power-down ]──IBAL──────────────────────▶[       ]── OUTN
+                  ▲ BIAS_EN                     [ gatedrv x4 ] ▲ B[3:0]        ▲ BAL_EN
+                  └───[ level shifters, VDDD to VDDA ]─────────┴───────────────┘
+  EN, RST_N, D[3:0], DIFF, CLK ──[ ovastep_seq on VDDD, sky130_fd_sc_hd ]──┘
 ```
+
+In single-ended mode the balun sleeps and RFOUT drives its 50 ohm load. In differential mode
+(DIFF high at wake) RFOUT is left open, the balun terminates the attenuator with its own
+resistor through a body-floated switch, and a splitter drives OUTP and OUTN into a balanced
+on-chip PA.
 
 ## Results
 
@@ -158,11 +163,13 @@ where the capacitance extraction alone read S21 1.07 dB higher and S11 1.5 dB hi
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | RFIN | input | 50 ohm | AC coupled inside the driver |
-| RFOUT | output | 50 ohm, rests at 0 V | a load with its own DC level must be AC coupled |
+| RFOUT | output | 50 ohm, rests at 0 V | single-ended mode; left open in differential mode; a load with its own DC level must be AC coupled |
 | EN | input | CMOS | launched on a rising edge of CLK, high is awake |
 | CLK | input | CMOS, 32 MHz | may run in sleep; after the edge that drops EN it must give at least two more rising edges |
 | RST_N | input | CMOS | asserted asynchronously, released synchronously; release it two or more CLK edges before EN |
 | D3..D0 | input | CMOS | attenuation code, launched on CLK, D3 is the 8 dB bit |
+| DIFF | input | CMOS | output mode, launched on CLK like EN; taken at the first rising edge after EN (the wake edge), high is differential |
+| OUTP, OUTN | output | balanced, DC level of the balun's own | differential mode only; into the PA's input, 0.3 pF from each to VSS; the PA couples its own input |
 | VDDA | supply | 1.62 to 1.98 V | driver, bias, gate drivers, deep n-well |
 | VDDD | supply | 1.62 to 1.98 V | sequencer cells and the shifters' input stage; may sit above or below VDDA |
 | VSS | ground | | substrate |
@@ -171,7 +178,9 @@ The sequencer needs two clock edges after EN falls: the first sets B to 1111 and
 drops BIAS_EN. A radio that stops CLK together with EN would leave the driver biased through
 sleep, so the clock may only stop after those two edges (the current bench checks this case).
 On EN the code is loaded at the fifth rising edge, 125 to 156 ns after EN depending on its
-phase. An EN within two edges of reset release waits up to two more edges for the reset
+phase. DIFF is taken at the first rising edge after EN, where BAL_EN rises in differential
+mode, four periods before the code is loaded; BAL_EN falls at the same edge as BIAS_EN. A
+change of DIFF while awake waits for the next wake. An EN within two edges of reset release waits up to two more edges for the reset
 synchroniser.
 
 ## Build and test
@@ -186,6 +195,7 @@ means that everything that failed stands in `signoff/pending`.
 make          # netlists, synthesis, the sequencer's flow and the datasheet benches at typical, with a results table
 make layout   # the attenuator, the bias and the driver drawn in Magic, the attenuator's LVS netlist and its two simulated netlists, the driver's reduced netlist
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI)
+make diff-corners  # the differential transient dfunc at every corner (outside CI, doc/diff-corners.md)
 make plots    # the datasheet's plots from tt and corner runs (outside CI; gnuplot and KLayout)
 make test     # measurement tests, then signoff run on each configuration in signoff/
 ```
@@ -196,7 +206,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics: atten_1db to atten_8db, gatedrv, driver, bias |
+| xschem/ | leaf schematics: atten_1db to atten_8db, gatedrv, driver, bias, balun |
 | layout/ | atten.tcl, bias.tcl and driver.tcl, the Magic scripts that draw the attenuator with its gate drivers, the bias and the driver |
 | spice/ | atten.spice (sections and gate drivers), ovastep.spice (core and top) |
 | rtl/ | ovastep_seq.sv and its clock gate |
@@ -205,7 +215,7 @@ make test     # measurement tests, then signoff run on each configuration in sig
 | benches/ | ngspice decks, the stability and model benches, the post scripts, the sequencer's Icarus bench and reset test (benches/logic.tcl, benches/logic/), the flow bench |
 | model/ | ovastep_model.sv, the real-number model |
 | plots/ | the datasheet's plot decks and scripts (`make plots`) |
-| measure/ | raw-file reader, envelope, compression, loop gain, edge and two-port measurements, the logic bench's and the flow's report readers |
+| measure/ | raw-file reader, envelope, compression, loop gain, edge, two-port and function measurements, the logic bench's and the flow's report readers |
 | tests/ | tcltest tests of measure/, with their ngspice decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | ovastep.toml (the whole macro), atten.toml (the drawn attenuator), bias.toml (the drawn bias), driver.toml (the drawn driver), the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
