@@ -15,25 +15,32 @@ without 1 dB of compression.
 
 ```
              Cin 25 pF               Cc 25 pF
-  RFIN ──||──┬─[ driver ]─┬──||──┬─[ 8 dB ]─[ 2 dB ]─[ 1 dB ]─[ 4 dB ]─┬── RFOUT (0 V DC)
-             └──── RF ────┘      │  body-floated nfet_01v8 in deep n-well │
-                  ▲ IBIAS        Rbl                                   Rbl
-   [ bias: constant-gm, start-up, power-down ]              [ gatedrv x4 ] ▲ B[3:0]
-                  ▲ BIAS_EN                                        │
-                  └───[ level shifters, VDDD to VDDA ]─────────────┘
-  EN, RST_N, D[3:0], CLK ──[ ovastep_seq on VDDD, sky130_fd_sc_hd ]──┘
+  RFIN ──||──┬─[ driver ]─┬──||──┬─[ 8 dB ]─[ 2 dB ]─[ 1 dB ]─[ 4 dB ]─┬──┬── RFOUT (0 V DC)
+             └──── RF ────┘      │  body-floated nfet_01v8 in deep n-well │  │
+                  ▲ IBIAS        Rbl                                   Rbl [ balun ]── OUTP
+   [ bias: constant-gm, start-up, power-down ]──IBAL──────────────────────▶[       ]── OUTN
+                  ▲ BIAS_EN                     [ gatedrv x4 ] ▲ B[3:0]        ▲ BAL_EN
+                  └───[ level shifters, VDDD to VDDA ]─────────┴───────────────┘
+  EN, RST_N, D[3:0], DIFF, CLK ──[ ovastep_seq on VDDD, sky130_fd_sc_hd ]──┘
 ```
+
+The macro has two output modes. In single-ended mode the balun sleeps and RFOUT drives a 50
+ohm load. In differential mode, chosen by DIFF at wake, RFOUT is left open: the balun
+terminates the attenuator with its own resistor through a body-floated switch, and a
+splitter fed through a small capacitor drives OUTP and OUTN into a balanced on-chip PA.
 
 ## Ports
 
 | Port | Direction | Level | Notes |
 |---|---|---|---|
 | RFIN | input | 50 ohm | AC coupled inside the driver |
-| RFOUT | output | 50 ohm, rests at 0 V | a load with its own DC level must be AC coupled |
+| RFOUT | output | 50 ohm, rests at 0 V | single-ended mode; left open in differential mode; a load with its own DC level must be AC coupled |
 | EN | input | CMOS, VDDD | launched on a rising edge of CLK, high is awake |
 | CLK | input | CMOS, VDDD, 32 MHz | may run in sleep; after the edge that drops EN it must give two more rising edges |
 | RST_N | input | CMOS, VDDD | asserted asynchronously, released synchronously, two or more CLK edges before EN |
 | D3..D0 | input | CMOS, VDDD | attenuation code in dB, launched on CLK, D3 is the 8 dB bit |
+| DIFF | input | CMOS, VDDD | output mode, launched on CLK like EN and taken at the first rising edge after EN; high is differential |
+| OUTP, OUTN | output | balanced, DC level of the balun's own | differential mode; into the PA's input, 0.3 pF from each to VSS; the PA couples its own input |
 | VDDA | supply | 1.62 to 1.98 V | driver, bias, level shifters' output stage, gate drivers, deep n-wells |
 | VDDD | supply | 1.62 to 1.98 V | sequencer; may sit above or below VDDA |
 | VSS | ground | | substrate |
@@ -58,10 +65,12 @@ with low ones. VDDD equals VDDA there, and the sleep current is also judged with
 | Event | What happens | Timing |
 |---|---|---|
 | EN rises | BIAS_EN rises with it, the bias starts, B stays 1111 (15 dB) | bias within 2% in 22.8 ns at tt, 25.7 ns at ss_cold (CI run) |
+| first rising CLK edge after EN | DIFF is taken; in differential mode BAL_EN rises and the balun starts | 0 to 31 ns after EN |
 | fifth rising CLK edge after EN | B takes D | 125 to 156 ns after EN, depending on its phase |
 | 250 ns after EN | gain within 0.5 dB of its final value | |
 | D changes while awake | bits that D adds are set at one edge, the others cleared at the next | one or two CLK periods |
-| EN falls | the next edge sets B to 1111, the one after drops BIAS_EN | two CLK edges |
+| EN falls | the next edge sets B to 1111, the one after drops BIAS_EN and BAL_EN | two CLK edges |
+| DIFF changes while awake | nothing until the next wake | |
 | idle, or RST_N held low | only the clock gate sees CLK | CLK may then stop |
 
 An example: at code 8 the radio asks for 7. The next edge sets B to 1111 (15 dB) and the one
