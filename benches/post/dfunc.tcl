@@ -63,7 +63,7 @@ puts [format "wake_err_signed_db = %.4f" $error]
 
 # supply current of the macro in each mode, from VDDA and VDDD
 set supply {}
-foreach idda [raw::vector $plot idda] iddd [raw::vector $plot iddd] {
+foreach idda [raw::vector $plot i(idda)] iddd [raw::vector $plot i(iddd)] {
     lappend supply [expr {$idda + $iddd}]
 }
 proc average {times values start stop} {

@@ -3,7 +3,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::test
 
-set dfunc_names {v(bal) v(xdut.bal_en) v(vdiff_ref) vdiff_ref v(vdiff) vdiff v(idda) idda v(iddd) iddd}
+set dfunc_names {v(bal) v(xdut.bal_en) v(vdiff_ref) vdiff_ref v(vdiff) vdiff v(idda) i(idda) v(iddd) i(iddd)}
 
 # The post script run on a raw file put in place as dfunc.raw, as {exit_code figures_or_stderr}
 proc dfunc_post {raw} {
@@ -52,6 +52,6 @@ test dfunc-2.2 {no raw file fails} -body {
 } -result 1
 
 test dfunc-2.3 {no BAL_EN in the record fails} -body {
-    lassign [dfunc_post [damaged_raw dfunc_known dfunc_nobal.raw "" {v(vdiff_ref) vdiff_ref v(vdiff) vdiff v(idda) idda v(iddd) iddd}]] code text
+    lassign [dfunc_post [damaged_raw dfunc_known dfunc_nobal.raw "" {v(vdiff_ref) vdiff_ref v(vdiff) vdiff v(idda) i(idda) v(iddd) i(iddd)}]] code text
     list $code [string match "*xdut.bal_en*" $text]
 } -result {1 1}
