@@ -2,8 +2,8 @@
 
 # sizes in um, as in xschem/bias.sch
 # Each core and mirror finger is a device of its own, so that every finger sees the same
-# diffusion ends: M1 is one core finger, M2 four and M5 eight; M3 and M4 are two mirror
-# fingers each. RB is the middle stripe of three.
+# diffusion ends: M1 is one core finger, M2 four, M5 eight and M6 two; M3 and M4 are two
+# mirror fingers each. RB is the middle stripe of three.
 set core_finger {w 4 l 1}
 set mirror_finger {w 5 l 0.5}
 set rb_length 11
@@ -13,7 +13,7 @@ set singles {
 }
 # drain (west contact), source (east contact) and gate; D is a dummy
 set nets {
-    M1 {vbn VSS vbn}       M2 {vbpc nsrc vbn}     M5 {IBIAS VSS vbn}
+    M1 {vbn VSS vbn}       M2 {vbpc nsrc vbn}     M5 {IBIAS VSS vbn}     M6 {IBAL VSS vbn}
     M3 {vbpc VDDA vbpc}    M4 {vbn VDDA vbpc}     MS1 {sense VDDA vbpc}
     MSU {vbn VDDA sense}   MS3 {sense VDDA EN}    MIP {enb VDDA EN}
     MPD2 {vbpc VDDA EN}    MS2 {sense VSS EN}     MIN {enb VSS EN}
@@ -21,11 +21,12 @@ set nets {
 }
 
 # floorplan, bottom to top: VSS strap, band M (RB and the small NMOS), band N (core row),
-# band P (n-well: mirror row and the small PMOS), VDDA strap. IBIAS and EN leave on the
-# east edge, which faces the driver.
+# band P (n-well: mirror row and the small PMOS), VDDA strap. IBIAS, IBAL and EN leave on
+# the east edge, which faces the driver.
 # M2 and M5 are split evenly about M1, so that the three share one centroid, and M4 M3 M3 M4
-# share another; MS1 takes the mirror gate at the end of its row.
-set core_row {D M5 M5 M5 M5 M2 M2 M1 M2 M2 M5 M5 M5 M5 D}
+# share another; MS1 takes the mirror gate at the end of its row. M6 takes the two end places
+# of the core row, where it also serves M5 as the dummies did.
+set core_row {M6 M5 M5 M5 M5 M2 M2 M1 M2 M2 M5 M5 M5 M5 M6}
 set mirror_row {D M4 M3 M3 M4 MS1 D}
 set small_p {MSU 10.4 MS3 11.6 MIP 12.8 MPD2 14.0}
 set small_n {MS2 19.9 MIN 25.2 MPD1 26.4}
@@ -39,7 +40,7 @@ set band_p 14.1
 set small_n_top 1.2
 
 # metal2 tracks across each band, from its centre
-set tracks_n {VSS -1.5 nsrc -0.5 vbpc 0.5 IBIAS 1.5}
+set tracks_n {VSS -1.6 nsrc -0.8 vbpc 0.0 IBIAS 0.8 IBAL 1.6}
 set tracks_p {VDDA -1.8 vbn -0.9 vbpc 0.0 sense 0.9 enb 1.8}
 set tracks_m {VSS -1.2 vbn -0.6 enb 0.0 sense 0.6}
 set track_width 0.4
@@ -369,7 +370,7 @@ foreach {net y} [list EN $en_m enb $enb_m] {
 # ---- tracks and spines ----
 
 # A track runs from its first landing to its last, to its spine, to the ring for a supply,
-# or to the east edge for IBIAS. Each spine runs between its lowest and highest via.
+# or to the east edge for IBIAS and IBAL. Each spine runs between its lowest and highest via.
 set reach [dict create vbn [lindex $vbn_bus 2] EN [list $en_y $en_m] enb $enb_m sense $jog]
 set x [dict get $spines vbn]
 via1_at $x [lindex $vbn_bus 2]
@@ -386,7 +387,7 @@ foreach {yc tracks landed supply ring} $bands {
         if {$net eq $supply} {
             foreach xr $ring { via1_at $xr $y }
             lappend xs {*}$ring
-        } elseif {$net eq "IBIAS"} {
+        } elseif {$net in {IBIAS IBAL}} {
             lappend xs [expr {$edge_east - 0.16}]
         } elseif {[dict exists $spines $net]} {
             set xs_spine [dict get $spines $net]
@@ -444,6 +445,7 @@ foreach {y_ring y_out} [list [lindex $pring 1] $bottom [lindex $nring 3] $top] {
 
 port_label EN metal2 [expr {$edge_east - 0.3}] $en_y
 port_label IBIAS metal2 [expr {$edge_east - 0.3}] [expr {$band_n + [dict get $tracks_n IBIAS]}]
+port_label IBAL metal2 [expr {$edge_east - 0.3}] [expr {$band_n + [dict get $tracks_n IBAL]}]
 port_label VDDA metal3 [expr {$edge_east - 1.0}] [expr {$top - $strap_width / 2.0}]
 port_label VSS metal3 [expr {$edge_east - 1.0}] [expr {$bottom + $strap_width / 2.0}]
 save bias

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=EN}
 C {opin.sym} -400 80 0 0 {name=p3 lab=IBIAS}
+C {opin.sym} -400 100 0 0 {name=p6 lab=IBAL}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
 T {Constant-gm core} 0 -340 0 0 0.4 0.4 {}
@@ -91,7 +92,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l22 lab=vbpc}
 C {lab_pin.sym} 20 -230 0 1 {name=l23 lab=VDDA}
 C {lab_pin.sym} 20 -200 0 1 {name=l24 lab=VDDA}
 T {equal to M3, fingers M4 M3 M3 M4} -60 -150 0 0 0.22 0.22 {layer=4}
-T {Output current to the driver's replica} 600 -340 0 0 0.4 0.4 {}
+T {Output currents to the driver's replica and the balun} 600 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M5
 L=1
 W=32
@@ -110,6 +111,24 @@ C {lab_pin.sym} 580 0 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 620 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l28 lab=VSS}
 T {8 x M1, 370 uA into the driver} 540 50 0 0 0.22 0.22 {layer=4}
+C {sky130_fd_pr/nfet_01v8.sym} 850 0 0 0 {name=M6
+L=1
+W=8
+nf=2
+mult=1
+ad=2.32
+pd=17.16
+as=2.32
+ps=17.16
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 870 -30 0 1 {name=l29 lab=IBAL}
+C {lab_pin.sym} 830 0 0 0 {name=l30 lab=vbn}
+C {lab_pin.sym} 870 30 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 870 0 0 1 {name=l32 lab=VSS}
+T {2 x M1, 95 uA to the balun; the end fingers of the row, where the dummies were} 790 50 0 0 0.22 0.22 {layer=4}
 T {Start-up} 1200 -340 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=MS1
 L=0.5
