@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=IN}
 C {lab_pin.sym} -20 -340 0 0 {name=l2 lab=gt}
 C {lab_pin.sym} 20 -310 0 1 {name=l3 lab=nt}
 C {lab_pin.sym} 20 -340 0 1 {name=l4 lab=bt}
-T {switch on the RF side, Ron 7 ohm at tt;} -60 -290 0 0 0.22 0.22 {layer=4}
+T {switch on the RF side, Ron 8 ohm at tt;} -60 -290 0 0 0.22 0.22 {layer=4}
 T {110 um keeps the sleeping load under 100} -60 -270 0 0 0.22 0.22 {layer=4}
 T {fF} -60 -250 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} 420 -340 0 0 {name=RT[1:0] W=5 L=4.7 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/14+rcp1/14\}"
@@ -76,8 +76,8 @@ C {lab_pin.sym} 2100 -370 0 0 {name=l17 lab=VDDA}
 C {lab_pin.sym} 2100 -310 0 0 {name=l18 lab=dnt}
 C {lab_pin.sym} 2080 -340 0 0 {name=l19 lab=VSS}
 T {21 kohm, as the attenuator's wells} 2040 -290 0 0 0.22 0.22 {layer=4}
-T {Rt with Ron is 40 ohm at tt, 46 at ss_cold, 54 at ss_hot and} 360 -60 0 0 0.22 0.22 {layer=4}
-T {33 at ff_hot. It is below 50 at tt by choice: the pads rise} 360 -40 0 0 0.22 0.22 {layer=4}
+T {Rt with Ron is 41 ohm at tt, 47 at ss_cold, 55 at ss_hot and} 360 -60 0 0 0.22 0.22 {layer=4}
+T {34 at ff_hot. It is below 50 at tt by choice: the pads rise} 360 -40 0 0 0.22 0.22 {layer=4}
 T {with Rt at the high res corner, and accuracy at ss_hot set} 360 -20 0 0 0.22 0.22 {layer=4}
 T {the value.} 360 0 0 0 0.22 0.22 {layer=4}
 T {Enable and the bias current} -60 200 0 0 0.4 0.4 {}
