@@ -30,8 +30,8 @@ C {lab_pin.sym} -20 -340 0 0 {name=l2 lab=gt}
 C {lab_pin.sym} 20 -310 0 1 {name=l3 lab=nt}
 C {lab_pin.sym} 20 -340 0 1 {name=l4 lab=bt}
 T {switch on the RF side, Ron 8 ohm at tt;} -60 -290 0 0 0.22 0.22 {layer=4}
-T {110 um keeps the sleeping load under 100} -60 -270 0 0 0.22 0.22 {layer=4}
-T {fF} -60 -250 0 0 0.22 0.22 {layer=4}
+T {110 um keeps the sleeping load under} -60 -270 0 0 0.22 0.22 {layer=4}
+T {100 fF} -60 -250 0 0 0.22 0.22 {layer=4}
 C {sky130_fd_pr/res_generic_po.sym} 420 -340 0 0 {name=RT[1:0] W=5 L=4.7 model=res_generic_po spiceprefix=X mult=1 r="\{rcp1/14+rcp1/14\}"
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L m=@mult r=@r"}
 C {lab_pin.sym} 420 -370 0 0 {name=l5 lab=nt}
@@ -272,7 +272,7 @@ T {cascode gate to ground} 1620 730 0 0 0.22 0.22 {layer=4}
 T {The first stage runs on (VDDA - Vgs)/RREF rather} 2040 300 0 0 0.22 0.22 {layer=4}
 T {than on IBAL, so that the drop on RA holds over} 2040 320 0 0 0.22 0.22 {layer=4}
 T {the corners. On the constant-gm current it} 2040 340 0 0 0.22 0.22 {layer=4}
-T {spread 3:1 and left the pair in triode at} 2040 360 0 0 0.22 0.22 {layer=4}
+T {spread 3.7:1 and left the pair in triode at} 2040 360 0 0 0.22 0.22 {layer=4}
 T {ff_hot.} 2040 380 0 0 0.22 0.22 {layer=4}
 T {First stage: the differential pair, one gate AC grounded} 2880 -820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} 3360 -680 0 0 {name=RA1
@@ -583,8 +583,8 @@ C {lab_pin.sym} 5480 340 0 1 {name=l145 lab=VSS}
 T {footer, 9 ohm: 22 mV at tt} 5400 390 0 0 0.22 0.22 {layer=4}
 T {Asleep, MFT opens and MUP and MUN lift both} 5820 300 0 0 0.22 0.22 {layer=4}
 T {outputs to VDDA, so that MPP and MPN see no} 5820 320 0 0 0.22 0.22 {layer=4}
-T {drain voltage; to grounded gates they leaked 9} 5820 340 0 0 0.22 0.22 {layer=4}
-T {uA at ff_hot. L = 0.5 keeps MFT's own leakage} 5820 360 0 0 0.22 0.22 {layer=4}
+T {drain voltage; to grounded gates they leaked} 5820 340 0 0 0.22 0.22 {layer=4}
+T {9 uA at ff_hot. L = 0.5 keeps MFT's own leakage} 5820 360 0 0 0.22 0.22 {layer=4}
 T {low, and its drop only shifts the outputs, since} 5820 380 0 0 0.22 0.22 {layer=4}
 T {the PMOS set the current.} 5820 400 0 0 0.22 0.22 {layer=4}
 T {Wire and plate estimates, until the balun is drawn} -60 1560 0 0 0.4 0.4 {}
