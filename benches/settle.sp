@@ -51,8 +51,10 @@ Xref_hi rfin_hi rfout_hi outp_hi outn_hi en bal_en b0 b1 b2 b3_hi vdda 0 ovastep
 * The plain Newton operating point leaves the bodies of the reference macros' 1 dB shunt
 * switches at 0.64 V on the extracted attenuator, and the transient then crawls. Going straight
 * to gmin stepping finds the true point (bodies at 0 V).
+* With the stop at 185 ns the run with the planted long gates (atten_gate_long_extracted) failed
+* on its very last step at ss_cold, timestep 2.5e-23 s; the post reads to the record's end.
 .option minbreak=1e-13 noopiter
-.tran 5p 185n 0 20p
+.tran 5p 186n 0 20p
 .control
 set num_threads=1
 run

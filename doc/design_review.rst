@@ -16,7 +16,8 @@ schematics, and the routed sequencer with the kit cells extracted from their lay
 
 Cases W1 to W5 came from the review of the signed-off macro and X2 and X4 from the reading
 of the plan beyond the specification (../shared/design-review.md keeps the cases; X1, X3 and
-X5 belong to the differential mode, which is not built yet). Cases Y1 to Y6 were found while
+X5 belong to the differential mode, whose results are from the clean-clone CI run at commit
+f6c25bd and `make diff-corners`, the balun on its schematic). Cases Y1 to Y6 were found while
 building them. Their results are from the clean-clone CI run of 2026-12-24 at commit
 e54bfc5 (``make test``, four configurations, SIGNOFF PASS on the attenuator, driver and bias
 alone, SIGNOFF OPEN on the whole macro for its own row output_match), in which the whole macro
@@ -296,3 +297,51 @@ simulates all three analog blocks from their drawn layouts, unless a row says ot
      - The gate drivers' edges that set a bit are slower but under 1 ns at ss_cold: GB pull-down 0.8 um, G pull-up 1.5 um (doc/notes/atten-gate-edges.md)
      - function at every corner
      - Met: function 0.184, 0.250, 0.194 and 0.399 dB at tt, ss_cold, ss_hot and ff_hot; settling 0.0024 dB and wake 0.063 dB worst
+   * - X1
+     - An AC-coupled balun input cannot terminate the attenuator (24 pF is |Gamma| = 0.17 at 0.4 GHz), and a cap large enough puts 436 fF on RFOUT
+     - breaks differential accuracy and the single-ended load budget
+     - DC termination: Rt of two res_generic_po stripes (33 ohm at tt) behind a body-floated switch MT of 110 um in its own deep n-well; the splitter behind a 350 fF CS (doc/notes/balun-design.md)
+     - diff_accuracy, diff_accuracy_mismatch, balun_sleep_load at every corner
+     - Met: diff_accuracy 0.405 dB worst (ss_hot), 0.514 dB under mismatch; sleeping load 93.8 fF worst (ss_hot) against 100 fF
+   * - X3
+     - The accuracy budget could not close with the termination as a bound
+     - differential accuracy budget
+     - Judged by simulation with Rt, MT and the splitter in place; Rt + Ron is 41, 47, 55 and 34 ohm at tt, ss_cold, ss_hot and ff_hot, its length set by ss_hot
+     - diff_accuracy and diff_accuracy_mismatch
+     - Met as X1; ff_hot reads 0.227 dB against 0.421 dB single-ended
+   * - X5
+     - Differential transients at every corner would add about 100 core-minutes to CI
+     - misses the CI time aim
+     - The current bench ties DIFF high; one dfunc deck holds a single-ended wake, sleep and a differential wake with codes, at tt and ff_hot in CI and at every corner in `make diff-corners`; the own power-down rows judged at VDDD's two ends like the locked row (four runs fewer); wake and wake_late in one deck
+     - the CI run's time
+     - Not met: 51.2 minutes and 248 CPU-minutes (the last 13 minutes shared with `make diff-corners`); the longest transients ran last, and now run first
+   * - Z1
+     - A single resistor-loaded pair could not give diff_op1db at ss_cold within the current: the driver already compresses at 0.27 V on RFOUT, so the splitter needs a gain of about 2.7 that stays linear at 0.25 V a side into 0.3 pF
+     - breaks diff_op1db
+     - Two stages: the pair at a low level, then complementary common-source stages a side (doc/notes/balun-design.md)
+     - diff_op1db at every corner
+     - Met: 0.531 V at ss_cold (6% margin)
+   * - Z2
+     - The first stage fed from IBAL spread 3.7:1 over the corners and put the pair in triode at ff_hot
+     - breaks balance and gain at ff_hot
+     - The first stage runs on a resistor reference (0.72 to 1.34 of tt); the second stage keeps the constant-gm current through IBAL
+     - diff_amplitude, diff_phase, diff_gain
+     - Met: amplitude 0.300 dB and phase 1.81 degrees worst under mismatch
+   * - Z3
+     - The attenuator's gate drivers kick the RF line for one carrier period when bits are set; the differential output reads it as 0.82 to 2.50 dB of overshoot, and the single-ended output reads 0.03 to 0.83 dB at tt depending on the edge's phase on the carrier
+     - breaks diff_function; function met only at the bench's own phase
+     - Three attempts on the gate drivers in scratch copies (doc/notes/diff-function-kick.md): a slower GB pull-down halves the single-ended kick but leaves 0.56 dB differential; the series switches' gate charge needs the attenuator redrawn
+     - diff_function; signoff/pending (diff_function, function_phase)
+     - Open
+   * - Z4
+     - BAL_EN is a register, so it rises at the first clock edge after EN, not with BIAS_EN, four periods before the code is loaded
+     - the balun must start within the hold
+     - The balun starts in 32 to 51 ns; the logic bench checks BAL_EN through every EN sequence (groups mode_wake to mode_model)
+     - logic_bench, diff_wake, mode_change
+     - Met: diff_wake 0.179 dB and mode_change 0.070 dB worst over the four corners (doc/diff-corners.md)
+   * - Z5
+     - The planted long gates (atten_gate_long_extracted) stopped the settle run at ss_cold with a timestep error on its last step once the sleeping balun was in the deck, so the fault read as an error, not as a failed row
+     - planted fault not caught
+     - The settle bench stops at 186 ns instead of 185 ns
+     - the faults of signoff/ovastep.toml
+     - See the faults run named in README.md

@@ -30,75 +30,102 @@ on-chip PA.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (`make test`) on 2026-12-24, at
-commit e54bfc5, which ran `signoff run` on the four configurations side by side in 32.0
-minutes on 8 cores and 207 CPU-minutes of user time (the clean-clone run at commit 2b020f3,
-before the last change to the gate drivers, took 23.8 and 150): signoff/ovastep.toml (the
-whole macro), signoff/atten.toml, signoff/driver.toml and signoff/bias.toml (each drawn block
-alone). The three blocks gave
-SIGNOFF PASS and the whole macro SIGNOFF OPEN, its one failure being the project's own row
-output_match, which stands in signoff/pending. The table is scripts/corner_table.tcl over that
-run's values.csv files, the worst value of each row at each corner over its mismatch samples
-and extra points. Every block is simulated from its drawn layout: in the whole macro the
-attenuator is its extraction with the pad heads, each switch's well diodes at their drawn
-areas and the wiring resistance (build/layout/atten_sim.spice), the driver is its resistance
-and capacitance extraction with each device's fingers merged and each net's wiring reduced to
-the devices' terminals (build/layout/driver_sim.spice, doc/notes/driver-wiring-resistance.md),
-the bias is its capacitance extraction, and the sequencer is its routed netlist from the stock
-OpenROAD flow with the flow's wire capacitance. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V,
--40 C) and ss_hot (1.62 V, 85 C) with high passives, and ff_hot (1.98 V, 85 C) with low
-passives; the power-down rows are at 85 C, with VDDD at 1.62 and 1.98 V for
-powerdown_current.
+commit f6c25bd, which took 51.2 minutes on 8 cores and 248 CPU-minutes of user time (a
+`make diff-corners` run shared the machine for its last 13 minutes). signoff/atten.toml,
+signoff/driver.toml and signoff/bias.toml gave SIGNOFF PASS. signoff/ovastep.toml gave
+SIGNOFF FAIL: its two spec failures are the project's own rows output_match and diff_function,
+both in signoff/pending, and one planted fault (atten_gate_long_extracted) crashed on the last
+step of its settle run at ss_cold instead of failing its row; the bench now stops at 186 ns
+(benches/settle.sp), which has been checked with the faults group alone but not in a full
+clean-clone run. The table is scripts/corner_table.tcl over that run's values.csv files, the
+worst value of each row at each corner over its mismatch samples and extra points. In the
+whole macro the attenuator is its extraction with the pad heads, each switch's well diodes at
+their drawn areas and the wiring resistance (build/layout/atten_sim.spice), the driver is its
+resistance and capacitance extraction with each device's fingers merged and each net's wiring
+reduced to the devices' terminals (build/layout/driver_sim.spice,
+doc/notes/driver-wiring-resistance.md), the bias is its capacitance extraction, the balun is
+its schematic (asleep in the single-ended rows, with the PA's 0.3 pF on OUTP and OUTN), and
+the sequencer is its routed netlist from the stock OpenROAD flow with the flow's wire
+capacitance. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ss_hot (1.62 V, 85 C)
+with high passives, and ff_hot (1.98 V, 85 C) with low passives; the power-down rows are at
+85 C with VDDD at 1.62 and 1.98 V. The current bench ties DIFF high, so supply_current and
+diff_supply_current are the differential mode's 14.78 mA; the single-ended mode draws 10.25
+mA at tt (dfunc's single-ended wake). The rows from diff_accuracy to mode_change judge the
+differential mode at OUTP - OUTN with RFOUT open.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| accuracy | at most 0.6 dB | 0.2601 | 0.348 | 0.2814 | 0.3961 | extracted attenuator, driver and bias |
-| accuracy_mismatch | at most 0.6 dB | 0.3861 | 0.4027 | 0.3991 | 0.5305 | extracted attenuator, driver and bias |
-| gain | at least 0 dB | 4.949 | 4.265 | 4.255 | 4.743 | extracted attenuator, driver and bias |
-| input_match | at most -8 dB | -9.921 | -8.963 | -8.989 | -9.91 | extracted attenuator, driver and bias |
-| op1db | at least -2 dBm | 2.241 | -1.457 | 0.952 | 3.261 | extracted attenuator, driver and bias |
-| settling | at most 0.2 dB | 0.0013 | 0.0024 | 0.0016 | 0.0005 | extracted attenuator, driver and bias |
-| wake | at most 0.5 dB | 0.0634 | 0.0299 | 0.0422 | 0.0468 | extracted attenuator, driver and bias |
-| supply_current | at most 17 mA | 10.25 |  |  |  | extracted attenuator, driver and bias |
-| powerdown_current | at most 5 uA | 1.13 | 1.028 | 1.028 | 2.767 | extracted attenuator, driver and bias |
-| function_tt | at most 0.6 dB | 0.1835 |  |  |  | extracted attenuator, driver and bias |
-| function | at most 0.6 dB | 0.1835 | 0.2501 | 0.1941 | 0.3986 | extracted attenuator, driver and bias |
-| stability | at least 45 deg | 130.7 | 125.3 | 126.5 | 131.9 | extracted attenuator, driver and bias |
-| startup | at most 150 ns | 22.76 | 25.7 | 28 | 18.95 | extracted attenuator, driver and bias |
-| model | at most 0.2 dB | 0.0178 | 0.015 | 0.0147 | 0.0213 | model against the extracted attenuator, driver and bias |
+| accuracy | at most 0.6 dB | 0.2875 | 0.3446 | 0.3131 | 0.4207 | extracted attenuator, driver and bias, sleeping balun schematic |
+| accuracy_mismatch | at most 0.6 dB | 0.412 | 0.3991 | 0.4292 | 0.5543 | extracted attenuator, driver and bias, sleeping balun schematic |
+| gain | at least 0 dB | 4.865 | 4.154 | 4.143 | 4.682 | extracted attenuator, driver and bias, sleeping balun schematic |
+| input_match | at most -8 dB | -9.924 | -8.929 | -8.954 | -9.913 | extracted attenuator, driver and bias, sleeping balun schematic |
+| op1db | at least -2 dBm | 2.128 | -1.626 | 0.823 | 3.21 | extracted attenuator, driver and bias, sleeping balun schematic |
+| settling | at most 0.2 dB | 0.0013 | 0.0037 | 0.0024 | 0.0026 | extracted attenuator, driver and bias, sleeping balun schematic |
+| wake | at most 0.5 dB | 0.0395 | 0.0421 | 0.0487 | 0.0561 | extracted attenuator, driver and bias, sleeping balun schematic |
+| supply_current | at most 17 mA | 14.78 |  |  |  | extracted attenuator, driver and bias, balun schematic |
+| powerdown_current | at most 5 uA | 1.186 | 1.084 | 1.084 | 2.958 | extracted attenuator, driver and bias, balun schematic |
+| function_tt | at most 0.6 dB | 0.213 |  |  |  | extracted attenuator, driver and bias, sleeping balun schematic |
+| function | at most 0.6 dB | 0.213 | 0.2026 | 0.22 | 0.4232 | extracted attenuator, driver and bias, sleeping balun schematic |
+| stability | at least 45 deg | 130.7 | 125.3 | 126.5 | 131.9 | extracted attenuator, driver and bias, sleeping balun schematic |
+| startup | at most 150 ns | 25.51 | 29.1 | 31.4 | 21.36 | extracted attenuator, driver and bias, sleeping balun schematic |
+| model | at most 0.2 dB | 0.0178 | 0.0159 | 0.0145 | 0.0212 | model against the extracted blocks and the balun schematic |
 | logic_bench | at most 0  | 0 |  |  |  | RTL in Icarus |
 | logic_reset | at most 0  | 0 |  |  |  | RTL in Icarus |
-| flow_violations | at most 0  | 0 |  |  |  | OpenROAD, routed sequencer |
-| flow_setup | at least 0 ns | 15.33 |  |  |  | OpenROAD, routed sequencer |
-| flow_hold | at least 0 ns | 0.0979 |  |  |  | OpenROAD, routed sequencer |
-| powerdown_clock_stopped | at most 5 uA | 0.617 | 0.5276 | 0.5276 | 2.23 | extracted attenuator, driver and bias |
-| wake_late | at most 0.5 dB | 0.0463 | 0.0495 | 0.0438 | 0.0504 | extracted attenuator, driver and bias |
-| driver_headroom | at least 0.1 V | 0.1771 | 0.2247 | 0.117 | 0.1242 | extracted attenuator, driver and bias |
-| powerdown_reset_held | at most 5 uA | 0.6239 | 0.4161 | 0.4161 | 2.4 | extracted attenuator, driver and bias |
-| output_match | at most -10 dB | -9.875 | -8.819 | -9.2 | -10.48 | extracted attenuator, driver and bias |
-| startup_mismatch | at most 150 ns |  | 27.82 |  | 20.16 | extracted attenuator, driver and bias |
+| flow_violations | at most 0  | 0 |  |  |  | OpenROAD on the routed sequencer |
+| flow_setup | at least 0 ns | 15.34 |  |  |  | OpenROAD on the routed sequencer |
+| flow_hold | at least 0 ns | 0.1022 |  |  |  | OpenROAD on the routed sequencer |
+| powerdown_clock_stopped | at most 5 uA | 0.6766 | 0.5818 | 0.5818 | 2.422 | extracted attenuator, driver and bias, balun schematic |
+| wake_late | at most 0.5 dB | 0.0276 | 0.0424 | 0.0416 | 0.0365 | extracted attenuator, driver and bias, sleeping balun schematic |
+| driver_headroom | at least 0.1 V | 0.1769 | 0.2234 | 0.1163 | 0.124 | extracted attenuator, driver and bias, sleeping balun schematic |
+| powerdown_reset_held | at most 5 uA | 0.69 | 0.5231 | 0.5231 | 2.548 | extracted attenuator, driver and bias, balun schematic |
+| output_match | at most -10 dB | -9.281 | -8.218 | -8.537 | -9.977 | extracted attenuator, driver and bias, sleeping balun schematic |
+| diff_accuracy | at most 0.6 dB | 0.3021 | 0.3717 | 0.405 | 0.2271 | extracted attenuator, driver and bias, balun schematic |
+| diff_accuracy_mismatch | at most 0.6 dB | 0.3533 | 0.4223 | 0.5139 | 0.3565 | extracted attenuator, driver and bias, balun schematic |
+| diff_gain | at least 0 dB | 17.55 | 14.86 | 15.11 | 16.76 | extracted attenuator, driver and bias, balun schematic |
+| diff_amplitude | at most 0.5 dB | 0.1049 | 0.1045 | 0.1299 | 0.1787 | extracted attenuator, driver and bias, balun schematic |
+| diff_amplitude_mismatch | at most 0.5 dB | 0.2387 | 0.2348 | 0.2504 | 0.2997 | extracted attenuator, driver and bias, balun schematic |
+| diff_phase | at most 5 deg | 0.8551 | 1.077 | 0.8445 | 1.117 | extracted attenuator, driver and bias, balun schematic |
+| diff_phase_mismatch | at most 5 deg | 1.53 | 1.812 | 1.478 | 1.712 | extracted attenuator, driver and bias, balun schematic |
+| diff_input_match | at most -8 dB | -9.874 | -8.829 | -9.098 | -9.88 | extracted attenuator, driver and bias, balun schematic |
+| balun_sleep_load | at most 100 fF | 85.08 | 91.51 | 93.82 | 78.66 | extracted attenuator, driver and bias, balun schematic |
+| diff_op1db | at least 0.5 V | 0.8763 | 0.5307 | 0.6019 | 0.876 | extracted attenuator, driver and bias, balun schematic |
+| diff_supply_current | at most 17 mA | 14.78 |  |  |  | extracted attenuator, driver and bias, balun schematic |
+| diff_function | at most 0.6 dB | 0.82 |  |  | 1.593 | extracted attenuator, driver and bias, balun schematic |
+| diff_wake | at most 0.5 dB | 0.1521 |  |  | 0.1187 | extracted attenuator, driver and bias, balun schematic |
+| diff_model | at most 0.2 dB | 0.0179 | 0.0159 | 0.0144 | 0.0218 | model against the extracted blocks and the balun schematic |
+| mode_change | at most 0.5 dB | 0.0703 |  |  | 0.0429 | extracted attenuator, driver and bias, balun schematic |
+| startup_mismatch | at most 150 ns |  | 31.62 |  | 22.76 | extracted attenuator, driver and bias, sleeping balun schematic |
 | atten_p1db | at least 12 dBm | 22 | 22 | 22 | 22 | extracted attenuator alone |
 | atten_accuracy | at most 0.6 dB | 0.4492 | 0.4781 | 0.2627 | 0.5143 | extracted attenuator alone |
 | atten_settling | at most 0.2 dB | 0.0011 | 0.0019 | 0.0011 | 0.0004 | extracted attenuator alone |
-| driver_gain | at least 3.5 dB | 6.833 | 6.412 | 6.61 | 6.494 | extracted driver alone (with resistance), bias schematic |
-| bias_startup | at most 150 ns | 22.65 | 25.87 | 27.97 | 18.89 | extracted bias alone, driver schematic as load |
+| driver_gain | at least 3.5 dB | 6.833 | 6.412 | 6.61 | 6.494 | extracted driver alone, bias schematic |
+| bias_startup | at most 150 ns | 25.45 | 29.27 | 31.37 | 21.4 | extracted bias alone |
 
 `signoff lock` in the working tree gave LOCK PASS (the four locked files unchanged); the
 clone has no ../shared, so its lock check read N/A. signoff/pending holds the tool row for the
-well diodes, output_match with its best figure after three recorded attempts, the crossings
-below, and the two parts not built yet (the differential mode and the hard macro).
+well diodes, output_match and diff_function with their best figures after three recorded
+attempts, the crossings below, the switching kick read over the carrier's phase
+(function_phase), and the hard macro, which is not built yet.
 
-output_match, the project's own row on S22, misses at three corners: the driver's output
-stays at 20 to 37 ohm within its headroom and S11 (doc/notes/driver-output-match.md).
-atten_p1db is a lower bound: the attenuator has not compressed by 1 dB at the bench's top step
-of +22 dBm at any corner (doc/notes/attp1db-well-junctions.md).
+output_match, the project's own row on S22, misses at every corner: the driver's output
+stays at 20 to 37 ohm within its headroom and S11 (doc/notes/driver-output-match.md), and the
+sleeping balun's 79 to 94 fF on RFOUT cost about 0.6 dB more. diff_function misses at one
+carrier period after B returns to 1111 on EN falling, where the attenuator's gate drivers kick
+the RF line (doc/notes/diff-function-kick.md); every settled code is within 0.27 dB, and
+diff_wake and mode_change are met. `make diff-corners` ran the same transient at all four
+corners (doc/diff-corners.md): diff_function 0.82 to 2.50 dB (ss_cold worst), diff_wake at
+most 0.179 dB and mode_change at most 0.070 dB. atten_p1db is a lower bound: the attenuator
+has not compressed by 1 dB at the bench's top step of +22 dBm at any corner
+(doc/notes/attp1db-well-junctions.md).
 
-The planted faults were caught in that run: in the whole macro, the driver's RF drawn ten
-times too narrow in layout/driver.tcl and its schematic by input_match, the 8 dB gate
-resistors ten times too long in layout/atten.tcl by settling, the bias current net misspelt in
-the top netlist by gain, the 4 dB and 8 dB code bits swapped in the top netlist by model, and
-a new code applied in one step in the sequencer by logic_bench; in signoff/atten.toml the same
-gate-resistor slip and the deep n-well left out under one switch, and in signoff/driver.toml
-the narrow RF in the script alone, each by lvs.
+In that run the planted faults were caught in signoff/atten.toml (the 8 dB gate resistors ten
+times too long, and the deep n-well left out under one switch) and signoff/driver.toml (the
+narrow RF in the script alone, by lvs). In the whole macro five of six were caught: the
+driver's RF drawn ten times too narrow by input_match, the bias current net misspelt by gain,
+the 4 dB and 8 dB code bits swapped by model, a new code applied in one step by logic_bench,
+and the balun's enable wired to BIAS_EN (top_balun_enable) by accuracy. The sixth,
+atten_gate_long_extracted, stopped with a timestep error on the last step of settle at
+ss_cold; see above.
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges
 on the three extracted blocks (doc/crossings.md, 36 runs, all to a figure, 39.6 minutes on 8
@@ -133,7 +160,7 @@ requires its extracted netlist to match a schematic that cannot hold the well di
 
 layout/bias.tcl draws the bias from the kit's device generators, 32.8 by 25.1 um. The
 constant-gm pair and the output copy M5 share one centroid in a row of equal fingers with a
-dummy at each end, M3 and M4 are interleaved, and RB is the middle stripe of three.
+copy M6 for the balun at each end, M3 and M4 are interleaved, and RB is the middle stripe of three.
 signoff/bias.toml judges the drawn bias alone on its capacitance extraction, with the
 driver's schematic as its load (doc/notes/bias-layout.md), and the whole macro simulates the
 same extraction.

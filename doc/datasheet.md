@@ -81,55 +81,70 @@ the reset synchroniser.
 ## Electrical characteristics
 
 Every figure below is from one clean-clone CI run (`.ci/run`, `make test`, 2026-12-24, commit
-e54bfc5), which ran `signoff run` on signoff/ovastep.toml, signoff/atten.toml,
+f6c25bd), which ran `signoff run` on signoff/ovastep.toml, signoff/atten.toml,
 signoff/driver.toml and signoff/bias.toml. The three blocks gave SIGNOFF PASS and the whole
-macro SIGNOFF OPEN, its one failure the project's own row output_match (signoff/pending). The
-table was written by scripts/corner_table.tcl from that run's values.csv files, the worst
-value of each row at each corner over its mismatch samples and extra points. Sources: the rows
-from accuracy to startup_mismatch simulate the whole macro on its three drawn blocks, the
-attenuator as its extraction (pad heads, pad bodies, well diodes, wiring resistance), the
-driver as its resistance and capacitance extraction reduced to its devices' terminals, the
-bias as its capacitance extraction, and the sequencer as its routed netlist; model compares
-the real-number model with that circuit; logic_bench and logic_reset run the RTL in Icarus;
-the flow rows come from OpenROAD on the routed sequencer; the atten_ rows simulate the
-extracted attenuator alone between 50 ohm ports, driver_gain the extracted driver alone with
-the bias schematic, and bias_startup the extracted bias alone. Supply current is stated at tt
-only, the power-down rows at 85 C, and atten_p1db is a lower bound (no 1 dB compression up to
-the bench's top step of +22 dBm). output_match is a row of the project's own that misses
-after three recorded attempts (doc/notes/driver-output-match.md).
+macro SIGNOFF FAIL: its spec failures are the project's own rows output_match and
+diff_function (signoff/pending), and one planted fault ended in a simulator error rather than
+a failed row (README.md). The table was written by scripts/corner_table.tcl from that run's
+values.csv files, the worst value of each row at each corner over its mismatch samples and
+extra points. The whole macro simulates the attenuator, driver and bias from their drawn
+layouts (extractions as in README.md), the balun on its schematic, and the sequencer as its
+routed netlist; model and diff_model compare the real-number model with that circuit;
+logic_bench and logic_reset run the RTL in Icarus; the flow rows come from OpenROAD; the
+atten_ rows, driver_gain and bias_startup judge each drawn block alone. Supply current is
+stated at tt with DIFF high (the differential mode, 14.78 mA; the single-ended mode draws
+10.25 mA), the power-down rows at 85 C, and atten_p1db is a lower bound. The rows from
+diff_accuracy to mode_change judge the differential mode at OUTP - OUTN, each output into
+0.3 pF, with RFOUT open; dfunc's rows run at tt and ff_hot in CI and at every corner in
+`make diff-corners` (doc/diff-corners.md).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| accuracy | at most 0.6 dB | 0.2601 | 0.348 | 0.2814 | 0.3961 |
-| accuracy_mismatch | at most 0.6 dB | 0.3861 | 0.4027 | 0.3991 | 0.5305 |
-| gain | at least 0 dB | 4.949 | 4.265 | 4.255 | 4.743 |
-| input_match | at most -8 dB | -9.921 | -8.963 | -8.989 | -9.91 |
-| op1db | at least -2 dBm | 2.241 | -1.457 | 0.952 | 3.261 |
-| settling | at most 0.2 dB | 0.0013 | 0.0024 | 0.0016 | 0.0005 |
-| wake | at most 0.5 dB | 0.0634 | 0.0299 | 0.0422 | 0.0468 |
-| supply_current | at most 17 mA | 10.25 |  |  |  |
-| powerdown_current | at most 5 uA | 1.13 | 1.028 | 1.028 | 2.767 |
-| function_tt | at most 0.6 dB | 0.1835 |  |  |  |
-| function | at most 0.6 dB | 0.1835 | 0.2501 | 0.1941 | 0.3986 |
+| accuracy | at most 0.6 dB | 0.2875 | 0.3446 | 0.3131 | 0.4207 |
+| accuracy_mismatch | at most 0.6 dB | 0.412 | 0.3991 | 0.4292 | 0.5543 |
+| gain | at least 0 dB | 4.865 | 4.154 | 4.143 | 4.682 |
+| input_match | at most -8 dB | -9.924 | -8.929 | -8.954 | -9.913 |
+| op1db | at least -2 dBm | 2.128 | -1.626 | 0.823 | 3.21 |
+| settling | at most 0.2 dB | 0.0013 | 0.0037 | 0.0024 | 0.0026 |
+| wake | at most 0.5 dB | 0.0395 | 0.0421 | 0.0487 | 0.0561 |
+| supply_current | at most 17 mA | 14.78 |  |  |  |
+| powerdown_current | at most 5 uA | 1.186 | 1.084 | 1.084 | 2.958 |
+| function_tt | at most 0.6 dB | 0.213 |  |  |  |
+| function | at most 0.6 dB | 0.213 | 0.2026 | 0.22 | 0.4232 |
 | stability | at least 45 deg | 130.7 | 125.3 | 126.5 | 131.9 |
-| startup | at most 150 ns | 22.76 | 25.7 | 28 | 18.95 |
-| model | at most 0.2 dB | 0.0178 | 0.015 | 0.0147 | 0.0213 |
+| startup | at most 150 ns | 25.51 | 29.1 | 31.4 | 21.36 |
+| model | at most 0.2 dB | 0.0178 | 0.0159 | 0.0145 | 0.0212 |
 | logic_bench | at most 0  | 0 |  |  |  |
 | logic_reset | at most 0  | 0 |  |  |  |
 | flow_violations | at most 0  | 0 |  |  |  |
-| flow_setup | at least 0 ns | 15.33 |  |  |  |
-| flow_hold | at least 0 ns | 0.0979 |  |  |  |
-| powerdown_clock_stopped | at most 5 uA | 0.617 | 0.5276 | 0.5276 | 2.23 |
-| wake_late | at most 0.5 dB | 0.0463 | 0.0495 | 0.0438 | 0.0504 |
-| driver_headroom | at least 0.1 V | 0.1771 | 0.2247 | 0.117 | 0.1242 |
-| powerdown_reset_held | at most 5 uA | 0.6239 | 0.4161 | 0.4161 | 2.4 |
-| output_match | at most -10 dB | -9.875 | -8.819 | -9.2 | -10.48 |
-| startup_mismatch | at most 150 ns |  | 27.82 |  | 20.16 |
+| flow_setup | at least 0 ns | 15.34 |  |  |  |
+| flow_hold | at least 0 ns | 0.1022 |  |  |  |
+| powerdown_clock_stopped | at most 5 uA | 0.6766 | 0.5818 | 0.5818 | 2.422 |
+| wake_late | at most 0.5 dB | 0.0276 | 0.0424 | 0.0416 | 0.0365 |
+| driver_headroom | at least 0.1 V | 0.1769 | 0.2234 | 0.1163 | 0.124 |
+| powerdown_reset_held | at most 5 uA | 0.69 | 0.5231 | 0.5231 | 2.548 |
+| output_match | at most -10 dB | -9.281 | -8.218 | -8.537 | -9.977 |
+| diff_accuracy | at most 0.6 dB | 0.3021 | 0.3717 | 0.405 | 0.2271 |
+| diff_accuracy_mismatch | at most 0.6 dB | 0.3533 | 0.4223 | 0.5139 | 0.3565 |
+| diff_gain | at least 0 dB | 17.55 | 14.86 | 15.11 | 16.76 |
+| diff_amplitude | at most 0.5 dB | 0.1049 | 0.1045 | 0.1299 | 0.1787 |
+| diff_amplitude_mismatch | at most 0.5 dB | 0.2387 | 0.2348 | 0.2504 | 0.2997 |
+| diff_phase | at most 5 deg | 0.8551 | 1.077 | 0.8445 | 1.117 |
+| diff_phase_mismatch | at most 5 deg | 1.53 | 1.812 | 1.478 | 1.712 |
+| diff_input_match | at most -8 dB | -9.874 | -8.829 | -9.098 | -9.88 |
+| balun_sleep_load | at most 100 fF | 85.08 | 91.51 | 93.82 | 78.66 |
+| diff_op1db | at least 0.5 V | 0.8763 | 0.5307 | 0.6019 | 0.876 |
+| diff_supply_current | at most 17 mA | 14.78 |  |  |  |
+| diff_function | at most 0.6 dB | 0.82 |  |  | 1.593 |
+| diff_wake | at most 0.5 dB | 0.1521 |  |  | 0.1187 |
+| diff_model | at most 0.2 dB | 0.0179 | 0.0159 | 0.0144 | 0.0218 |
+| mode_change | at most 0.5 dB | 0.0703 |  |  | 0.0429 |
+| startup_mismatch | at most 150 ns |  | 31.62 |  | 22.76 |
 | atten_p1db | at least 12 dBm | 22 | 22 | 22 | 22 |
 | atten_accuracy | at most 0.6 dB | 0.4492 | 0.4781 | 0.2627 | 0.5143 |
 | atten_settling | at most 0.2 dB | 0.0011 | 0.0019 | 0.0011 | 0.0004 |
 | driver_gain | at least 3.5 dB | 6.833 | 6.412 | 6.61 | 6.494 |
-| bias_startup | at most 150 ns | 22.65 | 25.87 | 27.97 | 18.89 |
+| bias_startup | at most 150 ns | 25.45 | 29.27 | 31.37 | 21.4 |
 
 ## Curves
 
@@ -148,6 +163,10 @@ layouts. plots/curves.tcl turns the runs into tables and plots/curves.gp draws t
 ![Settling after the 8 dB bit](plots/settle.png)
 
 ![Wake-up](plots/wake.png)
+
+The plot of OUTP and OUTN over the band (plots/curves_diff.sp, diff.png) is drawn by
+`make plots`, which has not been run since the balun was added; the curves above are from
+the run before it, without the sleeping balun on RFOUT.
 
 ## Layout
 

@@ -34,7 +34,9 @@ MS3 holds `sense` at VDDA, so MSU stays off and nothing fights a power-down swit
 | VDDA | supply | |
 | VSS | ground | |
 
-The netlist is `.subckt bias EN IBIAS VDDA VSS`.
+The netlist is `.subckt bias EN IBIAS IBAL VDDA VSS`. IBAL is M6, a two-finger copy of M1
+(about 97 uA at tt), which the balun's second stage mirrors in differential mode
+(doc/notes/balun-design.md).
 
 ## Results
 

@@ -38,9 +38,11 @@ on the east edge.
 Every core finger is its own device (W = 4 um, L = 1 um), so that each one sees the same
 diffusion ends, and all of them point the same way. The row reads
 
-    D  M5 M5 M5 M5  M2 M2  M1  M2 M2  M5 M5 M5 M5  D
+    M6  M5 M5 M5 M5  M2 M2  M1  M2 M2  M5 M5 M5 M5  M6
 
-so M1, M2 and M5 share one centroid. A gradient along the row then moves M1 and M2 alike and
+so M1, M2 and M5 share one centroid. M6, the balun's copy of M1 (two fingers, IBAL), takes
+the two end places where dummies stood before the differential mode, so the row keeps its
+length and M6's fingers sit on the same centroid. A gradient along the row then moves M1 and M2 alike and
 leaves K = 4 alone, and M5 keeps its 8:1 copy of M1. M1's drain is tied to the gate bus right
 at its own finger. The mirror row reads D M4 M3 M3 M4 MS1 D with 5 um fingers, so M3 and M4
 share a centroid too, and MS1 takes the same gate bus at the end of the row. RB is the middle

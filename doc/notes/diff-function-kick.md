@@ -9,7 +9,9 @@ period on RFOUT read 0.8 dB below it. The kick is the attenuator's: when the 1 d
 sections switch, their gate drivers inject charge into the RF line for a fraction of a
 nanosecond, and at the bench's -20 dBm the one-period envelope sees it as a gain change of
 about 10% of the carrier. The single-ended func has the same kick at the same code change
-(a one-period dip of 1.3 dB at tt) and reads it downwards only.
+(a one-period dip of 1.3 dB at tt) and reads it downwards only. The clean-clone CI run at
+commit f6c25bd read 0.82 dB at tt and 1.59 dB at ff_hot, both at that edge, with every
+settled code within 0.27 dB.
 
 ## Diagnosis
 
