@@ -344,4 +344,4 @@ simulates all three analog blocks from their drawn layouts, unless a row says ot
      - planted fault not caught
      - The settle bench stops at 186 ns instead of 185 ns
      - the faults of signoff/ovastep.toml
-     - See the faults run named in README.md
+     - The faulted settle ran to a figure at every corner (4.57 to 5.24 dB, caught) in a run of the faults group alone; no clean-clone run since

@@ -35,9 +35,10 @@ commit f6c25bd, which took 51.2 minutes on 8 cores and 248 CPU-minutes of user t
 signoff/driver.toml and signoff/bias.toml gave SIGNOFF PASS. signoff/ovastep.toml gave
 SIGNOFF FAIL: its two spec failures are the project's own rows output_match and diff_function,
 both in signoff/pending, and one planted fault (atten_gate_long_extracted) crashed on the last
-step of its settle run at ss_cold instead of failing its row; the bench now stops at 186 ns
-(benches/settle.sp), which has been checked with the faults group alone but not in a full
-clean-clone run. The table is scripts/corner_table.tcl over that run's values.csv files, the
+step of its settle run at ss_cold instead of failing its row. The bench now stops at 186 ns
+(benches/settle.sp); a run of the faults group alone (`signoff run --only faults`) then took
+that fault's settle to a figure at all four corners (4.57 to 5.24 dB against 0.2 dB), but no
+full clean-clone run has been made since. The table is scripts/corner_table.tcl over that run's values.csv files, the
 worst value of each row at each corner over its mismatch samples and extra points. In the
 whole macro the attenuator is its extraction with the pad heads, each switch's well diodes at
 their drawn areas and the wiring resistance (build/layout/atten_sim.spice), the driver is its
