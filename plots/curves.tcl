@@ -20,16 +20,17 @@ proc run_dir {runs bench corner} {
     return $dir
 }
 
-# one state's table from wrdata: frequency, S21, S11, S22 in dB
-proc read_state {path} {
+# one table from wrdata with the given columns, by default a state's frequency, S21, S11, S22 in dB
+proc read_state {path {columns {frequency s21 s11 s22}}} {
     if {[catch {open $path} handle]} { fail "cannot read $path" }
     gets $handle header
-    if {[lrange $header 0 3] ne {frequency s21 s11 s22}} { fail "unexpected columns in $path: $header" }
+    set count [llength $columns]
+    if {[lrange $header 0 $count-1] ne $columns} { fail "unexpected columns in $path: $header" }
     set rows {}
     while {[gets $handle line] >= 0} {
         if {[string trim $line] eq ""} continue
         set row [string trim $line]
-        if {[llength $row] != 4} { fail "garbled line in $path: $line" }
+        if {[llength $row] != $count} { fail "garbled line in $path: $line" }
         foreach value $row {
             if {![string is double -strict $value]} { fail "garbled value '$value' in $path" }
         }
@@ -87,22 +88,10 @@ foreach corner $corners {
 }
 
 # OUTP and OUTN in differential mode, state 0, at tt
-set path [file join [run_dir $runs curves_diff tt] diff.txt]
-if {[catch {open $path} handle]} { fail "cannot read $path" }
-gets $handle header
-if {[lrange $header 0 3] ne {frequency outp_db outn_db phase_deg}} { fail "unexpected columns in $path: $header" }
 set rows {}
-while {[gets $handle line] >= 0} {
-    if {[string trim $line] eq ""} continue
-    set row [string trim $line]
-    if {[llength $row] != 4} { fail "garbled line in $path: $line" }
-    foreach value $row {
-        if {![string is double -strict $value]} { fail "garbled value '$value' in $path" }
-    }
+foreach row [read_state [file join [run_dir $runs curves_diff tt] diff.txt] {frequency outp_db outn_db phase_deg}] {
     lappend rows [list [expr {[lindex $row 0] / 1e9}] {*}[lrange $row 1 end]]
 }
-close $handle
-if {[llength $rows] < 2} { fail "$path holds [llength $rows] points" }
 write_table [file join $out diff_tt.dat] "GHz, OUTP and OUTN over the incident wave at RFIN in dB, phase of -OUTP/OUTN in degrees" $rows
 
 # compression in state 0, from the compress bench's record
