@@ -131,9 +131,11 @@ ss_cold; see above.
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges
 on the three extracted blocks (doc/crossings.md, 36 runs, all to a figure, 39.6 minutes on 8
 cores, at commit 2b020f3 with the gate drivers of that commit). Two figures miss there:
-accuracy 0.630 dB at ff, 1.98 V, -40 C, where every section attenuates too much, and
-driver_headroom 0.055 V for MP at ff, 1.62 V, 85 C with low passives. Both stand in
-signoff/pending (crossings), with their analysis in doc/notes/driver-wiring-resistance.md.
+accuracy 0.630 dB single-ended against the specification's 0.6 dB at ff, 1.98 V, -40 C,
+where every section attenuates too much, and driver_headroom 0.055 V for MP at ff, 1.62 V,
+85 C with low passives. Both stand in signoff/pending (crossings), with their analysis in
+doc/notes/driver-wiring-resistance.md. The differential mode's accuracy misses at ff, 1.98 V,
+-40 C as well; the project's differential benches have not been run at the crossings.
 function there read 0.589 dB at worst, before the gate drivers of doc/notes/atten-gate-edges.md.
 
 ### Drawn attenuator
@@ -199,7 +201,7 @@ where the capacitance extraction alone read S21 1.07 dB higher and S11 1.5 dB hi
 | DIFF | input | CMOS | output mode, launched on CLK like EN; taken at the first rising edge after EN (the wake edge), high is differential |
 | OUTP, OUTN | output | balanced, DC level of the balun's own | differential mode only; into the PA's input, 0.3 pF from each to VSS; the PA couples its own input |
 | VDDA | supply | 1.62 to 1.98 V | driver, bias, gate drivers, deep n-well |
-| VDDD | supply | 1.62 to 1.98 V | sequencer cells and the shifters' input stage; may sit above or below VDDA |
+| VDDD | supply | 1.62 to 1.98 V | sequencer cells and the shifters' input stage; either supply may be the higher; VDDD must be up whenever VDDA is (first, or with it), because with VDDD down the level shifters drive BIAS_EN, BAL_EN and B high and the macro wakes |
 | VSS | ground | | substrate |
 
 The sequencer needs two clock edges after EN falls: the first sets B to 1111 and the second

@@ -5,8 +5,11 @@ multi-band microcontroller, a hard macro in SKY130. The driver is an inductorles
 complementary current-reuse shunt-feedback stage, matched to 50 ohm from 0.4 to 2.5 GHz,
 biased by a constant-gm cell. The attenuator that follows has four switched pi sections of
 8, 2, 1 and 4 dB from input to output, so it covers 0 to 15 dB in 1 dB steps. A sequencer on
-the radio's 32 MHz clock wakes the macro in a fixed number of cycles and applies codes so
-that the gain never overshoots. Between packets the macro sleeps at a few microamps.
+the radio's 32 MHz clock wakes the macro in a fixed number of cycles and applies codes in an
+order that never raises the settled gain. The gate drivers' switching kick of about one
+carrier period as bits set, up to 0.83 dB on RFOUT at tt (a short deck on the extracted
+attenuator, doc/notes/diff-function-kick.md), is listed as unmet in signoff/pending
+(function_phase). Between packets the macro sleeps at a few microamps.
 
 Every attenuator switch is an nfet_01v8 in its own isolated p-well inside deep n-well, with
 its gate, body and deep n-well tied off through res_high_po resistors. The junctions then
@@ -42,18 +45,23 @@ splitter fed through a small capacitor drives OUTP and OUTN into a balanced on-c
 | DIFF | input | CMOS, VDDD | output mode, launched on CLK like EN and taken at the first rising edge after EN; high is differential |
 | OUTP, OUTN | output | balanced, DC level of the balun's own | differential mode; into the PA's input, 0.3 pF from each to VSS; the PA couples its own input |
 | VDDA | supply | 1.62 to 1.98 V | driver, bias, level shifters' output stage, gate drivers, deep n-wells |
-| VDDD | supply | 1.62 to 1.98 V | sequencer; may sit above or below VDDA |
+| VDDD | supply | 1.62 to 1.98 V | sequencer; either supply may be the higher; VDDD must be up whenever VDDA is (first, or with it), because with VDDD down the level shifters drive BIAS_EN, BAL_EN and B high and the macro wakes |
 | VSS | ground | | substrate |
 
 ## Operating conditions
 
 | Parameter | Range |
 |---|---|
-| VDDA, VDDD | 1.62 to 1.98 V each, in either order |
+| VDDA, VDDD | 1.62 to 1.98 V each; either supply may be the higher; VDDD must be up whenever VDDA is (first, or with it), because with VDDD down the level shifters drive BIAS_EN, BAL_EN and B high and the macro wakes |
 | Junction temperature | -40 to 85 C |
 | RF frequency | 0.4 to 2.5 GHz |
 | Source and load | 50 ohm |
 | CLK | 32 MHz |
+
+Accuracy misses the specification's 0.6 dB at ff, 1.98 V, -40 C (0.630 dB single-ended in
+the crossings run, `make crossings` at commit 2b020f3 on the extracted attenuator, driver
+and bias, doc/crossings.md), and the differential mode's accuracy misses there as well; the
+project's differential benches have not been run at the crossings.
 
 The macro is signed off at four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C) and
 ss_hot (ss, 1.62 V, 85 C) with high resistors and capacitors, and ff_hot (ff, 1.98 V, 85 C)
@@ -74,9 +82,11 @@ with low ones. VDDD equals VDDA there, and the sleep current is also judged with
 | idle, or RST_N held low | only the clock gate sees CLK | CLK may then stop |
 
 An example: at code 8 the radio asks for 7. The next edge sets B to 1111 (15 dB) and the one
-after clears bit 3 (7 dB), so the gain passes 8, 15 and 7 dB and never rises above the
-gain at 8 dB. An EN within two edges of the release of RST_N waits up to two more edges for
-the reset synchroniser.
+after clears bit 3 (7 dB), so the settled gain passes 8, 15 and 7 dB and the code order never
+raises it above the gain at 8 dB. The edge to 1111 sets the 4, 2 and 1 dB bits, and the gate
+drivers' switching kick of about one carrier period as bits set is the unmet figure named in
+the introduction. An EN within two edges of the release of RST_N waits up to two more edges
+for the reset synchroniser.
 
 ## Electrical characteristics
 

@@ -41,7 +41,9 @@ an EN launched just after an edge and about 127 ns after an EN that arrives 2 ns
 From then on every edge applies one rule. If D has a bit that B lacks, B becomes B | D,
 otherwise B becomes D. For example, going from code 8 to code 7 passes through 1111, and if
 D moves to 1 during that step the next edge goes straight from 1111 to 0001. No edge ever
-sets and clears bits at the same time, so the gain never overshoots.
+sets and clears bits at the same time, so the code order never raises the settled gain. The
+gate drivers' switching kick as bits set is another matter and is listed as unmet in
+signoff/pending (function_phase).
 
 When EN falls, the next edge sets B to 1111 and the one after drops BIAS_EN. The logic is
 then idle and the gate closes. The reset synchroniser sits behind the same gate, which is
