@@ -344,7 +344,7 @@ simulates all three analog blocks from their drawn layouts, unless a row says ot
      - planted fault not caught
      - The settle bench stops at 186 ns instead of 185 ns
      - the faults of signoff/ovastep.toml
-     - The faulted settle ran to a figure at every corner (4.57 to 5.24 dB, caught) in a run of the faults group alone; no clean-clone run since
+     - Met: the clean-clone CI run at 91e8d0e caught it by settling at every corner (4.57 to 5.24 dB)
    * - Z6
      - With VDDA up and VDDD down, the level shifters drive BIAS_EN, BAL_EN and B high: the macro wakes
      - breaks sleep

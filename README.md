@@ -37,10 +37,15 @@ SIGNOFF FAIL: its two spec failures are the project's own rows output_match and 
 both in signoff/pending, and one planted fault (atten_gate_long_extracted) crashed on the last
 step of its settle run at ss_cold instead of failing its row. The bench now stops at 186 ns
 (benches/settle.sp); a run of the faults group alone (`signoff run --only faults`) then took
-that fault's settle to a figure at all four corners (4.57 to 5.24 dB against 0.2 dB), but no
-full clean-clone run has been made since. The table is scripts/corner_table.tcl over that run's values.csv files, the
-worst value of each row at each corner over its mismatch samples and extra points. In the
-whole macro the attenuator is its extraction with the pad heads, each switch's well diodes at
+that fault's settle to a figure at all four corners (4.57 to 5.24 dB against 0.2 dB). A
+clean-clone run of `.ci/run` on 2026-12-25 at commit 91e8d0e (37.8 minutes on 8 cores, CPU
+time not recorded) gave SIGNOFF PASS on the three blocks and SIGNOFF OPEN on
+signoff/ovastep.toml, whose only failures were the two pending rows, and caught all six of
+its planted faults (atten_gate_long_extracted by settling, 4.57 to 5.24 dB). Its table
+matches the one below in every cell but settling at ss_cold, 0.0042 dB there against 0.0037.
+The table is scripts/corner_table.tcl over the f6c25bd run's values.csv files, the worst
+value of each row at each corner over its mismatch samples and extra points. In the whole
+macro the attenuator is its extraction with the pad heads, each switch's well diodes at
 their drawn areas and the wiring resistance (build/layout/atten_sim.spice), the driver is its
 resistance and capacitance extraction with each device's fingers merged and each net's wiring
 reduced to the devices' terminals (build/layout/driver_sim.spice,
@@ -126,7 +131,7 @@ driver's RF drawn ten times too narrow by input_match, the bias current net miss
 the 4 dB and 8 dB code bits swapped by model, a new code applied in one step by logic_bench,
 and the balun's enable wired to BIAS_EN (top_balun_enable) by accuracy. The sixth,
 atten_gate_long_extracted, stopped with a timestep error on the last step of settle at
-ss_cold; see above.
+ss_cold; the run at 91e8d0e caught it (see above).
 
 Outside CI, `make crossings` ran each block's shortest bench at eight crossings of the ranges
 on the three extracted blocks (doc/crossings.md, 36 runs, all to a figure, 39.6 minutes on 8
